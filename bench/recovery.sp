@@ -1,0 +1,57 @@
+* saddle-sense overload recovery
+.include $ROOT/spice/saddle_sense.spice
+.include $ROOT/bench/mirror.spice
+
+.param icm=0
+
+* LFB pair fully steered, 300 uA through the 200 Ohm degeneration of saddle_ota
+.param lfb_vfull=0.06
+.csparam lfb_vfull={lfb_vfull}
+
+* overload timing
+.param overload=250u
+.param fall=10n
+.param t_on=1u
+.param t_off={t_on + 10n + 2u}
+
+* drive, load and supply the channel
+vdrive drive 0 pwl(0 0 {t_on} 0 {t_on + 10n} {overload} {t_off} {overload} {t_off + fall} 0)
+xmirror drive inp inn 0 saddle_mirror
+xdut inp inn outp outn vocm vdd 0 saddle_sense
+cloadp outp 0 2p
+cloadn outn 0 2p
+vocmref vocmref 0 0.9
+rvocm vocmref vocm 1k
+vdd vdd 0 {vdd}
+
+.save v(outp) v(outn) v(vocm) v(drive) v(xdut.xota.xlfb.lsp) v(xdut.xota.xlfb.lsn)
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+
+* overload five times full scale
+tran 1n 6.1u
+wrdata recovery_both.dat v(outp) v(outn) v(vocm) v(drive)
+let lfb_steer_pct = 100 * vecmax(abs(v(xdut.xota.xlfb.lsp) - v(xdut.xota.xlfb.lsn))) / lfb_vfull
+echo "lfb_steer_pct = $&lfb_steer_pct"
+
+* repeat with half the overload
+alterparam overload=125u
+reset
+tran 1n 6.1u
+wrdata recovery_one.dat v(outp) v(outn) v(vocm) v(drive)
+let lfb_steer_pct = 100 * vecmax(abs(v(xdut.xota.xlfb.lsp) - v(xdut.xota.xlfb.lsn))) / lfb_vfull
+echo "lfb_steer_pct = $&lfb_steer_pct"
+
+* release five times full scale over 5 us
+alterparam overload=250u
+alterparam fall=5u
+reset
+tran 1n 11.1u
+wrdata recovery_ramp.dat v(outp) v(outn) v(vocm) v(drive)
+let lfb_steer_pct = 100 * vecmax(abs(v(xdut.xota.xlfb.lsp) - v(xdut.xota.xlfb.lsn))) / lfb_vfull
+echo "lfb_steer_pct = $&lfb_steer_pct"
+.endc
+.end

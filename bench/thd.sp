@@ -1,0 +1,51 @@
+* saddle-sense distortion at 1 MHz
+.include $ROOT/spice/saddle_sense.spice
+.include $ROOT/bench/mirror.spice
+
+.param icm=0
+
+* LFB pair fully steered, 300 uA through the 200 Ohm degeneration of saddle_ota
+.param lfb_vfull=0.06
+.csparam lfb_vfull={lfb_vfull}
+
+* drive, load and supply the channel
+vdrive drive 0 dc 0 ac 1 sin(0 1u 1meg)
+xmirror drive inp inn 0 saddle_mirror
+xdut inp inn outp outn vocm vdd 0 saddle_sense
+cloadp outp 0 2p
+cloadn outn 0 2p
+vocmref vocmref 0 0.9
+rvocm vocmref vocm 1k
+vdd vdd 0 {vdd}
+
+* clean reference for the FFT floor
+vclean clean 0 sin(0 0.5 1meg)
+rclean clean cleanout 10k
+cclean cleanout 0 10p
+
+.save v(outp) v(outn) v(cleanout) v(xdut.xota.xlfb.lsp) v(xdut.xota.xlfb.lsn)
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+
+* find |Z| at 1 MHz
+ac lin 1 1meg 1meg
+let zmag = mag(v(outp) - v(outn))
+let amplitude = 0.5 / zmag
+echo "drive amplitude for 1 Vpp: $&amplitude A"
+
+* set the drive to 1 Vpp at the output
+alter @vdrive[sin] = [ 0 $&amplitude 1meg ]
+
+* run five periods after 3 us of settling
+tran 0.5n 8u 2.5u 1n
+wrdata thd.dat v(outp) v(outn) v(cleanout)
+
+* report tail steering of the LFB pair
+let steer = vecmax(abs(v(xdut.xota.xlfb.lsp) - v(xdut.xota.xlfb.lsn)))
+let lfb_steer_pct = 100 * steer / lfb_vfull
+echo "lfb_steer_pct = $&lfb_steer_pct"
+.endc
+.end

@@ -1,0 +1,25 @@
+* saddle CMFB
+.subckt saddle_cmfb outp outn vocm vcmc ibias vdd vss
+
+* sense the output common mode
+xr1 outp sense vss sky130_fd_pr__res_high_po w=1.41 l=216 $ 50 kOhm, over 40 kOhm at res low
+xr2 outn sense vss sky130_fd_pr__res_high_po w=1.41 l=216 $ matched to xr1
+xc1 outp sense sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ 130 fF, zero cancels the sense pole
+xc2 outn sense sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ matched to xc1
+
+* mirror the tail current
+xm1 ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pin near 0.75 V at 10 uA
+xm2 tail ibias vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=4 ad=4.64 as=4.64 pd=34.3 ps=34.3 $ 4 units, 40 uA tail
+
+* compare with vocm
+* Low-threshold pair and load keep the tail above its vdsat at ss, 1.62 V, -40 C with vocm at 0.85 V.
+xm3 mirror sense tail vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 nf=2 ad=4.64 as=4.64 pd=33.2 ps=33.2 $ wide for gm, gain about 2 over the diode
+xm4 vcmc vocm tail vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 nf=2 ad=4.64 as=4.64 pd=33.2 ps=33.2 $ matched to xm3
+* Diode loads keep the gain near one and the output pole above 300 MHz.
+* vcmc is the gate of a 20 uA PMOS unit that the output stage copies.
+xm5 mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ balances the pair drains
+xm6 vcmc vcmc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit of the output PMOS devices
+
+* estimated wire load
+cw1 sense vss 5f
+.ends

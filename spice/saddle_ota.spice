@@ -1,0 +1,103 @@
+* saddle-sense OTA
+.subckt saddle_ota vgp vgn outp outn vcmc ibias vdd vss
+xcore vgp vgn outp outn v1p v1n vcmc ibias vdd vss saddle_ota_core
+xlfb outp outn v1p v1n ibias vdd vss saddle_ota_lfb
+.ends saddle_ota
+
+* stages 1 to 3 with the bias mirror
+.subckt saddle_ota_core vgp vgn outp outn v1p v1n vcmc nbias vdd vss
+
+* bias reference, 20 uA in
+xmb0 nbias nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 nf=2 ad=4.64 as=4.64 pd=33.2 ps=33.2 $ two 10 uA units
+cwb nbias vss 20f $ estimated wire load
+
+* stage 1 tail, 320 uA
+xmt1 tail1 nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=256 l=1 nf=32 ad=74.2 as=74.2 pd=531 ps=531 $ 32 units, vdsat under 0.12 V
+
+* stage 1 input pair, two instances a side for a common centroid
+* Each side is 100 um x 1.25 um (125 um2), so the pair has about 0.7 mV of offset sigma.
+xm1a1 v1n vgp tail1 vss sky130_fd_pr__nfet_01v8_lvt w=50 l=1.25 nf=5 ad=14.5 as=14.5 pd=103 ps=103 $ half of side a
+xm1a2 v1n vgp tail1 vss sky130_fd_pr__nfet_01v8_lvt w=50 l=1.25 nf=5 ad=14.5 as=14.5 pd=103 ps=103 $ half of side a
+xm1b1 v1p vgn tail1 vss sky130_fd_pr__nfet_01v8_lvt w=50 l=1.25 nf=5 ad=14.5 as=14.5 pd=103 ps=103 $ half of side b
+xm1b2 v1p vgn tail1 vss sky130_fd_pr__nfet_01v8_lvt w=50 l=1.25 nf=5 ad=14.5 as=14.5 pd=103 ps=103 $ half of side b
+
+* stage 1 loads with their own common-mode control
+xmp1p v1p v1cm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=2 nf=16 ad=46.4 as=46.4 pd=329 ps=329 $ long l for offset, low vdsat for stage 2
+xmp1n v1n v1cm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=2 nf=16 ad=46.4 as=46.4 pd=329 ps=329 $ long l for offset, low vdsat for stage 2
+xr1p v1p v1cm vss sky130_fd_pr__res_high_po w=1.41 l=520 $ 120 kOhm, above the devices' own output resistance
+xr1n v1n v1cm vss sky130_fd_pr__res_high_po w=1.41 l=520 $ 120 kOhm, above the devices' own output resistance
+
+* stage 2, PMOS at low frequency, NMOS joins through the doublet
+xmp2p v2p v1p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=2 ad=5.8 as=5.8 pd=41.2 ps=41.2 $ about 120 uA mirrored from stage 1
+xmp2n v2n v1n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=2 ad=5.8 as=5.8 pd=41.2 ps=41.2 $ about 120 uA mirrored from stage 1
+xmn2p v2p g2p vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=2 ad=2.9 as=2.9 pd=21.2 ps=21.2 $ diode in common mode through rz
+xmn2n v2n g2n vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=2 ad=2.9 as=2.9 pd=21.2 ps=21.2 $ diode in common mode through rz
+xczp v1p g2p sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 100 fF doublet capacitor
+xczn v1n g2n sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 100 fF doublet capacitor
+xrzp g2p v2cm vss sky130_fd_pr__res_high_po w=1.41 l=5.3 $ 1.5 kOhm, doublet pole near 700 MHz
+xrzn g2n v2cm vss sky130_fd_pr__res_high_po w=1.41 l=5.3 $ 1.5 kOhm, doublet pole near 700 MHz
+xr2p v2p v2cm vss sky130_fd_pr__res_high_po w=1.41 l=3.1 $ 1 kOhm keeps the stage 2 pole above 400 MHz
+xr2n v2n v2cm vss sky130_fd_pr__res_high_po w=1.41 l=3.1 $ 1 kOhm keeps the stage 2 pole above 400 MHz
+
+* stage 3, class AB
+* The NMOS mirrors stage 2 at 3.5 times, so it sets the quiescent current.
+xmn3p outp v2p vss vss sky130_fd_pr__nfet_01v8_lvt w=25 l=0.5 nf=5 ad=7.25 as=7.25 pd=52.9 ps=52.9 $ 300 uA, 2.5 times xmn2
+xmn3n outn v2n vss vss sky130_fd_pr__nfet_01v8_lvt w=25 l=0.5 nf=5 ad=7.25 as=7.25 pd=52.9 ps=52.9 $ 300 uA, 2.5 times xmn2
+xmp3p outp g3p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=0.5 nf=5 ad=14.5 as=14.5 pd=103 ps=103 $ 250 uA, 12.5 CMFB units
+xmp3n outn g3n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=0.5 nf=5 ad=14.5 as=14.5 pd=103 ps=103 $ 250 uA, 12.5 CMFB units
+xcabp v2p g3p sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ 1 pF drives the PMOS above 1.6 MHz
+xcabn v2n g3n sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ 1 pF drives the PMOS above 1.6 MHz
+xrabp g3p vcmc vss sky130_fd_pr__res_high_po w=1.41 l=433 $ 100 kOhm carries the CMFB level to the gate
+xrabn g3n vcmc vss sky130_fd_pr__res_high_po w=1.41 l=433 $ 100 kOhm carries the CMFB level to the gate
+xmcmp outp vcmc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=2 ad=5.8 as=5.8 pd=41.2 ps=41.2 $ 100 uA, fast common-mode path
+xmcmn outn vcmc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=2 ad=5.8 as=5.8 pd=41.2 ps=41.2 $ 100 uA, fast common-mode path
+
+* minimum output load
+* With the ADC's 2 pF gone in its hold phase, the LFB loop would peak near 1 GHz.
+xcop outp vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ 1 pF
+xcon outn vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ 1 pF
+
+* estimated wire loads
+cw1p v1p vss 5f
+cw1n v1n vss 5f
+cw2p v2p vss 5f
+cw2n v2n vss 5f
+cwop outp vss 20f
+cwon outn vss 20f
+.ends saddle_ota_core
+
+* LFB stage: high-Gm transconductor from the outputs back to stage 1
+.subckt saddle_ota_lfb outp outn v1p v1n nbias vdd vss
+
+* input coupling, corner near 450 MHz keeps the pair linear in band
+xcbp outp bp sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ 400 fF
+xcbn outn bn sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ 400 fF
+xrbp bp vbl vss sky130_fd_pr__res_high_po w=2.85 l=4.5 $ 650 Ohm, low noise at the LFB gate
+xrbn bn vbl vss sky130_fd_pr__res_high_po w=2.85 l=4.5 $ 650 Ohm, low noise at the LFB gate
+
+* gate bias at 0.55 vdd
+xrbl1 vdd vbl vss sky130_fd_pr__res_high_po w=1.41 l=190 $ 45 kOhm
+xrbl2 vbl vss vss sky130_fd_pr__res_high_po w=1.41 l=237 $ 55 kOhm
+
+* degenerated pair with split tails
+* Full steering puts 0.06 V across the degeneration resistor (300 uA x 200 Ohm).
+xmlp fp bp lsp vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 nf=3 ad=8.7 as=8.7 pd=61.7 ps=61.7 $ high gm at 300 uA
+xmln fn bn lsn vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 nf=3 ad=8.7 as=8.7 pd=61.7 ps=61.7 $ high gm at 300 uA
+xrdeg lsp lsn vss sky130_fd_pr__res_high_po w=2.85 l=0.5 $ 200 Ohm degeneration
+xmltp lsp nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=240 l=1 nf=30 ad=69.6 as=69.6 pd=497 ps=497 $ 30 units, 300 uA
+xmltn lsn nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=240 l=1 nf=30 ad=69.6 as=69.6 pd=497 ps=497 $ 30 units, 300 uA
+
+* loads with common-mode control through R_FF
+xmlop fp fcm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.5 nf=6 ad=17.4 as=17.4 pd=123 ps=123 $ 300 uA
+xmlon fn fcm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.5 nf=6 ad=17.4 as=17.4 pd=123 ps=123 $ 300 uA
+xrffp fp fcm vss sky130_fd_pr__res_high_po w=1.41 l=3.1 $ 1 kOhm keeps the in-band gain low
+xrffn fn fcm vss sky130_fd_pr__res_high_po w=1.41 l=3.1 $ 1 kOhm keeps the in-band gain low
+
+* output coupling into stage 1, corner near 30 MHz
+xcffp fp v1p sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF
+xcffn fn v1n sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF
+
+* estimated wire loads
+cwfp fp vss 10f
+cwfn fn vss 10f
+.ends saddle_ota_lfb

@@ -1,0 +1,355 @@
+"""Loop margin measurement tests."""
+
+import math
+import os
+import shutil
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+from scipy.optimize import brentq, minimize_scalar
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CASES = os.path.join(ROOT, "tests", "cases")
+sys.path.insert(0, os.path.join(ROOT, "bench"))
+
+import margins  # noqa: E402
+from margins import MeasurementError  # noqa: E402
+
+
+# sweep of the loop benches
+FREQ = np.logspace(3, math.log10(20e9), 731)
+
+
+def rational(freq, gain, poles=(), zeros=()):
+    s = 2j * np.pi * np.asarray(freq, dtype=float)
+    t = gain * np.ones_like(s)
+    for pole in poles:
+        t = t / (1 + s / (2 * np.pi * pole))
+    for zero in zeros:
+        t = t * (1 + s / (2 * np.pi * zero))
+    return t
+
+
+def exact_phase(f, poles=(), zeros=()):
+    return -sum(math.degrees(math.atan(f / p)) for p in poles) + sum(
+        math.degrees(math.atan(f / z)) for z in zeros
+    )
+
+
+def synthetic(gain_knots, phase_knots):
+    """T with |T| in dB and phase in degrees piecewise linear in log frequency."""
+    logf = np.log10(FREQ)
+    gain = np.interp(logf, *zip(*gain_knots))
+    phase = np.interp(logf, *zip(*phase_knots))
+    return 10 ** (gain / 20) * np.exp(1j * np.radians(phase))
+
+
+def injection(t, za, zb):
+    """Probe readings of a loop with return ratio t, source za and load zb.
+
+    The loop is a Thevenin source -k v_b behind za, loaded by zb, so that
+    t = k zb / (za + zb). The readings follow the bench's probe polarity.
+    """
+    k = t * (za + zb) / zb
+    r = zb / za
+    v1 = r / (r * (1 + k) + 1)
+    i1 = -v1 / zb
+    v2 = zb / (1 + (k + 1) * r)
+    i2 = (k + 1) * r / (1 + (k + 1) * r)
+    return v1, i1, v2, i2
+
+
+def write_injection(path, freq, v1, i1, v2, i2):
+    with open(path, "w", encoding="ascii") as handle:
+        handle.write(" ".join(margins.COLUMNS) + "\n")
+        for row in zip(freq, v1, i1, v2, i2):
+            values = [row[0]]
+            for value in row[1:]:
+                values += [value.real, value.imag]
+            handle.write(" ".join(f"{value:.10e}" for value in values) + "\n")
+
+
+# return ratio from the probes
+def test_tian_recovers_loaded_loop():
+    s = 2j * np.pi * FREQ
+    za = 2.5e3 + 1 / (s * 1.86e-12)
+    zb = 1 / (s * 0.6e-12) + 50.0
+    expected = rational(FREQ, 300.0, poles=(1e5, 3e8))
+    t = margins.tian_return_ratio(*injection(expected, za, zb))
+    assert np.allclose(t, expected, rtol=1e-9, atol=0)
+    assert t[0].real > 0
+
+
+def test_tian_rejects_singular_reading():
+    with pytest.raises(MeasurementError):
+        margins.tian_return_ratio([1.0], [0.0], [0.0], [0.0])
+
+
+def test_probe_polarity_in_ngspice(tmp_path):
+    ngspice = shutil.which("ngspice")
+    assert ngspice, "ngspice is needed for this test"
+    subprocess.run(
+        [ngspice, "-b", os.path.join(CASES, "probe_loop.sp")],
+        cwd=tmp_path, check=True, capture_output=True,
+    )
+    freq, v1, i1, v2, i2 = margins.read_injection(tmp_path / "probe_loop.dat")
+    t = margins.tian_return_ratio(v1, i1, v2, i2)
+
+    # compare with the loop broken by hand
+    s = 2j * np.pi * freq
+    zb = 1 / (1 / 100e3 + s * 1e-12)
+    zo = 1 / (1 / 10e3 + s * 1e-12 + 1 / (20e3 + zb))
+    expected = 10e-3 * zo * zb / (20e3 + zb)
+    assert np.allclose(t, expected, rtol=1e-4)
+
+
+# loops with a known answer
+def test_two_pole_loop():
+    crossover = 100e6
+    low = 1e3
+    gain = math.sqrt(2) * math.hypot(1, crossover / low)
+    t = rational(FREQ, gain, poles=(low, crossover))
+    result = margins.margins(FREQ, t)
+
+    assert result["crossover_hz"] == pytest.approx(crossover, rel=2e-3)
+    assert result["pm_deg"] == pytest.approx(135 - math.degrees(math.atan(crossover / low)), abs=0.05)
+    expected_10m = 20 * math.log10(gain / math.hypot(1, 1e7 / low) / math.hypot(1, 0.1))
+    assert margins.gain_db_at(FREQ, t, 10e6) == pytest.approx(expected_10m, abs=0.01)
+    expected_high = 20 * math.log10(math.hypot(1, 20e9 / low) * math.hypot(1, 200) / gain)
+    assert result["gm_hi_db"] == pytest.approx(expected_high, abs=0.01)
+
+    # no dip, so the reading is taken just below crossover
+    assert 0 <= result["gm_dip_db"] < 0.5
+
+
+def test_three_pole_loop():
+    pole = 100e6
+    t = rational(FREQ, 2.0, poles=(pole, pole, pole))
+    result = margins.margins(FREQ, t)
+
+    unity = pole * math.sqrt(2 ** (2 / 3) - 1)
+    assert result["crossover_hz"] == pytest.approx(unity, rel=2e-3)
+    assert result["pm_deg"] == pytest.approx(180 - 3 * math.degrees(math.atan(unity / pole)), abs=0.05)
+    assert result["gm_hi_db"] == pytest.approx(20 * math.log10(8 / 2), abs=0.02)
+    crossings = margins.instability_crossings(FREQ, t)
+    assert crossings[0][0] == pytest.approx(pole * math.sqrt(3), rel=2e-3)
+
+
+def test_conditionally_stable_loop_reads_the_crossing():
+    poles = (1e3, 30e3, 100e3, 2e9, 3e9)
+    zeros = (2e6, 5e6)
+    t = rational(FREQ, 1e9, poles=poles, zeros=zeros)
+    result = margins.margins(FREQ, t)
+
+    def gain(f):
+        return 20 * math.log10(abs(rational([f], 1e9, poles, zeros)[0]))
+
+    # find the exact crossings and the phase minimum
+    def phase(f):
+        return exact_phase(f, poles, zeros)
+
+    bottom = minimize_scalar(lambda x: phase(10 ** x), bounds=(5, 7), method="bounded").x
+    falling = brentq(lambda x: phase(10 ** x) + 180, 4, bottom)
+    rising = brentq(lambda x: phase(10 ** x) + 180, bottom, 7.5)
+    at_crossing = gain(10 ** rising)
+    at_minimum = gain(10 ** bottom)
+    assert phase(10 ** bottom) < -200
+    assert at_minimum - at_crossing > 3
+    assert gain(10 ** falling) > at_crossing
+
+    print(f"dip crossing {at_crossing:.2f} dB, phase minimum {at_minimum:.2f} dB")
+    assert result["gm_dip_db"] == pytest.approx(at_crossing, abs=0.05)
+    assert [round(math.log10(f), 2) for f, _ in margins.instability_crossings(FREQ, t)][:2] == [
+        round(falling, 2),
+        round(rising, 2),
+    ]
+    unity = brentq(lambda x: gain(10 ** x), 7, 9.5)
+    assert result["crossover_hz"] == pytest.approx(10 ** unity, rel=2e-3)
+    assert result["pm_deg"] == pytest.approx(180 + phase(10 ** unity), abs=0.05)
+
+
+# sign and phase convention
+def test_negative_feedback_starts_near_zero():
+    t = rational(FREQ, 1000.0, poles=(1e5, 1e8))
+    phase = margins.phase_deg(FREQ, t)
+    assert phase[0] == pytest.approx(exact_phase(FREQ[0], (1e5, 1e8)), abs=1e-6)
+    assert abs(phase[0]) < 1
+
+
+def test_lag_below_the_sweep_is_lag():
+    poles = (100.0, 300.0)
+    t = rational(FREQ, 1e6, poles=poles)
+    phase = margins.phase_deg(FREQ, t)
+    assert phase[0] == pytest.approx(exact_phase(FREQ[0], poles), abs=1e-6)
+    assert phase[0] < -140
+
+
+@pytest.mark.parametrize("poles", [(1e5, 1e8), (100.0, 300.0)])
+def test_reversed_sign_is_refused(poles):
+    t = rational(FREQ, 1e6, poles=poles)
+    with pytest.raises(MeasurementError):
+        margins.margins(FREQ, -t)
+
+
+def test_loop_without_crossover_is_refused():
+    with pytest.raises(MeasurementError):
+        margins.margins(FREQ, rational(FREQ, 0.5, poles=(1e6,)))
+    with pytest.raises(MeasurementError):
+        margins.margins(FREQ, rational(FREQ, 1e9, poles=(1e3,)))
+
+
+def test_ten_megahertz_outside_the_sweep_is_refused():
+    freq = np.logspace(3, 6, 100)
+    with pytest.raises(MeasurementError):
+        margins.gain_db_at(freq, rational(freq, 10.0), 10e6)
+
+
+# worst of several, in both orders
+@pytest.mark.parametrize(
+    "phases, expected",
+    [((-140, -110, -120), 40.0), ((-120, -110, -140), 40.0), ((-110, -125, -130), 50.0)],
+)
+def test_phase_margin_takes_the_lowest(phases, expected):
+    gain_knots = [(3, 80), (7, 0), (7.15, -3), (7.45, 3), (8.5, -10), (10.31, -60)]
+    unity = (7.0, 7.3, 7.45 + 1.05 * 3 / 13)
+    phase_knots = [(3, -90)] + list(zip(unity, phases)) + [(10.31, -150)]
+    result = margins.margins(FREQ, synthetic(gain_knots, phase_knots))
+    assert [round(math.log10(f), 3) for f, _ in margins.unity_crossings(FREQ, synthetic(gain_knots, phase_knots))] == [
+        round(x, 3) for x in unity
+    ]
+    assert result["pm_deg"] == pytest.approx(expected, abs=0.3)
+
+
+def dip_phase(depths):
+    """Phase of -90 degrees with a dip at 10 kHz and one at 1 MHz."""
+    logf = np.linspace(3, math.log10(20e9), 2000)
+    phase = -90 - depths[0] * np.exp(-((logf - 4) ** 2) / 0.08) - depths[1] * np.exp(-((logf - 6) ** 2) / 0.08)
+    return list(zip(logf, phase))
+
+
+def dip_edges(centre, depth):
+    half = math.sqrt(0.08 * math.log(depth / 90))
+    return centre - half, centre + half
+
+
+@pytest.mark.parametrize("notch", [False, True])
+def test_dip_takes_the_lowest_crossing(notch):
+    gain_knots = [(3, 100), (8, 0), (10.31, -100)]
+    if notch:
+        gain_knots = [(3, 100), (3.9, 82), (4.15, 10), (4.4, 72), (8, 0), (10.31, -100)]
+    phase_knots = dip_phase((120, 120))
+    result = margins.margins(FREQ, synthetic(gain_knots, phase_knots))
+
+    def gain(x):
+        return float(np.interp(x, *zip(*gain_knots)))
+
+    readings = [gain(x) for x in dip_edges(4, 120) + dip_edges(6, 120)]
+    assert result["gm_dip_db"] == pytest.approx(min(readings), abs=0.5)
+    assert sorted(readings)[1] - min(readings) > 5
+    assert (readings.index(min(readings)) < 2) == notch
+
+
+@pytest.mark.parametrize("depths, centre", [((60, 80), 6), ((80, 60), 4)])
+def test_dip_without_crossing_takes_the_deepest(depths, centre):
+    gain_knots = [(3, 100), (8, 0), (10.31, -100)]
+    result = margins.margins(FREQ, synthetic(gain_knots, dip_phase(depths)))
+    assert result["gm_dip_db"] == pytest.approx(float(np.interp(centre, *zip(*gain_knots))), abs=0.3)
+
+
+@pytest.mark.parametrize("bump", [False, True])
+def test_high_margin_takes_the_lowest(bump):
+    phase_knots = [(3, -90), (8, -120), (8.5, -200), (8.8, -160), (9.3, -220), (10.31, -250)]
+    crossings = (8.375, 8.65, 8.8 + 0.5 * 20 / 60)
+    gain_knots = [(3, 100), (8, 0), (10.31, -100)]
+    if bump:
+        gain_knots = [(3, 100), (8, 0), (8.375, -30), (8.65, -25), (crossings[2], -12), (10.31, -100)]
+    result = margins.margins(FREQ, synthetic(gain_knots, phase_knots))
+    readings = [-float(np.interp(x, *zip(*gain_knots))) for x in crossings]
+    assert result["gm_hi_db"] == pytest.approx(min(readings), abs=0.5)
+    assert (readings.index(min(readings)) == 2) == bump
+
+
+# data files and post scripts
+def test_file_round_trip(tmp_path):
+    s = 2j * np.pi * FREQ
+    t = rational(FREQ, 3e3, poles=(1e4, 2e8, 2e9))
+    path = tmp_path / "loop_2p.dat"
+    write_injection(path, FREQ, *injection(t, 1e3 + 1 / (s * 2e-12), 1 / (s * 0.6e-12)))
+    freq, v1, i1, v2, i2 = margins.read_injection(path)
+    assert np.allclose(freq, FREQ)
+    assert np.allclose(margins.tian_return_ratio(v1, i1, v2, i2), t, rtol=1e-6)
+
+
+def test_good_case_file_reads():
+    freq, v1, i1, v2, i2 = margins.read_injection(os.path.join(CASES, "injection_good.dat"))
+    assert len(freq) == 3
+    assert i2[0] == pytest.approx(1.0)
+
+
+@pytest.mark.parametrize(
+    "name",
+    [
+        "missing.dat",
+        "injection_empty.dat",
+        "injection_bad_header.dat",
+        "injection_text.dat",
+        "injection_short_row.dat",
+        "injection_truncated.dat",
+        "injection_nan.dat",
+        "injection_descending.dat",
+        "injection_too_short.dat",
+    ],
+)
+def test_bad_file_is_refused(name):
+    with pytest.raises(MeasurementError):
+        margins.read_injection(os.path.join(CASES, name))
+
+
+def run_post(script, folder):
+    env = dict(os.environ)
+    env.pop("SIGNOFF_DIR", None)
+    if folder is not None:
+        env["SIGNOFF_DIR"] = str(folder)
+    return subprocess.run(
+        [sys.executable, os.path.join(ROOT, "bench", script)],
+        cwd=ROOT, env=env, capture_output=True, text=True,
+    )
+
+
+def fill_folder(folder, prefix, loads):
+    s = 2j * np.pi * FREQ
+    for load, pole in loads.items():
+        t = rational(FREQ, 3e6, poles=(1e3, 30e3, 100e3, pole, 3e9), zeros=(2e6, 5e6))
+        write_injection(folder / f"{prefix}_{load}.dat", FREQ, *injection(t, 2.5e3 + 1 / (s * 1.86e-12), 1 / (s * 0.6e-12)))
+
+
+@pytest.mark.parametrize("script, prefix", [("post_loop.py", "loop"), ("post_cmloop.py", "cmloop")])
+def test_post_prints_each_load(tmp_path, script, prefix):
+    fill_folder(tmp_path, prefix, {"2p": 1e9, "0p": 2e9})
+    result = run_post(script, tmp_path)
+    assert result.returncode == 0, result.stderr
+    lines = result.stdout.splitlines()
+    assert lines.count("load 2p") == 1 and lines.count("load 0p") == 1
+    pm = [float(line.split("=")[1]) for line in lines if line.startswith("pm_deg = ")]
+    assert len(pm) == 2 and pm[0] < pm[1]
+    if prefix == "loop":
+        for name in ("lg10m_db", "gm_dip_db", "gm_hi_db"):
+            assert sum(line.startswith(f"{name} = ") for line in lines) == 2
+
+
+@pytest.mark.parametrize("script, prefix", [("post_loop.py", "loop"), ("post_cmloop.py", "cmloop")])
+@pytest.mark.parametrize("fault", ["missing", "garbled", "no folder"])
+def test_post_fails_on_bad_input(tmp_path, script, prefix, fault):
+    fill_folder(tmp_path, prefix, {"2p": 1e9, "0p": 2e9})
+    folder = tmp_path
+    if fault == "missing":
+        os.remove(tmp_path / f"{prefix}_0p.dat")
+    elif fault == "garbled":
+        shutil.copy(os.path.join(CASES, "injection_text.dat"), tmp_path / f"{prefix}_0p.dat")
+    else:
+        folder = None
+    result = run_post(script, folder)
+    assert result.returncode != 0
+    assert "pm_deg" not in result.stdout

@@ -1,0 +1,235 @@
+# Waveform measurement tests
+
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+sys.path.insert(0, str(ROOT / "bench"))
+
+import waveform  # noqa: E402
+from waveform import WaveformError  # noqa: E402
+
+
+def uneven_time(stop, step, seed=1):
+    # mimic an adaptive time step
+    generator = np.random.default_rng(seed)
+    steps = step * generator.uniform(0.3, 1.0, int(2 * stop / step))
+    time = np.concatenate(([0.0], np.cumsum(steps)))
+    return time[time <= stop]
+
+
+def write_table(path, columns):
+    names = list(columns)
+    rows = np.column_stack([columns[name] for name in names])
+    lines = [" ".join(names)] + [" ".join(f"{x:.12e}" for x in row) for row in rows]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def run_post(script, directory):
+    environment = dict(os.environ, SIGNOFF_DIR=str(directory))
+    return subprocess.run([sys.executable, str(ROOT / "bench" / script)], cwd=ROOT,
+                          env=environment, capture_output=True, text=True)
+
+
+def figures(output, name):
+    return [float(line.split("=")[1]) for line in output.splitlines()
+            if line.startswith(f"{name} =")]
+
+
+# harmonic distortion
+
+def test_thd_of_known_harmonics():
+    frequency = 1e6
+    time = uneven_time(8e-6, 1e-9)
+    value = (0.5 * np.sin(2 * np.pi * frequency * time)
+             + 5e-3 * np.sin(2 * 2 * np.pi * frequency * time + 0.3)
+             + 1e-3 * np.cos(3 * 2 * np.pi * frequency * time))
+    thd, fundamental = waveform.harmonic_distortion(time, value, frequency, 5)
+    expected = 20 * math.log10(math.hypot(5e-3, 1e-3) / 0.5)
+    assert thd == pytest.approx(expected, abs=0.02)
+    assert fundamental == pytest.approx(0.5, rel=1e-4)
+
+
+def test_thd_counts_seventh_but_not_eighth_harmonic():
+    frequency = 1e6
+    time = np.linspace(0, 6e-6, 6001)
+    base = np.sin(2 * np.pi * frequency * time)
+    seventh = base + 1e-3 * np.sin(7 * 2 * np.pi * frequency * time)
+    eighth = base + 1e-3 * np.sin(8 * 2 * np.pi * frequency * time)
+    assert waveform.harmonic_distortion(time, seventh, frequency, 5)[0] == \
+        pytest.approx(-60, abs=0.02)
+    assert waveform.harmonic_distortion(time, eighth, frequency, 5)[0] < -120
+
+
+def test_thd_floor_of_clean_sine_on_uneven_steps():
+    frequency = 1e6
+    time = uneven_time(8e-6, 1e-9, seed=7)
+    value = 0.5 * np.sin(2 * np.pi * frequency * time + 1.0) + 0.9
+    assert waveform.harmonic_distortion(time, value, frequency, 5)[0] < -120
+
+
+def test_thd_rejects_short_record():
+    time = np.linspace(0, 3e-6, 3001)
+    value = np.sin(2 * np.pi * 1e6 * time)
+    with pytest.raises(WaveformError):
+        waveform.harmonic_distortion(time, value, 1e6, 5)
+
+
+# settling
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_settling_of_exponential(sign):
+    tau = 50e-9
+    start = 1e-6
+    time = uneven_time(3e-6, 1e-9)
+    value = np.where(time < start, 0.3,
+                     0.9 + sign * 0.2 * np.exp(-(time - start) / tau))
+    settle = waveform.settling_time(time, value, 0.9, 2e-3, start)
+    assert settle == pytest.approx(tau * math.log(100), rel=5e-3)
+
+
+def test_settling_ignores_excursion_before_start():
+    time = np.linspace(0, 2e-6, 2001)
+    value = np.where(time < 0.5e-6, 5.0, 0.0)
+    assert waveform.settling_time(time, value, 0.0, 1e-3, 0.6e-6) == 0.0
+    assert waveform.settling_time(time, value, 0.0, 1e-3, 0.2e-6) == \
+        pytest.approx(0.3e-6, abs=2e-9)
+
+
+def test_settling_never_reached_is_infinite():
+    time = np.linspace(0, 1e-6, 1001)
+    value = np.full_like(time, 0.5)
+    assert math.isinf(waveform.settling_time(time, value, 0.0, 1e-3, 0.0))
+
+
+def test_input_settled_at_finds_release_edge():
+    time = np.array([0, 1, 1.01, 3.01, 3.02, 3.5, 6.0]) * 1e-6
+    drive = np.array([0, 0, 250e-6, 250e-6, 0, 0, 0])
+    assert waveform.input_settled_at(time, drive) == pytest.approx(3.02e-6)
+
+
+def test_input_settled_at_finds_ramp_top():
+    time = np.linspace(0, 30e-6, 3001)
+    supply = np.minimum(time / 10e-6, 1.0) * 1.8
+    assert waveform.input_settled_at(time, supply) == pytest.approx(10e-6, abs=1e-8)
+
+
+# worst of vod and common mode
+
+def channel(time, vod_tau, common_tau, start=1e-6):
+    after = np.clip(time - start, 0, None)
+    vod = np.where(time < start, 1.0, 0.5 * np.exp(-after / vod_tau))
+    common = np.where(time < start, 1.5, 0.9 + 0.5 * np.exp(-after / common_tau))
+    return common + vod / 2, common - vod / 2
+
+
+@pytest.mark.parametrize("vod_tau, common_tau", [(100e-9, 20e-9), (20e-9, 100e-9)])
+def test_channel_settling_takes_later_of_vod_and_common(vod_tau, common_tau):
+    time = uneven_time(4e-6, 1e-9)
+    outp, outn = channel(time, vod_tau, common_tau)
+    settle = waveform.channel_settling(time, outp, outn, 0.9, 1e-6)
+    vod_time = vod_tau * math.log(0.5 / 10e-3)
+    common_time = common_tau * math.log(0.5 / 20e-3)
+    assert settle == pytest.approx(max(vod_time, common_time), rel=5e-3)
+
+
+def test_outputs_latched_at_one_rail_never_settle():
+    time = np.linspace(0, 4e-6, 4001)
+    rail = np.full_like(time, 1.75)
+    assert math.isinf(waveform.channel_settling(time, rail, rail, 0.9, 1e-6))
+
+
+@pytest.mark.parametrize("vod_amplitude, common_amplitude", [(3e-3, 1e-3), (1e-3, 3e-3)])
+def test_channel_ring_takes_larger_of_vod_and_common(vod_amplitude, common_amplitude):
+    time = np.linspace(0, 3e-6, 30001)
+    tone = np.sin(2 * np.pi * 150e6 * time)
+    vod = vod_amplitude / 2 * tone
+    common = 0.9 + common_amplitude / 2 * np.cos(2 * np.pi * 40e6 * time)
+    ring = waveform.channel_ring(time, common + vod / 2, common - vod / 2)
+    assert ring == pytest.approx(max(vod_amplitude, common_amplitude), rel=1e-3)
+
+
+def test_ring_ignores_samples_before_last_microsecond():
+    time = np.linspace(0, 3e-6, 3001)
+    outp = np.where(time < 1.9e-6, 1.5, 0.9)
+    assert waveform.channel_ring(time, outp, np.full_like(time, 0.9)) == 0.0
+
+
+# input files
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(WaveformError):
+        waveform.read_table(tmp_path / "absent.dat", ["v(outp)"])
+
+
+@pytest.mark.parametrize("name", ["waveform_garbled.dat", "waveform_truncated.dat",
+                                  "waveform_headless.dat"])
+def test_garbled_file_fails(name):
+    with pytest.raises(WaveformError):
+        waveform.read_table(CASES / name, ["v(outp)", "v(outn)"])
+
+
+def test_missing_column_fails(tmp_path):
+    path = tmp_path / "table.dat"
+    write_table(path, {"time": np.arange(4.0), "v(outp)": np.zeros(4)})
+    with pytest.raises(WaveformError):
+        waveform.read_table(path, ["v(outp)", "v(outn)"])
+
+
+# post scripts
+
+@pytest.mark.parametrize("script", ["post_thd.py", "post_recovery.py", "post_startup.py"])
+def test_post_fails_without_data(tmp_path, script):
+    result = run_post(script, tmp_path)
+    assert result.returncode != 0
+    assert "=" not in result.stdout
+
+
+def write_recovery_cases(directory, tau):
+    time = uneven_time(6e-6, 1e-9)
+    release = 3.02e-6
+    drive = np.interp(time, [0, 1e-6, 1.01e-6, 3.01e-6, release, 6e-6],
+                      [0, 0, 250e-6, 250e-6, 0, 0])
+    outp, outn = channel(time, tau, 10e-9, start=release)
+    for name in ["recovery_both.dat", "recovery_one.dat", "recovery_ramp.dat"]:
+        write_table(directory / name, {"time": time, "v(outp)": outp, "v(outn)": outn,
+                                       "v(vocm)": np.full_like(time, 0.9), "v(drive)": drive})
+
+
+def test_post_recovery_reads_known_settling(tmp_path):
+    tau = 40e-9
+    write_recovery_cases(tmp_path, tau)
+    result = run_post("post_recovery.py", tmp_path)
+    assert result.returncode == 0, result.stderr
+    settle = figures(result.stdout, "settle_ns")
+    assert settle == pytest.approx([tau * math.log(50) * 1e9] * 3, rel=5e-3)
+    assert figures(result.stdout, "ring_mv") == pytest.approx([0.0] * 3, abs=1e-3)
+
+
+def test_post_recovery_fails_on_one_garbled_case(tmp_path):
+    write_recovery_cases(tmp_path, 40e-9)
+    (tmp_path / "recovery_one.dat").write_text((CASES / "waveform_garbled.dat").read_text())
+    result = run_post("post_recovery.py", tmp_path)
+    assert result.returncode != 0
+    assert "=" not in result.stdout
+
+
+def test_post_thd_reads_known_distortion(tmp_path):
+    frequency = 1e6
+    time = 2.5e-6 + uneven_time(5.5e-6, 1e-9)
+    phase = 2 * np.pi * frequency * time
+    vod = 0.5 * np.sin(phase) + 5e-4 * np.sin(3 * phase)
+    write_table(tmp_path / "thd.dat", {"time": time, "v(outp)": 0.9 + vod / 2,
+                                       "v(outn)": 0.9 - vod / 2,
+                                       "v(cleanout)": 0.3 * np.sin(phase - 0.2)})
+    result = run_post("post_thd.py", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures(result.stdout, "thd_dbc") == pytest.approx([-60.0], abs=0.02)
+    assert figures(result.stdout, "vod_pp_v") == pytest.approx([1.0], abs=2e-3)
