@@ -11,7 +11,7 @@ from waveform import (WaveformError, channel_ring, channel_settling,
 
 CASES = [
     ("recovery_both.dat", "250 uA step"),
-    ("recovery_one.dat", "125 uA step"),
+    ("recovery_one.dat", "one output clipped"),
     ("recovery_ramp.dat", "5 us release ramp"),
 ]
 RING_SPAN = 1e-6

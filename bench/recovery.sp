@@ -9,7 +9,9 @@
 .csparam lfb_vfull={lfb_vfull}
 
 * overload timing
-.param overload=250u
+.param full=1
+.param overload={full * 250e-6 + (1 - full) * 2 * (vdd - 0.95) / 1e4}
+.param vocm_ref=0.9
 .param fall=10n
 .param t_on=1u
 .param t_off={t_on + 10n + 2u}
@@ -20,7 +22,7 @@ xmirror drive inp inn 0 saddle_mirror
 xdut inp inn outp outn vocm vdd 0 saddle_sense
 cloadp outp 0 2p
 cloadn outn 0 2p
-vocmref vocmref 0 0.9
+vocmref vocmref 0 {vocm_ref}
 rvocm vocmref vocm 1k
 vdd vdd 0 {vdd}
 
@@ -37,8 +39,12 @@ wrdata recovery_both.dat v(outp) v(outn) v(vocm) v(drive)
 let lfb_steer_pct = 100 * vecmax(abs(v(xdut.xota.xlfb.lsp) - v(xdut.xota.xlfb.lsn))) / lfb_vfull
 echo "lfb_steer_pct = $&lfb_steer_pct"
 
-* repeat with half the overload
-alterparam overload=125u
+* clip one output only
+* With vocm at the top of its range, a differential half swing of
+* vdd - 0.95 V runs the upper output into the supply while the lower one
+* stays clear of ground, at each of the three corners.
+alterparam vocm_ref=0.95
+alterparam full=0
 reset
 tran 1n 6.1u
 wrdata recovery_one.dat v(outp) v(outn) v(vocm) v(drive)
@@ -46,7 +52,8 @@ let lfb_steer_pct = 100 * vecmax(abs(v(xdut.xota.xlfb.lsp) - v(xdut.xota.xlfb.ls
 echo "lfb_steer_pct = $&lfb_steer_pct"
 
 * release five times full scale over 5 us
-alterparam overload=250u
+alterparam vocm_ref=0.9
+alterparam full=1
 alterparam fall=5u
 reset
 tran 1n 11.1u

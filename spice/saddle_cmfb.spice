@@ -15,10 +15,13 @@ xm2 tail ibias vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=4 ad=4.64 as=4.64 pd=
 * Low-threshold pair and load keep the tail above its vdsat at ss, 1.62 V, -40 C with vocm at 0.85 V.
 xm3 mirror sense tail vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 nf=2 ad=4.64 as=4.64 pd=33.2 ps=33.2 $ wide for gm, gain about 2 over the diode
 xm4 vcmc vocm tail vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 nf=2 ad=4.64 as=4.64 pd=33.2 ps=33.2 $ matched to xm3
-* Diode loads keep the gain near one and the output pole above 300 MHz.
-* vcmc is the gate of a 20 uA PMOS unit that the output stage copies.
-xm5 mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ balances the pair drains
-xm6 vcmc vcmc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit of the output PMOS devices
+* Diode loads keep the output pole far above the common-mode crossover.
+* At balance vcmc is the gate of a 20 uA, 4 um PMOS unit that the output stage copies.
+xm5 mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ balances the pair drains
+xm6 vcmc vcmc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ with xm8, the 4 um unit of the output PMOS devices
+* Cross-coupled devices cancel part of the diode conductance, doubling the gain.
+xm7 mirror vcmc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 0.6 of the diode
+xm8 vcmc mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 0.6 of the diode
 
 * estimated wire load
 cw1 sense vss 5f

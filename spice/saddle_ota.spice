@@ -22,10 +22,10 @@ xm1b1 v1p vgn tail1 vss sky130_fd_pr__nfet_01v8_lvt w=50 l=1.25 nf=5 ad=14.5 as=
 xm1b2 v1p vgn tail1 vss sky130_fd_pr__nfet_01v8_lvt w=50 l=1.25 nf=5 ad=14.5 as=14.5 pd=103 ps=103 $ half of side b
 
 * stage 1 loads with their own common-mode control
-xmp1p v1p v1cm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=2 nf=16 ad=46.4 as=46.4 pd=329 ps=329 $ long l for offset, low vdsat for stage 2
-xmp1n v1n v1cm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=2 nf=16 ad=46.4 as=46.4 pd=329 ps=329 $ long l for offset, low vdsat for stage 2
-xr1p v1p v1cm vss sky130_fd_pr__res_high_po w=1.41 l=520 $ 120 kOhm, above the devices' own output resistance
-xr1n v1n v1cm vss sky130_fd_pr__res_high_po w=1.41 l=520 $ 120 kOhm, above the devices' own output resistance
+xmp1p v1p v1cm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=1 nf=8 ad=23.2 as=23.2 pd=165 ps=165 $ small gate for a fast common-mode loop
+xmp1n v1n v1cm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=1 nf=8 ad=23.2 as=23.2 pd=165 ps=165 $ small gate for a fast common-mode loop
+xr1p v1p v1cm vss sky130_fd_pr__res_high_po w=1.41 l=345 $ 80 kOhm, above the devices' own output resistance
+xr1n v1n v1cm vss sky130_fd_pr__res_high_po w=1.41 l=345 $ 80 kOhm, above the devices' own output resistance
 
 * stage 2, PMOS at low frequency, NMOS joins through the doublet
 xmp2p v2p v1p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=2 ad=5.8 as=5.8 pd=41.2 ps=41.2 $ about 120 uA mirrored from stage 1
@@ -45,10 +45,10 @@ xmn3p outp v2p vss vss sky130_fd_pr__nfet_01v8_lvt w=25 l=0.5 nf=5 ad=7.25 as=7.
 xmn3n outn v2n vss vss sky130_fd_pr__nfet_01v8_lvt w=25 l=0.5 nf=5 ad=7.25 as=7.25 pd=52.9 ps=52.9 $ 300 uA, 2.5 times xmn2
 xmp3p outp g3p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=0.5 nf=5 ad=14.5 as=14.5 pd=103 ps=103 $ 250 uA, 12.5 CMFB units
 xmp3n outn g3n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=0.5 nf=5 ad=14.5 as=14.5 pd=103 ps=103 $ 250 uA, 12.5 CMFB units
-xcabp v2p g3p sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ 1 pF drives the PMOS above 1.6 MHz
-xcabn v2n g3n sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ 1 pF drives the PMOS above 1.6 MHz
-xrabp g3p vcmc vss sky130_fd_pr__res_high_po w=1.41 l=433 $ 100 kOhm carries the CMFB level to the gate
-xrabn g3n vcmc vss sky130_fd_pr__res_high_po w=1.41 l=433 $ 100 kOhm carries the CMFB level to the gate
+xcabp v2p g3p sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ 1 pF drives the PMOS above 6 MHz
+xcabn v2n g3n sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ 1 pF drives the PMOS above 6 MHz
+xrabp g3p vcmc vss sky130_fd_pr__res_high_po w=1.41 l=107 $ 25 kOhm carries the CMFB level to the gate
+xrabn g3n vcmc vss sky130_fd_pr__res_high_po w=1.41 l=107 $ 25 kOhm carries the CMFB level to the gate
 xmcmp outp vcmc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=2 ad=5.8 as=5.8 pd=41.2 ps=41.2 $ 100 uA, fast common-mode path
 xmcmn outn vcmc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=2 ad=5.8 as=5.8 pd=41.2 ps=41.2 $ 100 uA, fast common-mode path
 
