@@ -353,3 +353,68 @@ def test_post_fails_on_bad_input(tmp_path, script, prefix, fault):
     result = run_post(script, folder)
     assert result.returncode != 0
     assert "pm_deg" not in result.stdout
+
+
+# band-pass local loop
+def band_loop(gain, low, high, extra_poles=()):
+    """A loop closed through two coupling capacitors: s^2 below low, two poles above high."""
+    s = 2j * np.pi * FREQ
+    t = gain * (s / (2 * np.pi * low)) ** 2 / (1 + s / (2 * np.pi * low)) ** 2
+    t = t / (1 + s / (2 * np.pi * high))
+    for pole in extra_poles:
+        t = t / (1 + s / (2 * np.pi * pole))
+    return t
+
+
+def test_band_margin_matches_hand_result():
+    def exact(f):
+        return 10.0 * (1j * f / 1e6) ** 2 / (1 + 1j * f / 1e6) ** 2 / (1 + 1j * f / 1e8) / (1 + 1j * f / 5e8)
+
+    # the rising crossing near 300 kHz sits closer to -180 degrees than the falling one
+    rising = brentq(lambda f: abs(exact(f)) - 1, 1e4, 1e7)
+    expected_f = brentq(lambda f: abs(exact(f)) - 1, 1e8, 1e10)
+    expected_pm = min(180 - abs(math.degrees(np.angle(exact(f)))) for f in (rising, expected_f))
+    figures = margins.band_margin(FREQ, band_loop(10.0, 1e6, 1e8, extra_poles=(5e8,)))
+    print(f"crossing {figures['crossover_hz']:.4g} Hz, margin {figures['pm_deg']:.2f} deg")
+    assert figures["crossover_hz"] == pytest.approx(expected_f, rel=2e-3)
+    assert figures["pm_deg"] == pytest.approx(expected_pm, abs=0.3)
+
+
+def test_band_margin_halves_with_gain():
+    weak = margins.band_margin(FREQ, band_loop(3.0, 1e6, 1e8, (5e8,)))
+    strong = margins.band_margin(FREQ, band_loop(30.0, 1e6, 1e8, (5e8,)))
+    print(f"margins {weak['pm_deg']:.1f} and {strong['pm_deg']:.1f} deg")
+    assert strong["pm_deg"] < weak["pm_deg"] - 10
+
+
+def test_band_margin_takes_the_worse_crossing_in_both_orders():
+    # |T| crosses unity at log f = 5.727 and 8.209 on these knots
+    gain_knots = [(3, -60), (6, 6), (8, 6), (10.3, -60)]
+    low_worse = synthetic(gain_knots, [(3, 180), (6, 150), (7, 0), (8, -60), (10.3, -150)])
+    high_worse = synthetic(gain_knots, [(3, 180), (6, 100), (7, 0), (8, -140), (10.3, -200)])
+    first = margins.band_margin(FREQ, low_worse)["pm_deg"]
+    second = margins.band_margin(FREQ, high_worse)["pm_deg"]
+    print(f"lower crossing worse: {first:.1f} deg, upper crossing worse: {second:.1f} deg")
+    assert first == pytest.approx(180 - (180 - 30 * (60 / 66)), abs=0.5)
+    assert second == pytest.approx(180 - (140 + 60 * (6 / 66)), abs=0.5)
+
+
+def test_band_margin_reads_negative_inside_an_unstable_band():
+    # the phase passes -180 degrees while |T| is above one
+    t = synthetic([(3, -60), (6, 12), (8, 12), (10.3, -60)], [(3, 180), (6, 90), (7.5, -200), (10.3, -300)])
+    figures = margins.band_margin(FREQ, t)
+    print(f"margin {figures['pm_deg']:.1f} deg")
+    assert figures["pm_deg"] < 0
+
+
+def test_band_margin_below_unity_reads_full_margin():
+    t = band_loop(0.5, 1e6, 1e8, (5e8,))
+    figures = margins.band_margin(FREQ, t)
+    print(f"peak {figures['peak_db']:.2f} dB, margin {figures['pm_deg']} deg")
+    assert figures["pm_deg"] == 180.0
+    assert figures["peak_db"] < 0
+
+
+def test_band_margin_refuses_a_reversed_probe():
+    with pytest.raises(MeasurementError):
+        margins.band_margin(FREQ, -band_loop(10.0, 1e6, 1e8, (5e8,)) * 1j)

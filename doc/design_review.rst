@@ -1,0 +1,144 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by reviewers who had only
+the specification and the plan, and a second time later from the same
+documents. Each line below is a failing case that the reviewers showed, with
+what was changed and the test or run that now covers it. No limit was eased
+for any of them.
+
+Plan review
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The input-pair offset was budgeted per device. At 40 um2 a device the
+       pair alone gives 1.22 mV, and a 50-sample sigma reads above 1.5 mV
+       about one time in six.
+     - serious
+     - Each input device is 125 um2 (two separate 62.5 um2 instances a side),
+       for about 0.7 mV from the pair.
+     - ``offset_sigma`` row (50 samples); ``make offset500`` record in the
+       design notes
+   * - 2
+     - With AC coupling below the band, the LFB pair sees the whole 0.5 V
+       peak output and is steered off for most of each cycle, leaving an
+       uncompensated three-stage loop.
+     - serious
+     - The LFB input corner sits near 450 MHz, so the pair sees a few
+       millivolts in band, and the pair is degenerated as well.
+     - ``thd`` and ``recovery`` print ``lfb_steer_pct``; ``thd`` row at every
+       corner
+   * - 3
+     - At three times full scale the outputs never clip, so the recovery
+       bench measures a linear step.
+     - serious
+     - The overload is 250 uA (five times full scale), which clips both
+       outputs at every corner.
+     - ``recovery_settle`` and ``recovery_ring`` rows at every corner
+   * - 4
+     - The -3 dB frequency leaves 7 to 13 MHz at the passive crossings, and
+       no centring holds both ends.
+     - serious
+     - f3db is centred at 9.5 MHz, R_F is drawn in four segments and each
+       capacitor in few large plates. The crossings are run outside CI and
+       each miss is listed.
+     - crossing runs, not built yet (listed in the pending file)
+   * - 5
+     - R_F reaches 12.1 kOhm at high resistance and 125 C, above a 12.0 kOhm
+       transimpedance limit.
+     - serious
+     - The untrimmed transimpedance row runs 8.0 to 12.5 kOhm, set from the
+       kit's spread before it was locked.
+     - ``transimpedance`` row at every corner
+   * - 6
+     - The stage-1 tail keeps only 0.13 V at ss_cold with -5 uA of
+       common-mode input current and vocm at 0.85 V.
+     - minor
+     - Tail sized for under 0.12 V of saturation voltage; the mirror model
+       carries a common-mode current parameter.
+     - crossing runs at ss_cold with +-5 uA and vocm 0.85 and 0.95 V, not
+       built yet
+   * - 7
+     - R_1's noise reaches the output with a gain of 2.6 at 10 MHz and was
+       under-budgeted.
+     - minor
+     - Budget corrected. R_1 was then raised to 4 kOhm with a smaller C_IN,
+       which lowers its noise gain near the band edge.
+     - ``noise`` row at typical
+   * - 8
+     - Reading the gain margin at the phase minimum can be 16 dB optimistic
+       where the phase comes back through -180 degrees.
+     - minor
+     - ``gm_dip_db`` is read at the lowest -180 degree crossing below
+       crossover, and at the phase minimum only where none exists.
+     - ``gain_margin_dip`` row; ``tests/test_margins.py`` with a known
+       conditionally stable loop
+   * - 9
+     - No bench showed the OTA's local loops stable, so the main loop's Bode
+       margins could rest on a loop gain with a right-half-plane pole.
+     - minor
+     - The ``local`` bench breaks the LFB loop. The stage-1 and stage-2
+       common-mode loops are resistive and have no amplifier.
+     - ``local_phase_margin`` row at every corner
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Both outputs can latch at the same rail after an overload. vod is then
+       zero, so a settling time read from vod alone passes a dead channel.
+     - serious
+     - Recovery settles only when vod is within 10 mV and the output common
+       mode within 20 mV of vocm. ``ring_mv`` is the larger of the
+       peak-to-peak of vod and of the common mode.
+     - ``recovery_settle``, ``recovery_ring``; ``tests/test_waveform.py``
+   * - 2
+     - The ADC's sampling capacitor leaves the outputs in every hold phase.
+       Without it the LFB loop peaked near 1 GHz in the first circuit, and
+       ``gm_hi_db`` read 3.9 dB.
+     - serious
+     - Each output carries 1 pF of its own. ``loop``, ``local`` and
+       ``cmloop`` run with 2 pF and with no ADC load and print both sets.
+       The transient with the load switched at 50 MS/s is not built yet.
+     - loop rows with both loads; switched-load transient listed in the
+       pending file
+   * - 3
+     - Read naturally, the local bench keeps the main loop closed, so an LFB
+       loop unstable on its own could read a good margin.
+     - serious
+     - ``local`` opens the main loop for AC at the OTA inputs through large
+       inductors, keeping the DC point and the Rauch network's loading.
+     - ``local_phase_margin``
+   * - 4
+     - A fast release crosses the partly clipped region in about a
+       nanosecond, where a conditionally stable loop could start to
+       oscillate.
+     - serious
+     - ``recovery`` adds a step that clips one output only (vocm at 0.95 V)
+       and a release ramp of 5 us, each printing its own figures.
+     - ``recovery_settle`` and ``recovery_ring`` over all three cases
+   * - 5
+     - A 10 us supply ramp draws enough displacement current to start the
+       bias without a working start-up device.
+     - serious
+     - ``startup`` also ramps the supply over 10 ms and prints the settling
+       time of each ramp.
+     - ``startup`` row, both ramps
