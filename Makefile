@@ -2,21 +2,33 @@
 
 CONFIG := signoff/saddle_sense.toml
 BENCHES := ac loop local cmloop op noise thd recovery startup
+VENV := .venv
+PYTHON := $(VENV)/bin/python
 
-.PHONY: all test ci signoff pending $(BENCHES)
+# The post scripts run as python3, so the project's environment comes first.
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+.PHONY: all test ci signoff pending plots offset500 $(BENCHES)
 
 all: test
 
+# Python environment
+$(PYTHON): requirements.txt
+	@echo "make: building $(VENV)"
+	$(shell command -v python3.11 || command -v python3) -m venv $(VENV)
+	$(VENV)/bin/pip install -q -r requirements.txt
+	@touch $@
+
 # one bench at the typical corner
-$(BENCHES):
+$(BENCHES): $(PYTHON)
 	signoff sim $(CONFIG) $@ --corner tt
 
 # measurement tests
-test:
-	python3 -m pytest -v tests
+test: $(PYTHON)
+	$(PYTHON) -m pytest -v tests
 
-# whole sign-off of every configuration, then the open items
-signoff:
+# whole sign-off of every configuration
+signoff: $(PYTHON)
 	@status=0; for config in signoff/*.toml; do \
 		case $$config in *.limits.toml) continue ;; esac; \
 		echo "make: signoff run $$config"; \
@@ -31,3 +43,14 @@ pending:
 ci: test
 	@status=0; $(MAKE) --no-print-directory signoff || status=1; \
 	$(MAKE) --no-print-directory pending; exit $$status
+
+# offset over 500 mismatch samples, recorded in doc/design_notes.rst
+offset500: $(PYTHON)
+	signoff sim $(CONFIG) op --corner tt --samples 500
+
+# plots for the documents, from the benches' own runs at tt
+plots: $(PYTHON)
+	signoff sim $(CONFIG) ac --corner tt
+	signoff sim $(CONFIG) loop --corner tt
+	signoff sim $(CONFIG) recovery --corner tt
+	$(PYTHON) doc/plots.py

@@ -18,7 +18,9 @@ vdd vdd 0 {vdd}
 
 .control
 ac dec 100 10k 1g
-let z = mag(v(outp) - v(outn))
+let zc = v(outp) - v(outn)
+let z = mag(zc)
+wrdata ac_z.dat zc
 
 * measure Z, corner and peaking
 meas ac zlow find z at=100k > /dev/null

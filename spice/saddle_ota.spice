@@ -36,8 +36,14 @@ xczp v1p g2p sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 100 fF doublet capacitor
 xczn v1n g2n sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 100 fF doublet capacitor
 xrzp g2p v2cm vss sky130_fd_pr__res_high_po w=1.41 l=5.3 $ 1.5 kOhm, doublet pole near 700 MHz
 xrzn g2n v2cm vss sky130_fd_pr__res_high_po w=1.41 l=5.3 $ 1.5 kOhm, doublet pole near 700 MHz
-xr2p v2p v2cm vss sky130_fd_pr__res_high_po w=1.41 l=3.1 $ 1 kOhm keeps the stage 2 pole above 400 MHz
-xr2n v2n v2cm vss sky130_fd_pr__res_high_po w=1.41 l=3.1 $ 1 kOhm keeps the stage 2 pole above 400 MHz
+* Stage 2 sees 13 kOhm in band and 1 kOhm above 30 MHz. The lag gives the
+* loop its extra in-band gain and leaves crossover as it was.
+xr2p v2p m2p vss sky130_fd_pr__res_high_po w=1.41 l=3.1 $ 1 kOhm keeps the stage 2 pole above 400 MHz
+xr2n v2n m2n vss sky130_fd_pr__res_high_po w=1.41 l=3.1 $ 1 kOhm keeps the stage 2 pole above 400 MHz
+xr2bp m2p v2cm vss sky130_fd_pr__res_high_po w=1.41 l=50.9 $ 12 kOhm, in-band gain
+xr2bn m2n v2cm vss sky130_fd_pr__res_high_po w=1.41 l=50.9 $ 12 kOhm, in-band gain
+xc2xp m2p v2cm sky130_fd_pr__cap_mim_m3_1 w=51.3 l=51.3 $ 5.3 pF, lag pole near 2.5 MHz
+xc2xn m2n v2cm sky130_fd_pr__cap_mim_m3_1 w=51.3 l=51.3 $ 5.3 pF, lag pole near 2.5 MHz
 
 * stage 3, class AB
 * The NMOS mirrors stage 2 at 3.5 times, so it sets the quiescent current.

@@ -18,15 +18,15 @@ xrfn4 rfn3 outp vss sky130_fd_pr__res_high_po w=1.41 l=9.65
 xr1p inp vgp vss sky130_fd_pr__res_high_po w=1.41 l=16.16
 xr1n inn vgn vss sky130_fd_pr__res_high_po w=1.41 l=16.16
 
-* feedback capacitors, 1.75 pF a side in two plates for Q = 0.71
-xcfp1 outn vgp sky130_fd_pr__cap_mim_m3_1 w=30.35 l=14.19
-xcfp2 outn vgp sky130_fd_pr__cap_mim_m3_1 w=30.35 l=14.19
-xcfn1 outp vgn sky130_fd_pr__cap_mim_m3_1 w=30.35 l=14.19
-xcfn2 outp vgn sky130_fd_pr__cap_mim_m3_1 w=30.35 l=14.19
+* feedback capacitors, 1.7 pF a side in two plates for Q = 0.71
+xcfp1 outn vgp sky130_fd_pr__cap_mim_m3_1 w=30.35 l=13.83
+xcfp2 outn vgp sky130_fd_pr__cap_mim_m3_1 w=30.35 l=13.83
+xcfn1 outp vgn sky130_fd_pr__cap_mim_m3_1 w=30.35 l=13.83
+xcfn2 outp vgn sky130_fd_pr__cap_mim_m3_1 w=30.35 l=13.83
 
-* input capacitor, 0.65 pF across the inputs (1.3 pF a side differentially)
+* input capacitor, 0.63 pF across the inputs (1.27 pF a side differentially)
 * The mirror supplies the common-mode capacitance, so one differential plate is enough.
-xcin inp inn sky130_fd_pr__cap_mim_m3_1 w=17.88 l=17.88
+xcin inp inn sky130_fd_pr__cap_mim_m3_1 w=17.65 l=17.65
 
 * estimated wire loads of the long feedback routes
 cwop outp vss 20f
