@@ -1,0 +1,158 @@
+Design notes
+============
+
+These notes keep each design failure met while the channel was brought up on
+transistors at the typical corner, with its cause and its fix. Figures are
+from ``signoff sim`` runs of the named bench on the schematic netlists, unless
+a note says otherwise.
+
+How the loop works
+------------------
+
+The OTA has three gain stages. Stage 1 is the nfet_01v8_lvt pair with PMOS
+loads whose gates sit at the midpoint of two 80 kOhm resistors, so the loads
+are diodes in common mode. Stage 2 is a PMOS common-source stage whose NMOS
+load joins the signal through the doublet capacitor C_Z above about 700 MHz.
+Its load resistors are 1 kOhm in series with 12 kOhm, and the 12 kOhm is
+bypassed by 5.3 pF, so the stage has 13 kOhm of load in band and 1 kOhm above
+about 30 MHz. Stage 3 is an NMOS mirror of stage 2 with an AC-coupled PMOS
+(quasi-floating gate), so the mirror sets the quiescent current and the PMOS
+pushes above 6 MHz.
+
+The LFB stage senses the outputs through 0.4 pF and 650 Ohm (a 450 MHz
+corner), and its degenerated pair drives 1 kOhm loads that couple into the
+stage-1 outputs through 5 pF. Above about 30 MHz the stage-1 outputs are held
+to about 1 kOhm through C_FF, so near crossover the OTA behaves as a flat gain
+into the class-AB transconductance and the output capacitance. In band the
+stage-1 output and the output node give two poles and the stage-2 lag gives a
+third, so the phase of the loop dips below -180 degrees near 5 MHz (at tt with
+the 2 pF load) before the lag zero and the LFB coupling bring it back. This is
+the conditionally stable loop: 35 to 45 dB of loop gain at the dip and about
+70 degrees of phase margin at a 90 to 130 MHz crossover.
+
+The LFB loop itself stays near or below unity gain (its ``local`` bench peaks
+between -5 and +0.4 dB over the corners), so it cannot oscillate on its own.
+Where it never reaches unity, the ``local`` bench prints 180 degrees as its
+margin.
+
+Failures and fixes
+------------------
+
+Output common mode at 0.72 V in the first cut
+   Stage 2 carried about 180 uA instead of 100 uA, because its short-channel
+   PMOS mirrored the long-channel stage-1 load with more current than the
+   width ratio gave. The stage-3 NMOS, a mirror of stage 2, then sank more
+   than the CMFB could source. Stage 2 was narrowed and the stage-3 ratio cut
+   to 2.5.
+
+Loop gain of 46 dB and 10.9 dB at 10 MHz
+   Stage 1 had 1.1 mS and stage 2 a gain of 0.4, because the PMOS stage-1
+   loads ran at 0.34 V of overdrive and the stage-2 PMOS copied it. The
+   stage-1 current went to 320 uA and the loads were widened. The stage-2 lag
+   network later added about 20 dB in band.
+
+Gain margin of 3.9 dB without the ADC load
+   With the 2 pF ADC load gone in its hold phase, the LFB loop peaked near
+   1 GHz and the main loop came back to -4.6 dB there. Each output now carries
+   1 pF of MIM capacitance of its own, and ``gm_hi_db`` reads 10.8 dB or more
+   without the ADC load at every corner.
+
+Common-mode error of 40 mV
+   The CMFB was first a diode-loaded pair with a gain near one, so the common
+   mode moved by tens of millivolts with the stage-3 current ratio. Cross-
+   coupled devices at 0.6 of the diode width raised the gain by about 2.5, and
+   the unit widths were matched to the output devices. The error is under
+   10 mV at the three corners.
+
+Why the CMFB is wideband and low-gain
+   A high-gain CMFB acting only through the 25 kOhm and 1 pF gate network of
+   the output PMOS would put two poles below 10 MHz in the common-mode loop,
+   together with the output node, which the feedback network loads to about
+   7 kOhm. The CMFB output therefore is the gate of a diode-connected PMOS
+   unit, copied directly by a 100 uA device at each output and, through the
+   gate network, by the main output PMOS. The common-mode loop crosses at 20
+   to 60 MHz with 61 degrees or more.
+
+Output noise of 180 uVrms
+   R_1's noise rises near the band edge through the (1 + s R_F C_IN) shaping,
+   the LFB gate resistors added 67 uVrms, and the input pair at W/L = 40 added
+   89 uVrms. R_1 went to 4 kOhm with C_IN at 0.63 pF across the inputs, the
+   LFB gate resistors to 650 Ohm with 0.4 pF coupling, and the input pair to
+   W/L = 80 at the same area. The ``noise`` bench reads 124 uVrms.
+
+Common-mode ringing after an overload
+   After the 250 uA overload the output common mode rang near 4 MHz for about
+   1 us, and ``recovery`` read 756 ns at ss_cold. The stage-1 loads sensed
+   their common mode through 120 kOhm into 2.6 pF of gate, which behaves as an
+   inductance and resonated with the 10 pF that C_FF puts on the stage-1
+   outputs in common mode. The loads were cut to 80 um by 1 um and the sense
+   resistors to 80 kOhm, and the worst settling is 344 ns.
+
+No phase dip below -180 degrees
+   With a wideband stage 2 the in-band phase only reached -148 degrees. Longer
+   output devices were tried for a lower output pole, but the feedback network
+   holds the output resistance near 7 kOhm, so the dip moved by one degree and
+   the phase margin fell by 10 degrees. The stage-2 lag network (above) gave
+   the dip instead, at a cost of about 8 degrees of phase margin.
+
+-3 dB frequency of 10.3 MHz with the first network
+   The finite loop gain and the input-pair capacitance moved the corner above
+   the ideal 9.7 MHz. The capacitors were scaled until the ``ac`` bench read
+   9.57 MHz at tt, 7.63 MHz at ss_cold and 12.11 MHz at ff_hot.
+
+Bias current low on the first pass
+   The beta multiplier runs in moderate inversion, so the square-law estimate
+   of the resistor gave 7.9 uA instead of 10 uA. The resistor length was set
+   in simulation (36 um).
+
+Bias without a working start-up
+   With the start-up device removed, the 10 us ramp left the loop at 8 pA and
+   the 10 ms ramp started only from leakage, 1.3 ms after the ramp ended. The
+   start-up gate is held by a static long-channel keeper, not a capacitor, so
+   it works at any ramp rate, and it draws 0.5 uA once the bias runs.
+
+Start-up keeper in an invalid model bin
+   The bias start-up keeper was a pfet_01v8 of 0.42 um by 20 um. At ss and
+   -40 C that size falls in a bin with a negative channel-length modulation
+   parameter, which ngspice refuses when it checks models and accepts
+   silently when it does not. The keeper is 0.5 um by 20 um, and
+   ``tests/test_model_bins.py`` finds the operating point of the whole channel
+   at each corner with the model checks on.
+
+CMFB tail out of saturation at ss_cold
+   With standard-threshold devices and vocm at 0.85 V, the CMFB tail had 0.10 V
+   against 0.145 V of saturation voltage. The pair and loads are low-threshold
+   devices.
+
+Measurement failures
+--------------------
+
+Reversed probes
+   A negated return ratio read as about 225 degrees of margin. The phase is now
+   anchored to the low-frequency slope of the gain, and a first point more than
+   90 degrees away is refused. The first ``local`` deck injected its current on
+   the wrong side of the probe and was refused this way.
+
+Peaking read a hair below zero
+   The maximum of the transimpedance can land on the 100 kHz point itself, and
+   ``peaking_db`` read -1e-5 dB, which a maximum-only limit treats as a
+   suspicious negative figure. It reads zero where the maximum is at 100 kHz.
+
+One-output clipping case that clipped neither output
+   A purely differential drive moves both outputs symmetrically about vocm, so
+   125 uA clipped neither output. The case now sets vocm to 0.95 V and asks for
+   a half swing of vdd - 0.95 V, which clips the upper output alone at each
+   corner.
+
+Extra figures from ``meas`` and ``print``
+   Their output lines were read as figures. The decks send ``meas`` output to
+   /dev/null and print only their figures.
+
+Offset over 500 samples
+-----------------------
+
+``make offset500`` runs the ``op`` bench over 500 fixed-seed mismatch samples
+at tt. On the current schematic it gives a sigma of 1.08 mV (limit 1.5 mV),
+against 0.92 mV over the 50 samples of CI. The stretch limit of 0.8 mV is
+missed. About 0.72 mV comes from the input pair, and most of the rest from the
+stage-1 loads and the R_F mismatch with the mirror's DC current.
