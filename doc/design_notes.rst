@@ -25,10 +25,13 @@ stage-1 outputs through 5 pF. Above about 30 MHz the stage-1 outputs are held
 to about 1 kOhm through C_FF, so near crossover the OTA behaves as a flat gain
 into the class-AB transconductance and the output capacitance. In band the
 stage-1 output and the output node give two poles and the stage-2 lag gives a
-third, so the phase of the loop dips below -180 degrees near 5 MHz (at tt with
-the 2 pF load) before the lag zero and the LFB coupling bring it back. This is
-the conditionally stable loop: 35 to 45 dB of loop gain at the dip and about
-70 degrees of phase margin at a 90 to 130 MHz crossover.
+third, so the phase of the loop dips below -180 degrees near 5 MHz before the
+lag zero and the LFB coupling bring it back. This is the conditionally stable
+loop, with 35 to 45 dB of loop gain at the dip and 56 to 78 degrees of phase
+margin at a 80 to 140 MHz crossover over the three corners. With the 2 pF load
+the dip reaches -181.6 degrees at tt and -180.2 degrees at ss_cold, and it
+stops at -179.9 degrees at ff_hot. Without the ADC load it stops between -172
+and -176 degrees.
 
 The LFB loop itself stays near or below unity gain (its ``local`` bench peaks
 between -5 and +0.4 dB over the corners), so it cannot oscillate on its own.

@@ -141,4 +141,4 @@ Second review
      - serious
      - ``startup`` also ramps the supply over 10 ms and prints the settling
        time of each ramp.
-     - ``startup`` row, both ramps
+     - ``startup`` row, both ramps; planted fault ``startup_gate_on_nbias``
