@@ -1,6 +1,8 @@
 """Loop gain and stability margins from injection data."""
 
 import math
+import os
+import sys
 
 import numpy as np
 
@@ -239,3 +241,37 @@ def band_margin(freq, t):
         pm = min(pm, -max(inside))
 
     return {"crossover_hz": unity[-1][0], "pm_deg": pm, "peak_db": float(gain.max())}
+
+
+LOADS = ("2p", "0p")
+
+
+def post(bench, measure, report):
+    """Body of a loop bench's post script: every load read, then printed.
+
+    The deck writes BENCH_LOAD.dat in $SIGNOFF_DIR for each ADC load. measure
+    turns (freq, T) into figures, and report prints one load's figures.
+    Nothing is printed unless every load was measured.
+    """
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print(f"post_{bench}: SIGNOFF_DIR is not set", file=sys.stderr)
+        return 1
+
+    # measure every load before printing any
+    results = []
+    try:
+        for load in LOADS:
+            name = f"{bench}_{load}.dat"
+            print(f"post_{bench}: reading {name}", file=sys.stderr)
+            freq, v1, i1, v2, i2 = read_injection(os.path.join(folder, name))
+            results.append((load, measure(freq, tian_return_ratio(v1, i1, v2, i2))))
+    except MeasurementError as error:
+        print(f"post_{bench}: {error}", file=sys.stderr)
+        return 1
+
+    # print one set a load
+    for load, figures in results:
+        print(f"load {load}")
+        report(figures)
+    return 0

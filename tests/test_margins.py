@@ -339,7 +339,8 @@ def test_post_prints_each_load(tmp_path, script, prefix):
             assert sum(line.startswith(f"{name} = ") for line in lines) == 2
 
 
-@pytest.mark.parametrize("script, prefix", [("post_loop.py", "loop"), ("post_cmloop.py", "cmloop")])
+@pytest.mark.parametrize("script, prefix", [("post_loop.py", "loop"), ("post_cmloop.py", "cmloop"),
+                                            ("post_local.py", "local")])
 @pytest.mark.parametrize("fault", ["missing", "garbled", "no folder"])
 def test_post_fails_on_bad_input(tmp_path, script, prefix, fault):
     fill_folder(tmp_path, prefix, {"2p": 1e9, "0p": 2e9})
@@ -352,7 +353,7 @@ def test_post_fails_on_bad_input(tmp_path, script, prefix, fault):
         folder = None
     result = run_post(script, folder)
     assert result.returncode != 0
-    assert "pm_deg" not in result.stdout
+    assert "pm_" not in result.stdout
 
 
 # band-pass local loop
