@@ -1,7 +1,7 @@
 # saddle-sense: benches, tests and sign-off
 
 CONFIG := signoff/saddle_sense.toml
-BENCHES := ac loop local cmloop op noise thd recovery startup
+BENCHES := ac loop local cmloop op noise thd recovery startup sampling
 VENV := .venv
 PYTHON := $(VENV)/bin/python
 

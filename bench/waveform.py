@@ -163,3 +163,12 @@ def _unique(time, value):
     # ngspice repeats a time point at some breakpoints
     keep = np.concatenate(([True], np.diff(time) > 0))
     return time[keep], value[keep]
+
+
+def falling_edges(time, value, level):
+    """Times where value falls through level, interpolated."""
+    above = value >= level
+    index = np.nonzero(above[:-1] & ~above[1:])[0]
+    fraction = (value[index] - level) / (value[index] - value[index + 1])
+    return time[index] + fraction * (time[index + 1] - time[index])
+

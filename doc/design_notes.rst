@@ -73,8 +73,8 @@ Why the CMFB is wideband and low-gain
    together with the output node, which the feedback network loads to about
    7 kOhm. The CMFB output therefore is the gate of a diode-connected PMOS
    unit, copied directly by a 100 uA device at each output and, through the
-   gate network, by the main output PMOS. The common-mode loop crosses at 20
-   to 60 MHz with 61 degrees or more.
+   gate network, by the main output PMOS. The common-mode loop crosses at 12
+   to 43 MHz with 61 degrees or more.
 
 Output noise of 180 uVrms
    R_1's noise rises near the band edge through the (1 + s R_F C_IN) shaping,
@@ -126,6 +126,17 @@ CMFB tail out of saturation at ss_cold
    With standard-threshold devices and vocm at 0.85 V, the CMFB tail had 0.10 V
    against 0.145 V of saturation voltage. The pair and loads are low-threshold
    devices.
+
+ADC kickback
+   The ``sampling`` bench connects a 2 pF capacitor, reset to 0.9 V, to each
+   output for 10 ns of every 20 ns. Each connection pulls vod down by about
+   240 mV, and the loop brings it back with one overshoot of about 35 mV. The
+   response repeats exactly from period to period, so nothing oscillates, and
+   ``sampling_ring`` reads a few microvolts. At the end of each track phase
+   vod is still 7 to 22 mV from its unswitched value (15 mV at tt). No limit
+   of the specification covers this. A variant with C_FF cut to about 20 fF, whose
+   loop has a negative phase margin, reads 368 mV of ring, so the row does
+   catch an oscillation.
 
 Measurement failures
 --------------------

@@ -117,9 +117,10 @@ Second review
      - serious
      - Each output carries 1 pF of its own. ``loop``, ``local`` and
        ``cmloop`` run with 2 pF and with no ADC load and print both sets.
-       The transient with the load switched at 50 MS/s is not built yet.
-     - loop rows with both loads; switched-load transient listed in the
-       pending file
+       The ``sampling`` bench switches the 2 pF at 50 MS/s, resetting it in
+       each hold phase, and the response must repeat from period to period.
+     - loop rows with both loads; ``sampling_ring`` row of the project's own
+       configuration
    * - 3
      - Read naturally, the local bench keeps the main loop closed, so an LFB
        loop unstable on its own could read a good margin.

@@ -233,3 +233,60 @@ def test_post_thd_reads_known_distortion(tmp_path):
     assert result.returncode == 0, result.stderr
     assert figures(result.stdout, "thd_dbc") == pytest.approx([-60.0], abs=0.02)
     assert figures(result.stdout, "vod_pp_v") == pytest.approx([1.0], abs=2e-3)
+
+
+# switched ADC load
+
+def test_falling_edges_of_a_known_clock():
+    time = np.linspace(0, 100e-9, 10001)
+    clock = (np.sin(2 * np.pi * 50e6 * time) + 1) / 2
+    edges = waveform.falling_edges(time, clock, 0.5)
+    print(f"falling edges at {edges * 1e9} ns")
+    assert edges == pytest.approx([10e-9, 30e-9, 50e-9, 70e-9, 90e-9], abs=1e-12)
+    assert len(waveform.falling_edges(time, 1 - clock, 0.5)) == 5
+
+
+def write_sampling(directory, wobble):
+    """A kick at each track start that repeats, plus a wobble the clock does not lock."""
+    time = 0.95e-6 + uneven_time(0.65e-6, 0.05e-9)
+    clock = np.where((time > 1e-6) & (((time - 1e-6) % 20e-9) < 10e-9), 1.0, 0.0)
+    since = np.where(time > 1e-6, (time - 1e-6) % 20e-9, 1.0)
+    kick = np.where(time > 1e-6, -0.2 * np.exp(-since / 2e-9), 0.0)
+    vod = 0.5 + kick + wobble * np.sin(2 * np.pi * 37e6 * time)
+    write_table(directory / "sampling.dat", {"time": time, "v(outp)": 0.9 + vod / 2,
+                                             "v(outn)": 0.9 - vod / 2, "v(clk)": clock})
+
+
+def test_post_sampling_repeating_kick_reads_no_ring(tmp_path):
+    write_sampling(tmp_path, 0.0)
+    result = run_post("post_sampling.py", tmp_path)
+    assert result.returncode == 0, result.stderr
+    print(result.stdout)
+    assert figures(result.stdout, "ring_mv") == pytest.approx([0.0], abs=0.05)
+    # 10 ns into the 2 ns decay: 200 mV e^-5
+    assert figures(result.stdout, "track_err_mv") == pytest.approx([200 * math.exp(-5)], rel=0.02)
+
+
+def test_post_sampling_reads_an_unlocked_wobble(tmp_path):
+    write_sampling(tmp_path, 5e-3)
+    result = run_post("post_sampling.py", tmp_path)
+    assert result.returncode == 0, result.stderr
+    ring = figures(result.stdout, "ring_mv")
+    print(f"ring {ring} mV for a 10 mV peak-to-peak wobble")
+    assert len(ring) == 1 and 5.0 < ring[0] <= 10.0
+
+
+@pytest.mark.parametrize("fault", ["missing", "garbled", "too short"])
+def test_post_sampling_fails_on_bad_input(tmp_path, fault):
+    write_sampling(tmp_path, 0.0)
+    path = tmp_path / "sampling.dat"
+    if fault == "missing":
+        path.unlink()
+    elif fault == "garbled":
+        path.write_text((CASES / "waveform_garbled.dat").read_text())
+    else:
+        lines = path.read_text().splitlines()
+        path.write_text("\n".join(lines[:len(lines) // 4]) + "\n")
+    result = run_post("post_sampling.py", tmp_path)
+    assert result.returncode != 0
+    assert "=" not in result.stdout
