@@ -19,7 +19,7 @@ about 30 MHz. Stage 3 is an NMOS mirror of stage 2 with an AC-coupled PMOS
 (quasi-floating gate), so the mirror sets the quiescent current and the PMOS
 pushes above 6 MHz.
 
-The LFB stage senses the outputs through 0.4 pF and 650 Ohm (a 450 MHz
+The LFB stage senses the outputs through 0.4 pF and 650 Ohm (a 500 MHz
 corner), and its degenerated pair drives 1 kOhm loads that couple into the
 stage-1 outputs through 5 pF. Above about 30 MHz the stage-1 outputs are held
 to about 1 kOhm through C_FF, so near crossover the OTA behaves as a flat gain
@@ -112,7 +112,7 @@ Bias without a working start-up
    With the start-up device removed, the 10 us ramp left the loop at 8 pA and
    the 10 ms ramp started only from leakage, 1.3 ms after the ramp ended. The
    start-up gate is held by a static long-channel keeper, not a capacitor, so
-   it works at any ramp rate, and it draws 0.5 uA once the bias runs.
+   it works at any ramp rate, and it draws 0.6 uA once the bias runs.
 
 Start-up keeper in an invalid model bin
    The bias start-up keeper was a pfet_01v8 of 0.42 um by 20 um. At ss and

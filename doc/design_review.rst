@@ -33,7 +33,7 @@ Plan review
        peak output and is steered off for most of each cycle, leaving an
        uncompensated three-stage loop.
      - serious
-     - The LFB input corner sits near 450 MHz, so the pair sees a few
+     - The LFB input corner sits near 500 MHz, so the pair sees a few
        millivolts in band, and the pair is degenerated as well.
      - ``thd`` and ``recovery`` print ``lfb_steer_pct``; ``thd`` row at every
        corner

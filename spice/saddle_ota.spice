@@ -46,13 +46,13 @@ xc2xp m2p v2cm sky130_fd_pr__cap_mim_m3_1 w=51.3 l=51.3 $ 5.3 pF, lag pole near 
 xc2xn m2n v2cm sky130_fd_pr__cap_mim_m3_1 w=51.3 l=51.3 $ 5.3 pF, lag pole near 2.5 MHz
 
 * stage 3, class AB
-* The NMOS mirrors stage 2 at 3.5 times, so it sets the quiescent current.
+* The NMOS mirrors stage 2 at 2.5 times, so it sets the quiescent current.
 xmn3p outp v2p vss vss sky130_fd_pr__nfet_01v8_lvt w=25 l=0.5 nf=5 ad=7.25 as=7.25 pd=52.9 ps=52.9 $ 300 uA, 2.5 times xmn2
 xmn3n outn v2n vss vss sky130_fd_pr__nfet_01v8_lvt w=25 l=0.5 nf=5 ad=7.25 as=7.25 pd=52.9 ps=52.9 $ 300 uA, 2.5 times xmn2
 xmp3p outp g3p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=0.5 nf=5 ad=14.5 as=14.5 pd=103 ps=103 $ 250 uA, 12.5 CMFB units
 xmp3n outn g3n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=0.5 nf=5 ad=14.5 as=14.5 pd=103 ps=103 $ 250 uA, 12.5 CMFB units
-xcabp v2p g3p sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ 1 pF drives the PMOS above 6 MHz
-xcabn v2n g3n sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ 1 pF drives the PMOS above 6 MHz
+xcabp v2p g3p sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ 1 pF drives the PMOS above about 5 MHz
+xcabn v2n g3n sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ 1 pF drives the PMOS above about 5 MHz
 xrabp g3p vcmc vss sky130_fd_pr__res_high_po w=1.41 l=107 $ 25 kOhm carries the CMFB level to the gate
 xrabn g3n vcmc vss sky130_fd_pr__res_high_po w=1.41 l=107 $ 25 kOhm carries the CMFB level to the gate
 xmcmp outp vcmc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=2 ad=5.8 as=5.8 pd=41.2 ps=41.2 $ 100 uA, fast common-mode path
@@ -75,7 +75,7 @@ cwon outn vss 20f
 * LFB stage: high-Gm transconductor from the outputs back to stage 1
 .subckt saddle_ota_lfb outp outn v1p v1n nbias vdd vss
 
-* input coupling, corner near 450 MHz keeps the pair linear in band
+* input coupling, corner near 500 MHz keeps the pair linear in band
 xcbp outp bp sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ 400 fF
 xcbn outn bn sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ 400 fF
 xrbp bp vbl vss sky130_fd_pr__res_high_po w=2.85 l=4.5 $ 650 Ohm, low noise at the LFB gate

@@ -18,7 +18,7 @@ saddle-sense is a current-input, second-order Rauch low-pass filter for the indu
                                               ^---------- outp, outn --------+
 ```
 
-The OTA is a fully differential three-stage amplifier with active-feedback compensation. A high-Gm local-feedback (LFB) stage senses the outputs through a 450 MHz coupling network and feeds the stage-1 outputs through an RC, stage 2 carries a pole-zero doublet and an in-band lag network, and a class-AB stage drives the outputs. The loop is conditionally stable: its phase dips below -180 degrees near 5 MHz with about 35 dB of loop gain, and recovers to about 70 degrees of phase margin at a 90 to 130 MHz crossover. The design is described in `doc/design_notes.rst`.
+The OTA is a fully differential three-stage amplifier with active-feedback compensation. A high-Gm local-feedback (LFB) stage senses the outputs through a 500 MHz coupling network and feeds the stage-1 outputs through an RC, stage 2 carries a pole-zero doublet and an in-band lag network, and a class-AB stage drives the outputs. The loop is conditionally stable: its phase dips below -180 degrees near 5 MHz with about 35 dB of loop gain, and recovers to 64 to 75 degrees of phase margin at tt (56 degrees at worst over the corners) at a 90 to 130 MHz crossover. The design is described in `doc/design_notes.rst`.
 
 ## Results
 
