@@ -9,7 +9,6 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from waveform import WaveformError, falling_edges, read_table
 
-PERIOD = 20e-9
 HOLD = 10e-9
 LAST = 10
 SWITCHING_STARTS = 1e-6

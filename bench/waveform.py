@@ -171,4 +171,3 @@ def falling_edges(time, value, level):
     index = np.nonzero(above[:-1] & ~above[1:])[0]
     fraction = (value[index] - level) / (value[index] - value[index + 1])
     return time[index] + fraction * (time[index + 1] - time[index])
-
