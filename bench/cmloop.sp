@@ -13,7 +13,7 @@ xmirror drive inp inn 0 saddle_mirror
 
 * channel blocks
 xrauch inp inn vgp vgn outp outn 0 saddle_rauch
-xota vgp vgn outp outn vcmc_ota ibota vdd 0 saddle_ota
+xota vgp vgn outp outn outp outn vcmc_ota ibota vdd 0 saddle_ota
 xcmfb outp outn vocm vcmc_cmfb ibcmfb vdd 0 saddle_cmfb
 xbias ibota ibcmfb vdd 0 saddle_bias
 

@@ -11,11 +11,9 @@ rvocm vocm_src vocm 1k
 vdrive drive 0 dc 0
 xmirror drive inp inn 0 saddle_mirror
 
-* channel blocks, with the OTA split at its LFB stage
-.include $ROOT/spice/saddle_ota.spice
+* channel blocks, with the LFB inputs apart from the outputs
 xrauch inp inn gp_net gn_net outp outn 0 saddle_rauch
-xcore gp_ota gn_ota outp outn v1p v1n vcmc ibota vdd 0 saddle_ota_core
-xlfb sensep sensen v1p v1n ibota vdd 0 saddle_ota_lfb
+xota gp_ota gn_ota outp outn sensep sensen vcmc ibota vdd 0 saddle_ota
 xcmfb outp outn vocm vcmc ibcmfb vdd 0 saddle_cmfb
 xbias ibota ibcmfb vdd 0 saddle_bias
 

@@ -13,7 +13,7 @@ xmirror drive inp inn 0 saddle_mirror
 
 * channel blocks
 xrauch inp inn gp_net gn_net outp outn 0 saddle_rauch
-xota gp_ota gn_ota outp outn vcmc ibota vdd 0 saddle_ota
+xota gp_ota gn_ota outp outn outp outn vcmc ibota vdd 0 saddle_ota
 xcmfb outp outn vocm vcmc ibcmfb vdd 0 saddle_cmfb
 xbias ibota ibcmfb vdd 0 saddle_bias
 

@@ -26,7 +26,7 @@ vocmref vocmref 0 {vocm_ref}
 rvocm vocmref vocm 1k
 vdd vdd 0 {vdd}
 
-.save v(outp) v(outn) v(vocm) v(drive) v(xdut.xota.xlfb.lsp) v(xdut.xota.xlfb.lsn)
+.save v(outp) v(outn) v(vocm) v(drive) v(xdut.xota.lsp) v(xdut.xota.lsn)
 
 .control
 set wr_singlescale
@@ -36,7 +36,7 @@ option numdgt=12
 * overload five times full scale
 tran 1n 6.1u
 wrdata recovery_both.dat v(outp) v(outn) v(vocm) v(drive)
-let lfb_steer_pct = 100 * vecmax(abs(v(xdut.xota.xlfb.lsp) - v(xdut.xota.xlfb.lsn))) / lfb_vfull
+let lfb_steer_pct = 100 * vecmax(abs(v(xdut.xota.lsp) - v(xdut.xota.lsn))) / lfb_vfull
 echo "lfb_steer_pct = $&lfb_steer_pct"
 
 * clip one output only
@@ -48,7 +48,7 @@ alterparam full=0
 reset
 tran 1n 6.1u
 wrdata recovery_one.dat v(outp) v(outn) v(vocm) v(drive)
-let lfb_steer_pct = 100 * vecmax(abs(v(xdut.xota.xlfb.lsp) - v(xdut.xota.xlfb.lsn))) / lfb_vfull
+let lfb_steer_pct = 100 * vecmax(abs(v(xdut.xota.lsp) - v(xdut.xota.lsn))) / lfb_vfull
 echo "lfb_steer_pct = $&lfb_steer_pct"
 
 * release five times full scale over 5 us
@@ -58,7 +58,7 @@ alterparam fall=5u
 reset
 tran 1n 11.1u
 wrdata recovery_ramp.dat v(outp) v(outn) v(vocm) v(drive)
-let lfb_steer_pct = 100 * vecmax(abs(v(xdut.xota.xlfb.lsp) - v(xdut.xota.xlfb.lsn))) / lfb_vfull
+let lfb_steer_pct = 100 * vecmax(abs(v(xdut.xota.lsp) - v(xdut.xota.lsn))) / lfb_vfull
 echo "lfb_steer_pct = $&lfb_steer_pct"
 .endc
 .end

@@ -23,7 +23,7 @@ vclean clean 0 sin(0 0.5 1meg)
 rclean clean cleanout 10k
 cclean cleanout 0 10p
 
-.save v(outp) v(outn) v(cleanout) v(xdut.xota.xlfb.lsp) v(xdut.xota.xlfb.lsn)
+.save v(outp) v(outn) v(cleanout) v(xdut.xota.lsp) v(xdut.xota.lsn)
 
 .control
 set wr_singlescale
@@ -44,7 +44,7 @@ tran 0.5n 8u 2.5u 1n
 wrdata thd.dat v(outp) v(outn) v(cleanout)
 
 * report tail steering of the LFB pair
-let steer = vecmax(abs(v(xdut.xota.xlfb.lsp) - v(xdut.xota.xlfb.lsn)))
+let steer = vecmax(abs(v(xdut.xota.lsp) - v(xdut.xota.lsn)))
 let lfb_steer_pct = 100 * steer / lfb_vfull
 echo "lfb_steer_pct = $&lfb_steer_pct"
 .endc

@@ -1,18 +1,12 @@
 * saddle-sense OTA
-.subckt saddle_ota vgp vgn outp outn vcmc ibias vdd vss
-xcore vgp vgn outp outn v1p v1n vcmc ibias vdd vss saddle_ota_core
-xlfb outp outn v1p v1n ibias vdd vss saddle_ota_lfb
-.ends saddle_ota
-
-* stages 1 to 3 with the bias mirror
-.subckt saddle_ota_core vgp vgn outp outn v1p v1n vcmc nbias vdd vss
+.subckt saddle_ota vgp vgn outp outn sensep sensen vcmc ibias vdd vss
 
 * bias reference, 20 uA in
-xmb0 nbias nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 nf=2 ad=4.64 as=4.64 pd=33.2 ps=33.2 $ two 10 uA units
-cwb nbias vss 20f $ estimated wire load
+xmb0 ibias ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 nf=2 ad=4.64 as=4.64 pd=33.2 ps=33.2 $ two 10 uA units
+cwb ibias vss 20f $ estimated wire load
 
 * stage 1 tail, 320 uA
-xmt1 tail1 nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=256 l=1 nf=32 ad=74.2 as=74.2 pd=531 ps=531 $ 32 units, vdsat under 0.12 V
+xmt1 tail1 ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=256 l=1 nf=32 ad=74.2 as=74.2 pd=531 ps=531 $ 32 units, vdsat under 0.12 V
 
 * stage 1 input pair, two instances a side for a common centroid
 * Each side is 100 um x 1.25 um (125 um2), so the pair has about 0.7 mV of offset sigma.
@@ -70,14 +64,14 @@ cw2p v2p vss 5f
 cw2n v2n vss 5f
 cwop outp vss 20f
 cwon outn vss 20f
-.ends saddle_ota_core
 
-* LFB stage: high-Gm transconductor from the outputs back to stage 1
-.subckt saddle_ota_lfb outp outn v1p v1n nbias vdd vss
+* LFB stage, high-Gm transconductor from the outputs back to stage 1
+* The channel ties sensep and sensen to the outputs outside the cell, so a
+* bench can open the LFB loop around the drawn OTA.
 
 * input coupling, corner near 500 MHz keeps the pair linear in band
-xcbp outp bp sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ 400 fF
-xcbn outn bn sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ 400 fF
+xcbp sensep bp sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ 400 fF
+xcbn sensen bn sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ 400 fF
 xrbp bp vbl vss sky130_fd_pr__res_high_po w=2.85 l=4.5 $ 650 Ohm, low noise at the LFB gate
 xrbn bn vbl vss sky130_fd_pr__res_high_po w=2.85 l=4.5 $ 650 Ohm, low noise at the LFB gate
 
@@ -90,8 +84,8 @@ xrbl2 vbl vss vss sky130_fd_pr__res_high_po w=1.41 l=237 $ 55 kOhm
 xmlp fp bp lsp vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 nf=3 ad=8.7 as=8.7 pd=61.7 ps=61.7 $ high gm at 300 uA
 xmln fn bn lsn vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 nf=3 ad=8.7 as=8.7 pd=61.7 ps=61.7 $ high gm at 300 uA
 xrdeg lsp lsn vss sky130_fd_pr__res_high_po w=2.85 l=0.5 $ 200 Ohm degeneration
-xmltp lsp nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=240 l=1 nf=30 ad=69.6 as=69.6 pd=497 ps=497 $ 30 units, 300 uA
-xmltn lsn nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=240 l=1 nf=30 ad=69.6 as=69.6 pd=497 ps=497 $ 30 units, 300 uA
+xmltp lsp ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=240 l=1 nf=30 ad=69.6 as=69.6 pd=497 ps=497 $ 30 units, 300 uA
+xmltn lsn ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=240 l=1 nf=30 ad=69.6 as=69.6 pd=497 ps=497 $ 30 units, 300 uA
 
 * loads with common-mode control through R_FF
 xmlop fp fcm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.5 nf=6 ad=17.4 as=17.4 pd=123 ps=123 $ 300 uA
@@ -106,4 +100,4 @@ xcffn fn v1n sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF
 * estimated wire loads
 cwfp fp vss 10f
 cwfn fn vss 10f
-.ends saddle_ota_lfb
+.ends saddle_ota
