@@ -4,23 +4,32 @@ CONFIG := signoff/saddle_sense.toml
 BENCHES := ac loop local cmloop op noise thd recovery startup sampling
 VENV := .venv
 PYTHON := $(VENV)/bin/python
+BASE_PYTHON := $(shell command -v python3.11 || command -v python3)
 
 # The post scripts run as python3, so the project's environment comes first.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all test ci signoff pending plots offset500 $(BENCHES)
+.PHONY: all test ci signoff pending plots offset500 tools $(BENCHES)
 
 all: test
 
+# Stop early, with the package to install, where the machine lacks a tool.
+tools:
+	@for tool in ngspice signoff; do \
+		command -v $$tool >/dev/null || { echo "make: $$tool is not on PATH (ngspice 45 and the signoff command are needed)" >&2; exit 1; }; \
+	done
+	@test -d "$$PDK_ROOT/sky130A" || { echo "make: the SKY130 kit is not under PDK_ROOT ($$PDK_ROOT)" >&2; exit 1; }
+	@$(BASE_PYTHON) -c "import venv, ensurepip" 2>/dev/null || { echo "make: $(BASE_PYTHON) has no venv module (Debian package python3-venv)" >&2; exit 1; }
+
 # Python environment
-$(PYTHON): requirements.txt
+$(PYTHON): requirements.txt | tools
 	@echo "make: building $(VENV)"
-	$(shell command -v python3.11 || command -v python3) -m venv $(VENV)
+	$(BASE_PYTHON) -m venv $(VENV)
 	$(VENV)/bin/pip install -q -r requirements.txt
 	@touch $@
 
 # one bench at the typical corner
-$(BENCHES): $(PYTHON)
+$(BENCHES): $(PYTHON) tools
 	signoff sim $(CONFIG) $@ --corner tt
 
 # measurement tests
@@ -28,7 +37,7 @@ test: $(PYTHON)
 	$(PYTHON) -m pytest -v tests
 
 # whole sign-off of every configuration
-signoff: $(PYTHON)
+signoff: $(PYTHON) tools
 	@status=0; for config in signoff/*.toml; do \
 		case $$config in *.limits.toml) continue ;; esac; \
 		echo "make: signoff run $$config"; \
