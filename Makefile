@@ -8,7 +8,7 @@ PYTHON := $(VENV)/bin/python
 # The post scripts run as python3, so the project's environment comes first.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all test ci signoff pending plots offset500 $(BENCHES)
+.PHONY: all test ci signoff pending plots offset500 offset-terms $(BENCHES)
 
 all: test
 
@@ -47,6 +47,10 @@ ci: test
 # offset over 500 mismatch samples, recorded in doc/design_notes.rst
 offset500: $(PYTHON)
 	signoff sim $(CONFIG) op --corner tt --samples 500
+
+# offset terms by device at tt, recorded in doc/design_notes.rst
+offset-terms: $(PYTHON)
+	signoff sim bench/offset_terms.toml offset_terms --corner tt
 
 # plots for the documents, from the benches' own runs at tt
 plots: $(PYTHON)

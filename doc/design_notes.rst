@@ -166,7 +166,113 @@ Offset over 500 samples
 -----------------------
 
 ``make offset500`` runs the ``op`` bench over 500 fixed-seed mismatch samples
-at tt. On the current schematic it gives a sigma of 1.08 mV (limit 1.5 mV),
-against 0.92 mV over the 50 samples of CI. The stretch limit of 0.8 mV is
-missed. About 0.72 mV comes from the input pair, and most of the rest from the
-stage-1 loads and the R_F mismatch with the mirror's DC current.
+at tt. On the current schematic it gives a sigma of 1.08 mV, against 0.92 mV
+over the 50 samples of CI (``signoff sim signoff/saddle_sense.toml op
+--corner tt``). The binding limit of 1.5 mV holds and the stretch limit of
+0.8 mV is missed.
+
+Offset terms
+~~~~~~~~~~~~
+
+``make offset-terms`` runs ``bench/offset_terms.sp``, which moves every MOS
+device and every res_high_po of the OTA, the CMFB and the network alone by
+one sigma of the kit's own mismatch and prints the change of vod at tt. The
+kit draws MOS mismatch in threshold only (5.456 mV um for nfet_01v8_lvt,
+10.89 mV um for pfet_01v8_lvt), and res_high_po in its body (2.06 % um over
+sqrt(w l)) and its head (6.3 % um over sqrt(w)). The root sum of squares is
+1.09 mV, which agrees with the 500-sample sigma, so the terms add as
+independent linear ones.
+
+=====================  ========================  ===================  ========
+Term                   Kit sigma of each device  vod of each device   Group
+=====================  ========================  ===================  ========
+Input pair (4)         0.69 mV                   0.36 mV              0.73 mV
+Stage-1 loads (2)      1.22 mV                   0.55 mV              0.77 mV
+R_F (8 segments)       0.56 % body, 5.3 % head   0.054 and 0.050 mV   0.21 mV
+All other devices                                                     0.15 mV
+Total                                                                 1.09 mV
+=====================  ========================  ===================  ========
+
+The loads take the largest term, not the 0.4 mV of the plan's budget. Each
+load moves vod by 0.45 mV per millivolt of threshold, against 0.53 mV for
+each input device, and the PMOS matching constant is twice the NMOS one.
+The R_F term is the mirror's 4.3 uA of DC current through the resistance
+mismatch, as budgeted. Of the rest, stage 2 (xmn2, xmp2) gives most.
+
+Resize for the stretch limit
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+One resize and one correction of it were tried. The stage-2 PMOS copies the
+source-gate voltage of the stage-1 loads, so the loads can only grow longer
+at about the same W/L, or stage 2 and stage 3 carry more current.
+
+================  ================  ================  =================
+Devices           Current sizes     Resize            Correction
+================  ================  ================  =================
+xm1a1 to xm1b2    w=50 l=1.25 nf=5  w=64 l=1.6 nf=8   as the resize
+xmp1p, xmp1n      w=80 l=1 nf=8     w=160 l=2 nf=16   w=130 l=1.5 nf=13
+xrfp1 to xrfn4    w=1.41 l=9.65     w=2.85 l=20.69    as the resize
+================  ================  ================  =================
+
+The input pair grows from 125 to 205 um2 a side at the same W/L of 80, and
+each R_F segment stays at 2.5 kOhm.
+
+With the resize, the offset fell to 0.58 mV over 50 samples and the terms to
+0.69 mV. The longer loads raised the supply current from 1.87 to 1.97 mA,
+and ``recovery`` settled in 500 ns at tt and 794 ns at ss_cold (``signoff
+sim signoff/saddle_sense.toml recovery --corner tt,ss_cold``). The
+correction shortened the loads to 1.5 um with a width that returns the
+supply current to 1.86 mA. Every binding row was then run on the corrected
+schematic with ``signoff sim signoff/saddle_sense.toml BENCH --corner
+tt,ss_cold,ff_hot`` (BENCH is ``ac``, ``loop``, ``local``, ``cmloop``,
+``thd``, ``recovery`` and ``startup``), with ``--corner tt`` for ``op`` and
+``noise``, and with ``make offset500`` and ``make offset-terms``. The same
+commands on the current sizes give the first column.
+
+===============================  =====================  =====================
+Figure                           Current sizes          Correction
+===============================  =====================  =====================
+Offset sigma, 50 samples         0.92 mV                0.64 mV
+Offset sigma, 500 samples        1.08 mV                0.76 mV
+Offset terms                     1.09 mV                0.77 mV
+Input pair, loads, R_F terms     0.73, 0.77, 0.21 mV    0.57, 0.49, 0.09 mV
+f3db at tt, ss_cold, ff_hot      9.57, 7.63, 12.11 MHz  9.64, 7.66, 12.25 MHz
+Transimpedance at ss_cold        10.99 kOhm             11.02 kOhm
+Transimpedance at ff_hot         9.09 kOhm              9.06 kOhm
+Loop gain at 10 MHz, worst       25.3 dB (ss_cold)      24.6 dB (ss_cold)
+Crossover at tt                  89 to 133 MHz          76 to 109 MHz
+Phase margin, worst              55.7 deg (ff_hot)      47.7 deg (ff_hot)
+Gain at the phase dip, worst     33.8 dB (tt)           28.2 dB (ff_hot)
+Gain margin above crossover      10.8 dB (ss_cold)      10.6 dB (ss_cold)
+Local-loop phase margin          145.4 deg (ss_cold)    143.8 deg (ss_cold)
+Common-mode phase margin         61.5 deg (ss_cold)     87.7 deg (ff_hot)
+THD, worst                       -102.8 dBc (ss_cold)   -102.5 dBc (ss_cold)
+Recovery at tt, ss_cold, ff_hot  194, 344, 194 ns       380, 527, 295 ns
+Output noise at tt               124.1 uVrms            130.8 uVrms
+Supply current at tt             1.87 mA                1.86 mA
+===============================  =====================  =====================
+
+Peaking, start-up and the recovery ring stay at zero, apart from a ring of
+0.005 mV at ss_cold with the correction.
+
+The ``loop``, ``noise`` and ``recovery`` runs were repeated with only the
+input pair resized, and with only the loads resized. The input pair alone
+gives the loss of phase margin (48.6 deg at ff_hot), of gain at the dip (29.6
+dB at ff_hot) and the noise (130.5 uVrms). Its larger gate capacitance lowers
+the feedback factor above the band, which shows as the lower crossover.
+Recovery stays at 344 ns. The loads alone give the slow recovery (523 ns at
+ss_cold) and move the loop little (54.8 deg of phase margin and 32.0 dB at the
+dip, both at ff_hot). After the overload the output common mode rings near 7
+MHz for longer, where it rang near 9 MHz with the current loads, because the
+loads' gate area on the 80 kOhm common-mode sense grew from 80 to 195 um2.
+This is the ringing of the note "Common-mode ringing after an overload".
+
+Decision
+~~~~~~~~
+
+The correction would miss the specification's recovery limit of 500 ns at
+ss_cold and would take 8 degrees from the worst phase margin, so the current
+sizes stand. The stretch row stays missed at 0.92 mV over 50 samples and
+1.08 mV over 500. A further attempt needs a stage-1 common-mode sense that
+tolerates the gate of longer loads, and an input pair whose gate the loop
+can take at ff_hot.

@@ -46,7 +46,7 @@ Every figure below is from one whole sign-off run, `make ci` (`signoff run signo
 | Sampling ring, the project's own row | at most 2 mV | 0 mV | 0.002 mV (ss_cold) | schematic |
 | Model -3 dB error | at most 5 % | not built | | |
 
-The sampling-ring row is the project's own: the `sampling` bench switches the 2 pF ADC load at 50 MS/s and checks that the response repeats from period to period. At the end of each 10 ns track phase the output is still 7 to 22 mV from its unswitched value, which no limit covers yet. The offset stretch limit of 0.8 mV is missed (0.92 mV over 50 samples, 1.08 mV over 500 samples from `make offset500`). Every unmet row and every part not built yet is listed in `signoff/pending`.
+The sampling-ring row is the project's own: the `sampling` bench switches the 2 pF ADC load at 50 MS/s and checks that the response repeats from period to period. At the end of each 10 ns track phase the output is still 7 to 22 mV from its unswitched value, which no limit covers yet. The offset stretch limit of 0.8 mV is missed (0.92 mV over 50 samples, 1.08 mV over 500 samples from `make offset500`). `make offset-terms` splits the offset into the terms of each device, and the design notes record the first attempt at the stretch limit. Every unmet row and every part not built yet is listed in `signoff/pending`.
 
 ## Running it
 
