@@ -1,8 +1,9 @@
 saddle-sense differential loop
 
 * supply and common-mode reference
+.param vocm_ref=0.9
 vvdd vdd 0 {vdd}
-vvocm vocm_src 0 0.9
+vvocm vocm_src 0 {vocm_ref}
 rvocm vocm_src vocm 1k
 
 * mirror model at each input, with no signal

@@ -2,7 +2,9 @@
 .include $ROOT/spice/saddle_sense.spice
 .include $ROOT/bench/mirror.spice
 
+* mirror common-mode current and vocm, set by the corner
 .param icm=0
+.param vocm_ref=0.9
 
 * LFB pair fully steered, 300 uA through the 200 Ohm degeneration of saddle_ota
 .param lfb_vfull=0.06
@@ -11,7 +13,7 @@
 * overload timing
 .param full=1
 .param overload={full * 250e-6 + (1 - full) * 2 * (vdd - 0.95) / 1e4}
-.param vocm_ref=0.9
+.param vocm_run={full * vocm_ref + (1 - full) * 0.95}
 .param fall=10n
 .param t_on=1u
 .param t_off={t_on + 10n + 2u}
@@ -22,7 +24,7 @@ xmirror drive inp inn 0 saddle_mirror
 xdut inp inn outp outn vocm vdd 0 saddle_sense
 cloadp outp 0 2p
 cloadn outn 0 2p
-vocmref vocmref 0 {vocm_ref}
+vocmref vocmref 0 {vocm_run}
 rvocm vocmref vocm 1k
 vdd vdd 0 {vdd}
 
@@ -43,7 +45,6 @@ echo "lfb_steer_pct = $&lfb_steer_pct"
 * With vocm at the top of its range, a differential half swing of
 * vdd - 0.95 V runs the upper output into the supply while the lower one
 * stays clear of ground, at each of the three corners.
-alterparam vocm_ref=0.95
 alterparam full=0
 reset
 tran 1n 6.1u
@@ -52,7 +53,6 @@ let lfb_steer_pct = 100 * vecmax(abs(v(xdut.xota.lsp) - v(xdut.xota.lsn))) / lfb
 echo "lfb_steer_pct = $&lfb_steer_pct"
 
 * release five times full scale over 5 us
-alterparam vocm_ref=0.9
 alterparam full=1
 alterparam fall=5u
 reset

@@ -2,7 +2,9 @@
 .include $ROOT/spice/saddle_sense.spice
 .include $ROOT/bench/mirror.spice
 
+* mirror common-mode current and vocm, set by the corner
 .param icm=0
+.param vocm_ref=0.9
 
 * LFB pair fully steered, 300 uA through the 200 Ohm degeneration of saddle_ota
 .param lfb_vfull=0.06
@@ -14,7 +16,7 @@ xmirror drive inp inn 0 saddle_mirror
 xdut inp inn outp outn vocm vdd 0 saddle_sense
 cloadp outp 0 2p
 cloadn outn 0 2p
-vocmref vocmref 0 0.9
+vocmref vocmref 0 {vocm_ref}
 rvocm vocmref vocm 1k
 vdd vdd 0 {vdd}
 
