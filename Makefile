@@ -8,7 +8,7 @@ PYTHON := $(VENV)/bin/python
 # The post scripts run as python3, so the project's environment comes first.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all test ci signoff pending plots offset500 $(BENCHES)
+.PHONY: all test ci signoff pending plots offset500 crossings crossing-runs $(BENCHES)
 
 all: test
 
@@ -54,3 +54,21 @@ plots: $(PYTHON)
 	signoff sim $(CONFIG) loop --corner tt
 	signoff sim $(CONFIG) recovery --corner tt
 	$(PYTHON) doc/plots.py
+
+# crossings outside CI, three runs at a time, then doc/crossings.rst
+crossings: $(PYTHON)
+	rm -rf build/crossings
+	@runs="$$($(PYTHON) doc/crossings.py --runs)" && \
+	$(MAKE) --no-print-directory -j 3 crossing-runs CROSSING_RUNS="$$runs"
+	$(PYTHON) doc/crossings.py
+
+crossing-runs: $(patsubst %,build/crossings/%.status,$(CROSSING_RUNS))
+
+# A missed row makes signoff exit 1 as well, so the exit code is kept for
+# doc/crossings.py, which tells a miss from a failed run.
+build/crossings/%.status:
+	@mkdir -p $(@D)
+	@echo "crossings: running $(*F) at $(*D)"
+	@signoff sim crossings/saddle_sense.toml $(*F) --corner $(*D) -j 1 \
+		--out build/crossings/$* > build/crossings/$*.log 2>&1; \
+	echo $$? > $@; echo "crossings: $(*F) at $(*D) exited with $$(cat $@)"

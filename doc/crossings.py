@@ -1,0 +1,346 @@
+"""Crossing table from the runs of `make crossings`."""
+
+import argparse
+import math
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CONFIG = Path("crossings") / "saddle_sense.toml"
+RUNS = Path("build") / "crossings"
+OUTPUT = Path("doc") / "crossings.rst"
+COMMAND = ("signoff sim crossings/saddle_sense.toml BENCH --corner CORNER -j 1 "
+           "--out build/crossings/CORNER/BENCH")
+
+# Each bench prints its figures once for every case, in this order. The
+# longest benches come first, so that three runs at a time end together.
+BENCHES = {
+    "thd": ((), ("lfb_steer_pct", "thd_floor_dbc", "vod_pp_v", "thd_dbc")),
+    "startup": (("10 us ramp", "10 ms ramp"), ("settle_us",)),
+    "recovery": (("250 uA step", "one output clipped", "5 us release ramp"),
+                 ("lfb_steer_pct", "settle_ns", "ring_mv")),
+    "loop": (("2 pF ADC load", "no ADC load"),
+             ("crossover_mhz", "lg10m_db", "pm_deg", "gm_dip_db", "gm_hi_db")),
+    "ac": ((), ("z_kohm", "f3db_mhz", "peaking_db")),
+}
+TABLE_ORDER = ("ac", "loop", "recovery", "startup", "thd")
+
+FIGURE = re.compile(r"^([A-Za-z_]\w*) = (\S+)\s*$")
+ROW = re.compile(r"^row (\w+), (.+?): (.*)$")
+DETAIL = re.compile(r"^(\S+ \S+) \((.*?)\) at \S+?(?:;|$)")
+NETLIST = re.compile(r"^Not a sign-off\. (.*?); runs in ")
+
+
+class Run:
+    """One signoff sim run of one bench at one crossing."""
+
+    def __init__(self, corner, bench):
+        self.corner = corner
+        self.bench = bench
+        self.status = None
+        self.rows = []
+        self.netlist = None
+        self.figures = {}
+        self.problems = []
+
+    @property
+    def failed(self):
+        return bool(self.problems)
+
+
+def load_config(path):
+    """Crossings of a configuration, and every row that it includes."""
+    data = tomllib.loads((ROOT / path).read_text())
+    rows = {}
+    included = data.get("include", [])
+    for name in [included] if isinstance(included, str) else included:
+        rows.update(load_config(Path(name))[1])
+    for spec in data.get("spec", []):
+        rows[spec["name"]] = spec
+    return data.get("corner", []), rows
+
+
+def read_figures(run, folder):
+    if not (folder / "run.log").exists():
+        run.problems.append(f"{(folder / 'run.log').relative_to(ROOT)} is missing")
+
+    # A missing post.log shows as figures printed short.
+    for log in ("run.log", "post.log"):
+        path = folder / log
+        if not path.exists():
+            continue
+        for line in path.read_text(errors="replace").splitlines():
+            match = FIGURE.match(line)
+            if match:
+                run.figures.setdefault(match.group(1), []).append(match.group(2))
+
+
+def check_figures(run):
+    cases, names = BENCHES[run.bench]
+    count = max(len(cases), 1)
+    for name in names:
+        values = run.figures.get(name, [])
+        if len(values) != count:
+            run.problems.append(f"{name} printed {len(values)} times, not {count}")
+        for value in values:
+            try:
+                finite = math.isfinite(float(value))
+            except ValueError:
+                finite = False
+            if not finite:
+                run.problems.append(f"{name} = {value} is not a number")
+    for name in run.figures:
+        if name not in names:
+            run.problems.append(f"{name} is printed but has no column here")
+
+
+def check_rows(run):
+    verdicts = [verdict for _, verdict, _ in run.rows]
+    if not run.rows:
+        run.problems.append("signoff printed no row verdict")
+    for name, verdict, detail in run.rows:
+        if verdict not in ("met", "missed"):
+            run.problems.append(f"row {name}: {verdict}: {detail}")
+    if run.status is None:
+        run.problems.append("no exit status (the run did not finish)")
+    elif run.status not in (0, 1):
+        run.problems.append(f"signoff exited with {run.status}")
+    elif run.status == 1 and "missed" not in verdicts and not run.problems:
+        run.problems.append("signoff exited with 1 and missed no row")
+    elif run.status == 0 and "missed" in verdicts:
+        run.problems.append("signoff exited with 0 and missed a row")
+
+
+def read_run(corner, bench):
+    run = Run(corner, bench)
+    base = ROOT / RUNS / corner
+    log = base / f"{bench}.log"
+    status = base / f"{bench}.status"
+    if not log.exists():
+        run.problems.append(f"{log.relative_to(ROOT)} is missing (not run)")
+        return run
+
+    # verdicts and netlists as signoff printed them
+    for line in log.read_text(errors="replace").splitlines():
+        match = ROW.match(line)
+        if match:
+            name, verdict, detail = match.groups()
+            run.rows.append((name, verdict.split(" on the ")[0], detail))
+        match = NETLIST.match(line)
+        if match:
+            run.netlist = match.group(1)
+    if status.exists() and status.read_text().strip().lstrip("-").isdigit():
+        run.status = int(status.read_text())
+
+    # figures as the deck and its post script printed them
+    read_figures(run, base / bench / "spec" / bench / corner)
+    check_figures(run)
+    check_rows(run)
+    if run.netlist is None:
+        run.problems.append("signoff named no netlist")
+    return run
+
+
+def corner_text(corner):
+    params = corner.get("params", {})
+    passives = corner.get("res", "typical")
+    if corner.get("cap", "typical") != passives:
+        passives = f"res {passives}, cap {corner.get('cap', 'typical')}"
+    icm = params.get("icm", 0)
+    return [
+        corner["name"],
+        corner["process"],
+        f"{corner['vdd']:g} V",
+        f"{corner['temp']:g} C",
+        passives,
+        f"{icm * 1e6:+g} uA" if icm else "0",
+        f"{params.get('vocm_ref', 0.9):g} V",
+    ]
+
+
+def list_table(header, lines, widths=None):
+    text = [".. list-table::", "   :header-rows: 1"]
+    if widths:
+        text.append("   :widths: " + " ".join(str(width) for width in widths))
+    text.append("")
+    for line in [header] + lines:
+        for index, cell in enumerate(line):
+            text.append(("   * - " if index == 0 else "     - ") + (str(cell) or "\\"))
+    return text + [""]
+
+
+def row_scope(spec):
+    """Why a missed row gates nothing at a crossing, or nothing if it does."""
+    if spec is None:
+        return ""
+    if spec.get("stretch"):
+        return "stretch"
+    if "corners" in spec:
+        return "held at " + ", ".join(spec["corners"]) + " alone"
+    return ""
+
+
+def verdict_text(run, rows):
+    if run.failed:
+        return "run failed"
+    words = []
+    for name, verdict, _ in run.rows:
+        scope = row_scope(rows.get(name))
+        if verdict == "missed":
+            words.append(f"{name} missed ({scope})" if scope else f"{name} missed")
+    return "; ".join(words) or "all met"
+
+
+def figure_cell(run, name):
+    values = run.figures.get(name, [])
+    return " / ".join(values) if values else "none"
+
+
+def write_page(corners, rows, runs):
+    netlists = sorted({run.netlist for run in runs.values() if run.netlist})
+    failures = [run for run in runs.values() if run.failed]
+    misses = [(run, row) for run in runs.values() if not run.failed
+              for row in run.rows if row[1] == "missed"]
+
+    page = [
+        ".. Generated by doc/crossings.py from the runs of `make crossings`. Do not edit.",
+        "",
+        "Crossing runs",
+        "=============",
+        "",
+        "The crossings are the corners where the specification's ranges meet outside the",
+        "three corners of CI: the passive extremes against the transistor corners, the",
+        "skewed processes at low supply, and ss_cold with common-mode input current and",
+        "vocm moved. They are defined in ``crossings/saddle_sense.toml``, which takes the",
+        "channel's cells, benches and rows whole. You run them with ``make crossings``,",
+        "which runs the ``ac``, ``loop``, ``recovery``, ``startup`` and ``thd`` benches",
+        "once at each crossing, three at a time, as",
+        "",
+        "::",
+        "",
+        f"   {COMMAND}",
+        "",
+        "and then writes this page with ``doc/crossings.py``.",
+        "",
+    ]
+    if netlists and all(netlist.startswith("Schematic of") for netlist in netlists):
+        page += ["Every figure comes from the schematic netlists, which carry estimated wire",
+                 "loads. signoff reported the netlists of the runs as follows:", ""]
+    else:
+        page += ["signoff reported the netlists of the runs as follows:", ""]
+    page += [f"* {netlist}" for netlist in netlists] or ["* none reported"]
+    page += [
+        "",
+        "Each verdict below is the one that signoff printed for the run. A run that",
+        "failed, or printed a figure short, is listed as a failure and makes",
+        "``make crossings`` fail.",
+        "",
+        "Crossings",
+        "---------",
+        "",
+        "A positive common-mode input current flows into each input pin.",
+        "",
+    ]
+    page += list_table(
+        ["Crossing", "Process", "Supply", "Temperature", "res and cap",
+         "Common-mode input current", "vocm"],
+        [corner_text(corner) for corner in corners])
+
+    # misses
+    page += ["Misses", "------", ""]
+    binding = [(run, row) for run, row in misses if not row_scope(rows.get(row[0]))]
+    other = [(run, row) for run, row in misses if row_scope(rows.get(row[0]))]
+    if binding:
+        lines = []
+        for run, (name, _, detail) in binding:
+            match = DETAIL.match(detail)
+            value, limit = match.groups() if match else (detail, "")
+            lines.append([run.corner, run.bench, name, value, limit])
+        page += list_table(["Crossing", "Bench", "Row", "Worst figure", "Limit"], lines)
+        if any(row[0] == "f3db" for _, row in binding):
+            page += [
+                "The -3 dB frequency cannot hold both passive extremes, whatever the",
+                "network is centred on. The design notes give the calculation from the",
+                "kit's spread.",
+                "",
+            ]
+    else:
+        page += ["No row that applies at every corner was missed.", ""]
+    if other:
+        page += [
+            "These rows were missed too, but gate nothing at the crossings, because they",
+            "are stretch rows or held at the typical corner alone:",
+            "",
+        ]
+        lines = []
+        for run, (name, _, detail) in other:
+            match = DETAIL.match(detail)
+            value, limit = match.groups() if match else (detail, "")
+            lines.append([run.corner, name, row_scope(rows.get(name)), value, limit])
+        page += list_table(["Crossing", "Row", "Scope", "Worst figure", "Limit"], lines)
+
+    # failures
+    page += ["Failed runs", "-----------", ""]
+    if failures:
+        lines = [[run.corner, run.bench, "; ".join(run.problems)] for run in failures]
+        page += list_table(["Crossing", "Bench", "Failure"], lines, widths=[20, 10, 70])
+    else:
+        page += ["None. Every run printed each of its figures, and a verdict for each row.", ""]
+
+    # figures by bench
+    page += ["Figures", "-------", ""]
+    for bench in TABLE_ORDER:
+        cases, names = BENCHES[bench]
+        page += [f"``{bench}``", "~" * (len(bench) + 4), ""]
+        if cases:
+            page += ["Each cell gives the figure for " + ", ".join(cases[:-1])
+                     + f" and {cases[-1]}, in that order.", ""]
+        lines = []
+        for corner in corners:
+            run = runs[corner["name"], bench]
+            lines.append([corner["name"]] + [figure_cell(run, name) for name in names]
+                         + [verdict_text(run, rows)])
+        page += list_table(["Crossing"] + [f"``{name}``" for name in names] + ["Rows"], lines)
+
+    (ROOT / OUTPUT).write_text("\n".join(page).rstrip() + "\n")
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--runs", action="store_true",
+                        help="print CORNER/BENCH for every run, longest benches first")
+    arguments = parser.parse_args()
+    corners, rows = load_config(CONFIG)
+    if not corners:
+        print(f"crossings: {CONFIG} defines no crossing", file=sys.stderr)
+        return 1
+
+    # list the runs for make
+    if arguments.runs:
+        print(" ".join(f"{corner['name']}/{bench}" for bench in BENCHES for corner in corners))
+        return 0
+
+    # read every run
+    runs = {}
+    for corner in corners:
+        for bench in BENCHES:
+            run = read_run(corner["name"], bench)
+            runs[corner["name"], bench] = run
+            state = "failed: " + "; ".join(run.problems) if run.failed else "read"
+            print(f"crossings: {corner['name']} {bench} {state}")
+
+    # write the page
+    write_page(corners, rows, runs)
+    failed = sum(run.failed for run in runs.values())
+    missed = [row[0] for run in runs.values() if not run.failed
+              for row in run.rows if row[1] == "missed"]
+    binding = sum(not row_scope(rows.get(name)) for name in missed)
+    print(f"crossings: wrote {OUTPUT}, {len(runs)} runs, {failed} failed, "
+          f"{binding} misses, {len(missed) - binding} of stretch or tt rows")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
