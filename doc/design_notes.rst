@@ -162,6 +162,15 @@ Extra figures from ``meas`` and ``print``
    Their output lines were read as figures. The decks send ``meas`` output to
    /dev/null and print only their figures.
 
+vocm fixed in the decks
+   The ``ac``, ``loop``, ``startup`` and ``thd`` decks drove vocm from a fixed
+   0.9 V source, and ``recovery`` set it back to 0.9 V between its cases, so a
+   corner could not move it. These decks now take ``vocm_ref`` (0.9 V) and
+   ``icm`` (0) as parameters that a corner's ``params`` override. The
+   one-output case of ``recovery`` still sets 0.95 V itself. At tt the five
+   benches print the same figures as before to the last digit, and a
+   corner's vocm and icm move the output and input common modes as expected.
+
 Offset over 500 samples
 -----------------------
 
@@ -170,3 +179,146 @@ at tt. On the current schematic it gives a sigma of 1.08 mV (limit 1.5 mV),
 against 0.92 mV over the 50 samples of CI. The stretch limit of 0.8 mV is
 missed. About 0.72 mV comes from the input pair, and most of the rest from the
 stage-1 loads and the R_F mismatch with the mirror's DC current.
+
+Passive spread and the -3 dB window
+-----------------------------------
+
+The -3 dB frequency follows the product of the network's resistors and
+capacitors, so its two ends are set by the kit's passive spread. It is lowest
+with res and cap high at 125 C and highest with res and cap low at -40 C. A
+network holds the specification's window of 7 to 13 MHz at both ends only if
+the ratio of the two ends stays at or below 13/7 = 1.857, wherever it is
+centred.
+
+The kit's models give the following spread for the two devices.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Term
+     - Low
+     - Nominal
+     - High
+   * - res_high_po body sheet resistance at 30 C
+     - 277 Ohm/sq
+     - 325 Ohm/sq
+     - 370 Ohm/sq
+   * - res_high_po head resistance, no temperature coefficient
+     - 303 Ohm um
+     - 346 Ohm um
+     - 389 Ohm um
+   * - res_high_po body width bias, from the transistor corner
+     - +11 nm (ss)
+     - 0
+     - -11 nm (ff)
+   * - cap_mim_m3_1 area capacitance
+     - 1.78 fF/um2
+     - 2.00 fF/um2
+     - 2.23 fF/um2
+   * - cap_mim_m3_1 edge term, added to w and to l
+     - 0.055 um
+     - 0.150 um
+     - 0.245 um
+
+The body has tc1 = 0.514e-3/K and tc2 = 1.22e-6/K2 from 30 C, which scale it
+by 0.970 at -40 C and by 1.060 at 125 C. The MIM model has no temperature
+coefficient. ``python3 doc/passive_spread.py`` applies these terms to the
+element sizes in ``saddle_rauch`` and to the mirror's fixed 200 kOhm and 2 pF,
+and computes f3db of the network with an ideal amplifier. C_X is the
+capacitance at the input node in differential mode (the mirror's 2 pF and
+twice the plate across the inputs). The transistor figures beside it are from
+the ``ac`` runs of ``make crossings``, and from CI's ``ac`` run at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Extreme
+     - R_F
+     - R_1
+     - C_F
+     - C_X
+     - Q
+     - f3db, network
+     - z_kohm, transistors
+     - f3db_mhz, transistors
+   * - tt, 27 C
+     - 10.00 kOhm
+     - 4.00 kOhm
+     - 1.706 pF
+     - 3.267 pF
+     - 0.616
+     - 9.13 MHz
+     - 9.998 (tt)
+     - 9.57 (tt)
+   * - ss, high, 125 C
+     - 11.92 kOhm
+     - 4.78 kOhm
+     - 1.921 pF
+     - 3.428 pF
+     - 0.594
+     - 6.70 MHz
+     - 11.914 (ss_hot)
+     - 7.03 (ss_hot)
+   * - ff, high, 125 C
+     - 12.11 kOhm
+     - 4.85 kOhm
+     - 1.921 pF
+     - 3.428 pF
+     - 0.594
+     - 6.60 MHz
+     - 12.1 (ff_hot_rc_high)
+     - 6.87 (ff_hot_rc_high)
+   * - ss, low, -40 C
+     - 8.26 kOhm
+     - 3.30 kOhm
+     - 1.503 pF
+     - 3.116 pF
+     - 0.643
+     - 12.69 MHz
+     - 8.256 (ss_cold_rc_low)
+     - 13.43 (ss_cold_rc_low)
+   * - ff, low, -40 C
+     - 8.39 kOhm
+     - 3.35 kOhm
+     - 1.503 pF
+     - 3.116 pF
+     - 0.642
+     - 12.50 MHz
+     - 8.385 (ff_cold)
+     - 13.08 (ff_cold)
+
+The calculated R_F agrees with the transimpedance that the ``ac`` bench reads
+to within 0.1 %, which checks the resistor terms. The ends of the network
+are 6.60 and 12.69 MHz, a ratio of 1.923. The transistors raise f3db by 4.1 %
+at the slow end and by 5.8 % at the fast end, so the channel's ends are 6.87
+and 13.43 MHz, a ratio of 1.954.
+
+The body sheet resistance with its temperature coefficients spreads by 1.482
+between the two extremes, and the MIM area capacitance by 1.253. Their
+product is 1.857, which is the window's own ratio, so even a network whose
+elements all tracked each other would hold both ends with no margin. The
+drawn network departs from this in three ways. The resistor heads have no
+temperature coefficient and narrow the spread of R_F to 1.466. The plate
+edges widen the spread of C_F to 1.278. The mirror's fixed 2 pF narrows the
+spread of C_X to 1.100, but together with the mirror's 200 kOhm it moves Q
+from 0.594 at the slow end to 0.643 at the fast end, and f3db rises with Q.
+
+R_F stays at 10 kOhm for the transimpedance, so a centring scales R_1, C_F
+and C_IN. The script tries each of the three from 1/4 to 4 times its drawn
+value in steps of 2^(1/8), with plates of the drawn aspect ratio (35,937
+networks), and takes the worse process at each end.
+
+* With no peaking (Q at most 0.707 at both ends) the least ratio is 1.869,
+  and no network holds both ends.
+* With Q up to 0.957, where the response peaks by the 1 dB that the peaking
+  row allows, the least ratio is 1.821. Eight networks hold both ends with
+  an ideal amplifier, the best at 7.03 and 12.93 MHz, a margin of about
+  0.5 % at each end. The transistors widened the drawn network's ratio by
+  1.6 %. If they widen a reshaped network alike, this margin is lost, and
+  the peaking row would sit at its limit at the fast end.
+
+No centring therefore holds both ends. The -3 dB misses at the passive
+extremes (ss_cold_rc_low, ff_cold and ff_hot_rc_high) are listed in
+``signoff/pending`` with their figures and are not mended.
+
