@@ -51,7 +51,10 @@ Plan review
      - f3db is centred at 9.5 MHz, R_F is drawn in four segments and each
        capacitor in few large plates. The crossings are run outside CI and
        each miss is listed.
-     - crossing runs, not built yet (listed in the pending file)
+     - ``make crossings`` at the passive extremes. Its misses (6.87 MHz at
+       ff_hot_rc_high, 13.43 and 13.08 MHz at ss_cold_rc_low and ff_cold)
+       are listed in the pending file, and the design notes show why no
+       centring holds both ends
    * - 5
      - R_F reaches 12.1 kOhm at high resistance and 125 C, above a 12.0 kOhm
        transimpedance limit.
@@ -65,8 +68,8 @@ Plan review
      - minor
      - Tail sized for under 0.12 V of saturation voltage; the mirror model
        carries a common-mode current parameter.
-     - crossing runs at ss_cold with +-5 uA and vocm 0.85 and 0.95 V, not
-       built yet
+     - ``make crossings`` at ss_cold with +-5 uA, with vocm at 0.85 and
+       0.95 V, and with -5 uA and 0.85 V together, with every row met
    * - 7
      - R_1's noise reaches the output with a gain of 2.6 at 10 MHz and was
        under-budgeted.

@@ -46,7 +46,7 @@ Every figure below is from one whole sign-off run, `make ci` (`signoff run signo
 | Sampling ring, the project's own row | at most 2 mV | 0 mV | 0.002 mV (ss_cold) | schematic |
 | Model -3 dB error | at most 5 % | not built | | |
 
-The sampling-ring row is the project's own: the `sampling` bench switches the 2 pF ADC load at 50 MS/s and checks that the response repeats from period to period. At the end of each 10 ns track phase the output is still 7 to 22 mV from its unswitched value, which no limit covers yet. The offset stretch limit of 0.8 mV is missed (0.92 mV over 50 samples, 1.08 mV over 500 samples from `make offset500`). Every unmet row and every part not built yet is listed in `signoff/pending`.
+The sampling-ring row is the project's own: the `sampling` bench switches the 2 pF ADC load at 50 MS/s and checks that the response repeats from period to period. At the end of each 10 ns track phase the output is still 7 to 22 mV from its unswitched value, which no limit covers yet. The offset stretch limit of 0.8 mV is missed (0.92 mV over 50 samples, 1.08 mV over 500 samples from `make offset500`). At the crossings outside CI every row holds except the -3 dB frequency at three passive extremes (13.43 MHz at ss, 1.62 V, -40 C and 13.08 MHz at ff, 1.98 V, -40 C with res and cap low, and 6.87 MHz at ff, 1.98 V, 125 C with res and cap high). The kit's passive spread is wider than the 7 to 13 MHz window there, so no centring of the network holds both ends, as the design notes show. Every unmet row and every part not built yet is listed in `signoff/pending`.
 
 ## Running it
 
@@ -65,6 +65,8 @@ make ci
 ```
 
 `make ci` builds a Python environment in `.venv` from `requirements.txt`, runs the measurement tests with pytest, runs `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. Any other bench runs at tt with `make BENCH` (for example `make loop`), and `make plots` redraws the plots in `doc/`.
+
+`make crossings` runs the `ac`, `loop`, `recovery`, `startup` and `thd` benches once at each crossing outside CI (the corners of `crossings/saddle_sense.toml`), three runs at a time, and rewrites `doc/crossings.rst` with every figure and signoff's verdict for each row. It takes about 3 minutes and 9 CPU minutes, and it fails if any run fails or prints a figure short. A missed row does not make it fail, because the -3 dB frequency is known to miss at three passive extremes.
 
 ## Ports
 
@@ -85,5 +87,6 @@ The IP has no enable and no digital input. The bias starts with the supply.
 | `spice/` | one block a file (`saddle_rauch`, `saddle_ota`, `saddle_cmfb`, `saddle_bias`) and the top `saddle_sense` |
 | `bench/` | one ngspice deck a bench, the mirror model, and the measurement code the post scripts use |
 | `signoff/` | the configuration, the limits copied from the lock, and `pending` |
+| `crossings/` | the configuration of the crossings outside CI, which `make crossings` runs |
 | `tests/` | pytest tests, `cases/` for inputs the project writes, `faults/` for the planted faults |
-| `doc/` | design notes, the design review table, and plots with the script that draws them |
+| `doc/` | design notes, the design review table, the crossing table and the passive-spread calculation with their scripts, and plots with the script that draws them |
