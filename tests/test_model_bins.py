@@ -1,4 +1,4 @@
-"""Every device of the channel in a valid model bin, at each corner."""
+"""Every device of the channel in a valid model bin, at each corner and crossing."""
 
 import os
 import re
@@ -16,7 +16,8 @@ RESCAP = {"low": "low", "high": "high", None: "typical"}
 
 def corners():
     limits = tomllib.loads((ROOT / "signoff" / "saddle_sense.limits.toml").read_text())
-    return limits["corner"]
+    crossings = tomllib.loads((ROOT / "crossings" / "saddle_sense.toml").read_text())
+    return limits["corner"] + crossings["corner"]
 
 
 def header(corner):
@@ -43,17 +44,18 @@ def header(corner):
 
 
 def deck(corner):
+    params = {"icm": 0, "vocm_ref": 0.9, **corner.get("params", {})}
     cells = [f".include {ROOT}/spice/{name}.spice" for name in
              ("saddle_rauch", "saddle_ota", "saddle_cmfb", "saddle_bias", "saddle_sense")]
     body = [
         f".include {ROOT}/bench/mirror.spice",
-        ".param icm=0",
+        f".param icm={params['icm']}",
         "vdrive drive 0 dc 0",
         "xmirror drive inp inn 0 saddle_mirror",
         "xdut inp inn outp outn vocm vdd 0 saddle_sense",
         "cloadp outp 0 2p",
         "cloadn outn 0 2p",
-        "vocmref vocmref 0 0.9",
+        f"vocmref vocmref 0 {params['vocm_ref']}",
         "rvocm vocmref vocm 1k",
         "vdd vdd 0 {vdd}",
         ".control",
@@ -62,13 +64,14 @@ def deck(corner):
         ".endc",
         ".end",
     ]
-    return "\n".join(header(corner) + cells + body) + "\n"
+    return "\n".join(header(corner) + cells + body) + "\n", params["vocm_ref"]
 
 
 @pytest.mark.parametrize("corner", corners(), ids=lambda corner: corner["name"])
 def test_channel_settles_with_model_checks_on(corner, tmp_path):
     # run without signoff's start-up file, so ngspice checks every model bin
-    (tmp_path / "deck.sp").write_text(deck(corner))
+    text, vocm = deck(corner)
+    (tmp_path / "deck.sp").write_text(text)
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(tmp_path), HOME=str(tmp_path))
     print(f"model bins: operating point at {corner['name']}")
     result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, env=environment,
@@ -81,4 +84,4 @@ def test_channel_settles_with_model_checks_on(corner, tmp_path):
     assert set(values) == {"outp", "outn"}, log[-2000:]
     for name, value in values.items():
         print(f"model bins: {corner['name']} v({name}) = {float(value):.4f} V")
-        assert abs(float(value) - 0.9) < 0.02
+        assert abs(float(value) - vocm) < 0.02
