@@ -3,7 +3,6 @@
 
 * bias reference, 20 uA in
 xmb0 ibias ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 nf=2 ad=4.64 as=4.64 pd=33.2 ps=33.2 $ two 10 uA units
-cwb ibias vss 20f $ estimated wire load
 
 * stage 1 tail, 320 uA
 xmt1 tail1 ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=256 l=1 nf=32 ad=74.2 as=74.2 pd=531 ps=531 $ 32 units, vdsat under 0.12 V
@@ -36,8 +35,15 @@ xr2p v2p m2p vss sky130_fd_pr__res_high_po w=1.41 l=3.1 $ 1 kOhm keeps the stage
 xr2n v2n m2n vss sky130_fd_pr__res_high_po w=1.41 l=3.1 $ 1 kOhm keeps the stage 2 pole above 400 MHz
 xr2bp m2p v2cm vss sky130_fd_pr__res_high_po w=1.41 l=50.9 $ 12 kOhm, in-band gain
 xr2bn m2n v2cm vss sky130_fd_pr__res_high_po w=1.41 l=50.9 $ 12 kOhm, in-band gain
-xc2xp m2p v2cm sky130_fd_pr__cap_mim_m3_1 w=51.3 l=51.3 $ 5.3 pF, lag pole near 2.5 MHz
-xc2xn m2n v2cm sky130_fd_pr__cap_mim_m3_1 w=51.3 l=51.3 $ 5.3 pF, lag pole near 2.5 MHz
+* A MIM is at most 30 um a side, so each lag capacitor is four equal units.
+xc2xp1 m2p v2cm sky130_fd_pr__cap_mim_m3_1 w=25.65 l=25.65 $ quarter of 5.3 pF, lag pole near 2.5 MHz
+xc2xp2 m2p v2cm sky130_fd_pr__cap_mim_m3_1 w=25.65 l=25.65 $ quarter of 5.3 pF, lag pole near 2.5 MHz
+xc2xp3 m2p v2cm sky130_fd_pr__cap_mim_m3_1 w=25.65 l=25.65 $ quarter of 5.3 pF, lag pole near 2.5 MHz
+xc2xp4 m2p v2cm sky130_fd_pr__cap_mim_m3_1 w=25.65 l=25.65 $ quarter of 5.3 pF, lag pole near 2.5 MHz
+xc2xn1 m2n v2cm sky130_fd_pr__cap_mim_m3_1 w=25.65 l=25.65 $ quarter of 5.3 pF, lag pole near 2.5 MHz
+xc2xn2 m2n v2cm sky130_fd_pr__cap_mim_m3_1 w=25.65 l=25.65 $ quarter of 5.3 pF, lag pole near 2.5 MHz
+xc2xn3 m2n v2cm sky130_fd_pr__cap_mim_m3_1 w=25.65 l=25.65 $ quarter of 5.3 pF, lag pole near 2.5 MHz
+xc2xn4 m2n v2cm sky130_fd_pr__cap_mim_m3_1 w=25.65 l=25.65 $ quarter of 5.3 pF, lag pole near 2.5 MHz
 
 * stage 3, class AB
 * The NMOS mirrors stage 2 at 2.5 times, so it sets the quiescent current.
@@ -57,14 +63,6 @@ xmcmn outn vcmc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=2 ad=5.8 as=5.
 xcop outp vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ 1 pF
 xcon outn vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ 1 pF
 
-* estimated wire loads
-cw1p v1p vss 5f
-cw1n v1n vss 5f
-cw2p v2p vss 5f
-cw2n v2n vss 5f
-cwop outp vss 20f
-cwon outn vss 20f
-
 * LFB stage, high-Gm transconductor from the outputs back to stage 1
 * The channel ties sensep and sensen to the outputs outside the cell, so a
 * bench can open the LFB loop around the drawn OTA.
@@ -83,7 +81,9 @@ xrbl2 vbl vss vss sky130_fd_pr__res_high_po w=1.41 l=237 $ 55 kOhm
 * Full steering puts 0.06 V across the degeneration resistor (300 uA x 200 Ohm).
 xmlp fp bp lsp vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 nf=3 ad=8.7 as=8.7 pd=61.7 ps=61.7 $ high gm at 300 uA
 xmln fn bn lsn vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 nf=3 ad=8.7 as=8.7 pd=61.7 ps=61.7 $ high gm at 300 uA
-xrdeg lsp lsn vss sky130_fd_pr__res_high_po w=2.85 l=0.5 $ 200 Ohm degeneration
+* Magic takes 0.08 um of each end into the contact, so its body rule (P+ poly.1a)
+* refuses a length of 0.5 um, and the resistor is drawn 0.51 um long.
+xrdeg lsp lsn vss sky130_fd_pr__res_high_po w=2.85 l=0.51 $ 200 Ohm degeneration
 xmltp lsp ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=240 l=1 nf=30 ad=69.6 as=69.6 pd=497 ps=497 $ 30 units, 300 uA
 xmltn lsn ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=240 l=1 nf=30 ad=69.6 as=69.6 pd=497 ps=497 $ 30 units, 300 uA
 
@@ -94,10 +94,13 @@ xrffp fp fcm vss sky130_fd_pr__res_high_po w=1.41 l=3.1 $ 1 kOhm keeps the in-ba
 xrffn fn fcm vss sky130_fd_pr__res_high_po w=1.41 l=3.1 $ 1 kOhm keeps the in-band gain low
 
 * output coupling into stage 1, corner near 30 MHz
-xcffp fp v1p sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF
-xcffn fn v1n sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF
-
-* estimated wire loads
-cwfp fp vss 10f
-cwfn fn vss 10f
+* four equal units a side, as for the lag capacitors
+xcffp1 fp v1p sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ quarter of 5 pF
+xcffp2 fp v1p sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ quarter of 5 pF
+xcffp3 fp v1p sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ quarter of 5 pF
+xcffp4 fp v1p sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ quarter of 5 pF
+xcffn1 fn v1n sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ quarter of 5 pF
+xcffn2 fn v1n sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ quarter of 5 pF
+xcffn3 fn v1n sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ quarter of 5 pF
+xcffn4 fn v1n sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ quarter of 5 pF
 .ends saddle_ota
