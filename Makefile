@@ -8,7 +8,10 @@ PYTHON := $(VENV)/bin/python
 # The post scripts run as python3, so the project's environment comes first.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all test ci signoff pending plots offset500 $(BENCHES)
+.PHONY: all test ci signoff pending plots offset500 layout layout-picture $(BENCHES)
+
+# klayout.db and the kit's Magic device generator draw the OTA
+KLAYOUT_PYTHON := $(or $(PYTHON_EXE),/opt/eda/bin/python)
 
 all: test
 
@@ -39,8 +42,16 @@ pending:
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 
+# drawn OTA, from its script
+layout:
+	$(KLAYOUT_PYTHON) layout/saddle_ota.py
+
+# picture of the drawn OTA for the documents
+layout-picture: layout
+	klayout -zz -r doc/layout_picture.py -rd gds=build/layout/saddle_ota.gds -rd png=doc/layout.png
+
 # The pending list is printed whatever the verdict.
-ci: test
+ci: test layout
 	@status=0; $(MAKE) --no-print-directory signoff || status=1; \
 	$(MAKE) --no-print-directory pending; exit $$status
 
