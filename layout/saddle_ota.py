@@ -64,7 +64,6 @@ VIAS = {
     ("m3", "m4"): ("via3", 0.2, 0.2, 0.09, 0.065),
 }
 ORDER = ["m1", "m2", "m3", "m4"]
-WIRE = {"m1": 0.14, "m2": 0.14, "m3": 0.3, "m4": 0.3}
 SPACE = {"m1": 0.14, "m2": 0.14, "m3": 0.3, "m4": 0.3}
 
 ly = db.Layout()
@@ -114,7 +113,7 @@ def via(cell, lower, upper, x0, y0, x1, y1):
             cx, cy = nm((x0 + x1) / 2) / 1000, nm((y0 + y1) / 2) / 1000
             cx0, cy0, cx1, cy1 = cx - size / 2, cy - size / 2, cx + size / 2, cy + size / 2
         cuts(cell, cut, size, space, cx0, cy0, cx1, cy1)
-        for metal, margin in ((below, enc_below), (above, enc_above)):
+        for metal in (below, above):
             rect(cell, metal, min(x0, cx0 - enc), min(y0, cy0 - enc), max(x1, cx1 + enc), max(y1, cy1 + enc))
 
 
@@ -152,6 +151,8 @@ def generate():
     script.append("quit -noprompt")
     with open(os.path.join(BUILD, "devices.tcl"), "w") as out:
         out.write("\n".join(script) + "\n")
+    if "PDK_ROOT" not in os.environ:
+        sys.exit("layout: PDK_ROOT is not set")
     rc = os.path.join(os.environ["PDK_ROOT"], "sky130A", "libs.tech", "magic", "sky130A.magicrc")
     with open(os.path.join(BUILD, "devices.log"), "w") as log:
         subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", rc, "devices.tcl"], cwd=BUILD,
@@ -342,6 +343,14 @@ def connect(cell, net, pins, segments):
         rect(cell, name, *b)
     shapes = list(segments)
     missing = []
+    done = []
+
+    def via_once(low, high, meet):
+        # Two wires that cross one pin side by side share its via.
+        if not any(pair == (low, high) and overlap(meet, other) for pair, other in done):
+            done.append(((low, high), meet))
+            via(cell, low, high, *meet)
+
     for label, (name, b) in pins:
         joined = False
         for seg_name, seg in segments:
@@ -353,7 +362,7 @@ def connect(cell, net, pins, segments):
             elif meet[2] - meet[0] > 0.33 and meet[3] - meet[1] > 0.33:
                 joined = True
                 low, high = sorted((name, seg_name), key=ORDER.index)
-                via(cell, low, high, *meet)
+                via_once(low, high, meet)
         if not joined:
             missing.append(label)
         shapes.append((name, b))
@@ -362,7 +371,7 @@ def connect(cell, net, pins, segments):
             meet = overlap(a, b)
             if meet and name_a != name_b and min(meet[2] - meet[0], meet[3] - meet[1]) > 0.33:
                 low, high = sorted((name_a, name_b), key=ORDER.index)
-                via(cell, low, high, *meet)
+                via_once(low, high, meet)
     if missing:
         sys.exit(f"layout: net {net} does not reach {', '.join(missing)}")
     return shapes
@@ -375,6 +384,10 @@ def check_apart(drawn):
         for name, b in shapes:
             regions.setdefault((net, name), db.Region()).insert(box(*b))
     faults = []
+    for (net, name), shapes in regions.items():
+        notch = shapes.merged().space_check(nm(SPACE[name]))
+        if not notch.is_empty():
+            faults.append(f"{net} too close to itself on {name} near {notch.bbox().to_dtype(0.001).center()}")
     keys = sorted(regions)
     for i, (net_a, name_a) in enumerate(keys):
         for net_b, name_b in keys[i + 1:]:
@@ -434,21 +447,28 @@ def build():
         put(name, key, x, y, code, role)
         put(mirrored(name), key, x, y, code, role, mirror=True)
 
+    def width(key, role="rail"):
+        return unit(key, role).cell.dbbox().width()
+
+    def row(entries, start, y_of, gap=3.0, role_of=lambda key: "rail", code=R0):
+        """Devices packed outward from x = start on the p side, and their mirror images."""
+        for name, key in entries:
+            pair(name, key, start - width(key, role_of(key)) / 2, y_of(key), code, role_of(key))
+            start -= width(key, role_of(key)) + gap
+
     # PMOS row, upside down under its well tap at y = 0
-    for name, key, x in (("xmp1p", "xmp1", -7.6), ("xmp2p", "xmp2", -18.4), ("xmp3p", "xmp3", -26.0),
-                         ("xmcmp", "xmcm", -33.6), ("xmlop", "xmlo", -41.6)):
-        pair(name, key, x, unit(key).rail, FLIP)
+    row((("xmp1p", "xmp1"), ("xmp2p", "xmp2"), ("xmp3p", "xmp3"), ("xmcmp", "xmcm"), ("xmlop", "xmlo")),
+        -1.5, lambda key: unit(key).rail, code=FLIP)
 
     # large capacitors above, upside down, tabs facing the PMOS row
     for name, key, x in (("xcffp", "xcff", -29.0), ("xc2xp", "xc2x", -87.6)):
         pair(name, key, x, 1.9 + unit(key).pins["top"][1][3], FLIP)
 
     # resistors
-    for name, key, x, y, code in (("xr1p", "xr1", -13.9, -31, R0), ("xrabp", "xrab", -30.0, -31, R0),
-                                  ("xr2bp", "xr2b", -37.0, -31, R0), ("xrzp", "xrz", -42.0, -31, R0),
-                                  ("xr2p", "xr2", -46.0, -31, R0), ("xrffp", "xrff", -50.0, -31, R0),
-                                  ("xrbp", "xrb", -55.0, -31, R0)):
-        pair(name, key, x, y, code)
+    for name, key, x in (("xr1p", "xr1", -13.9), ("xrabp", "xrab", -30.0), ("xr2bp", "xr2b", -37.0),
+                         ("xrzp", "xrz", -42.0), ("xr2p", "xr2", -46.0), ("xrffp", "xrff", -50.0),
+                         ("xrbp", "xrb", -55.0)):
+        pair(name, key, x, -31)
     put("xrdeg", "xrdeg", 0, -31)
     put("xrbl1", "xrbl1", -72, -31)
     put("xrbl2", "xrbl2", 74, -31)
@@ -457,12 +477,18 @@ def build():
     def row_y(key, rail):
         return rail - unit(key).rail
 
+    # The quad's neighbours start at 47.5 um, which leaves it room to grow by
+    # 60 % in width from its first size of 2 x 29.1 um.
     n2 = -61.6
-    for name, key, x in (("xmn2p", "xmn2", -48.4), ("xmn3p", "xmn3", -55.9), ("xmlp", "xml", -63.3)):
-        pair(name, key, x, row_y(key, n2), role="free" if key == "xml" else "rail")
-    for name, x, role in (("dummy_a", -25, "dummy"), ("xm1a1", -15, "free"), ("xm1b1", -5, "free"),
-                          ("xm1b2", 5, "free"), ("xm1a2", 15, "free"), ("dummy_b", 25, "dummy")):
-        put(name, "xm1", abs(x), row_y("xm1", n2), role=role, mirror=x < 0)
+    pitch = width("xm1", "free") + 0.56
+    quad = 2.5 * pitch + width("xm1", "dummy") / 2
+    if quad > 46.5:
+        sys.exit(f"layout: the input quad is {2 * quad:.1f} um wide, more than its room")
+    for name, slot, role in (("dummy_a", -2.5, "dummy"), ("xm1a1", -1.5, "free"), ("xm1b1", -0.5, "free"),
+                             ("xm1b2", 0.5, "free"), ("xm1a2", 1.5, "free"), ("dummy_b", 2.5, "dummy")):
+        put(name, "xm1", abs(slot) * pitch, row_y("xm1", n2), role=role, mirror=slot < 0)
+    row((("xmn2p", "xmn2"), ("xmn3p", "xmn3"), ("xmlp", "xml")), -47.5,
+        lambda key: row_y(key, n2), role_of=lambda key: "free" if key == "xml" else "rail")
 
     # NMOS tail row
     n1 = -73.8
@@ -502,6 +528,11 @@ def build():
                     spans.append((b[1], b[3]))
         return up(x, min(s[0] for s in spans), max(s[1] for s in spans))
 
+    def at(ref, offset):
+        """x at an offset from the left end of a pin, or from its right end if negative."""
+        b = pin(ref)[1]
+        return round((b[0] + offset if offset >= 0 else b[2] + offset) * 20) / 20
+
     def lane(y, x0, x1):
         return across(y, min(x0, x1) - 0.3, max(x0, x1) + 0.3)
 
@@ -510,72 +541,91 @@ def build():
         a, b = pin(ref_a)[1], pin(ref_b)[1]
         return ("m2", (min(a[2], b[2]) - 0.1, a[1], max(a[0], b[0]) + 0.1, a[3]))
 
+    def mid(ref):
+        b = pin(ref)[1]
+        return round((b[0] + b[2]) * 10) / 20
+
+    # taps on the device rows
+    d1, g2, d2 = at("xmp1p.d", 1.7), mid("xmp2p.g"), at("xmp2p.d", -0.5)
+    g3, d3, dcm, gcm = at("xmp3p.g", -0.9), at("xmp3p.d", 0.6), at("xmcmp.d", 0.8), at("xmcmp.g", 1.3)
+    dlo, glo = at("xmlop.d", -1.7), at("xmlop.g", 2.9)
+    if abs(g3 - mid("xrabp.a")) < 1.0:
+        g3 = mid("xrabp.a")
+    dn2, gn2, gn3, dn3 = at("xmn2p.d", -0.5), at("xmn2p.g", 0.5), at("xmn3p.g", -0.5), at("xmn3p.d", 0.5)
+    gl, dl, sl = at("xmlp.g", 0.5), at("xmlp.d", -0.5), mid("xmlp.s")
+
     # p-side nets, drawn again mirrored for the n side
     sided = [
         ("v1p", ["xmp1p.d", "xmp2p.g", "xr1p.a", "xczp.top", "xcffp.bot"],
-         [lane(1.0, -31.0, -12.0), vert(-12.0, "xmp1p.d", 1.0, -48.6), vert(-18.4, "xmp2p.g", 1.0),
-          vert(-31.0, 1.0, "xcffp.bot"), lane(-48.6, -24.3, -7.0), vert(-24.3, "xr1p.a", -48.6),
-          vert(-7.0, -48.6, "xczp.top")]),
+         [lane(1.0, -31.0, d1), vert(d1, "xmp1p.d", 1.0, -48.6), vert(g2, "xmp2p.g", 1.0),
+          vert(-31.0, 1.0, "xcffp.bot"), lane(-48.6, mid("xr1p.a"), -0.5 * pitch - 2.0),
+          vert(mid("xr1p.a"), "xr1p.a", -48.6), vert(-0.5 * pitch - 2.0, -48.6, "xczp.top")]),
         ("fp", ["xmlop.d", "xcffp.top", "xrffp.a", "xmlp.d"],
-         [vert(-40.0, "xmlop.d", "xcffp.top", -48.6), lane(-48.6, -63.0, -40.0), vert(-50.0, "xrffp.a", -48.6),
-          vert(-63.0, -48.6, "xmlp.d")]),
+         [vert(dlo, "xmlop.d", -2.2), lane(-2.2, dlo, -40.0), vert(-40.0, -2.2, "xcffp.top", -48.6),
+          lane(-48.6, dl, -40.0), vert(mid("xrffp.a"), "xrffp.a", -48.6), vert(dl, -48.6, "xmlp.d")]),
         ("v2p", ["xmp2p.d", "xr2p.a", "xmn2p.d", "xmn3p.g", "xcabp.top"],
-         [vert(-17.2, "xmp2p.d", -49.6), lane(-49.6, -47.5, -17.2), vert(-46.0, "xr2p.a", -49.6),
-          vert(-47.5, -49.6, "xmn2p.d", "xcabp.top"), lane(-53.0, -54.0, -47.5), vert(-54.0, -53.0, "xmn3p.g")]),
+         [vert(d2, "xmp2p.d", -3.4), lane(-3.4, -44.0, d2), vert(-44.0, -3.4, -49.6), lane(-49.6, dn2, -44.0),
+          vert(mid("xr2p.a"), "xr2p.a", -49.6),
+          vert(dn2, -49.6, "xmn2p.d", "xcabp.top"), lane(-53.0, gn3, dn2), vert(gn3, -53.0, "xmn3p.g")]),
         ("g2p", ["xmn2p.g", "xrzp.a", "xczp.bot"],
-         [vert(-42.0, "xrzp.a", -75.9), lane(-52.0, -49.0, -42.0), vert(-49.0, -52.0, "xmn2p.g"),
-          lane(-75.9, -42.0, -4.5), vert(-4.5, -75.9, "xczp.bot")]),
+         [vert(mid("xrzp.a"), "xrzp.a", -75.9), lane(-52.0, gn2, mid("xrzp.a")), vert(gn2, -52.0, "xmn2p.g"),
+          lane(-75.9, mid("xrzp.a"), -4.5), vert(-4.5, -75.9, "xczp.bot")]),
         ("m2p", ["xr2p.b", "xr2bp.a", "xc2xp.top"],
-         [vert(-46.0, "xr2p.b", -14.4), vert(-38.0, "xr2bp.a", -14.4), lane(-14.4, -75.0, -38.0),
-          vert(-75.0, -14.4, "xc2xp.top")]),
+         [vert(mid("xr2p.b"), "xr2p.b", -17.4), vert(mid("xr2bp.a"), "xr2bp.a", -17.4),
+          lane(-17.4, -75.0, mid("xr2bp.a")), vert(-75.0, -17.4, "xc2xp.top")]),
         ("g3p", ["xmp3p.g", "xrabp.a", "xcabp.bot"],
-         [vert(-24.0, "xmp3p.g", -12.4), lane(-12.4, -32.8, -24.0), vert(-32.8, -12.4, "xrabp.a", "xcabp.bot")]),
+         [vert(g3, "xmp3p.g", -12.4), lane(-12.4, mid("xrabp.a"), g3),
+          vert(mid("xrabp.a"), -12.4, "xrabp.a", "xcabp.bot")]),
         ("outp", ["xmp3p.d", "xmcmp.d", "xmn3p.d", "xcop.top"],
-         [vert(-27.5, "xmp3p.d", -1.0), vert(-34.5, "xmcmp.d", -1.0), lane(-1.0, -58.3, -27.5),
-          vert(-58.3, -1.0, "xmn3p.d", "xcop.top")]),
+         [vert(d3, "xmp3p.d", -1.0), vert(dcm, "xmcmp.d", -1.0), lane(-1.0, dn3, d3),
+          vert(dn3, -1.0, "xmn3p.d", "xcop.top")]),
         ("sensep", ["xcbp.top"], [vert(-100.0, "xcbp.top", -74.0)]),
         ("bp", ["xrbp.a", "xmlp.g", "xcbp.bot"],
-         [vert(-55.0, "xrbp.a", -47.6), lane(-47.6, -66.0, -55.0), vert(-64.0, -47.6, "xmlp.g"),
-          vert(-66.0, -47.6, -75.9), lane(-75.9, -89.0, -66.0), vert(-89.0, -75.9, "xcbp.bot")]),
+         [vert(mid("xrbp.a"), "xrbp.a", -47.6), lane(-47.6, gl, mid("xrbp.a")), vert(gl, -47.6, "xmlp.g", -75.9),
+          lane(-75.9, -89.0, gl), vert(-89.0, -75.9, "xcbp.bot")]),
         ("lsp", ["xmlp.s", "xmltp.d"],
-         [vert(-62.5, "xmlp.s", "xmltp.d"), vert(-26.0, "xmltp.d", -46.6), lane(-46.6, -26.0, -0.7)]),
+         [vert(sl, "xmlp.s", "xmltp.d"), vert(-30.0, "xmltp.d", -46.6), lane(-46.6, -30.0, -0.7)]),
     ]
 
     # nets of both sides
+    def both(x, ref, *ends):
+        return [vert(x, ref, *ends), vert(-x, mirrored(ref.split(".")[0]) + "." + ref.split(".")[1], *ends)]
+
     shared = [
         ("v1cm", ["xr1p.b", "xr1n.b", "xmp1p.g", "xmp1n.g"],
-         [vert(-3.5, "xr1p.b", "xmp1p.g", -12.4), vert(3.5, "xr1n.b", "xmp1n.g", -12.4), lane(-12.4, -3.5, 3.5)]),
+         [vert(mid("xr1p.b"), "xr1p.b", "xmp1p.g", -12.4), vert(-mid("xr1p.b"), "xr1n.b", "xmp1n.g", -12.4),
+          lane(-12.4, mid("xr1p.b"), -mid("xr1p.b"))]),
         ("fcm", ["xmlop.g", "xmlon.g", "xrffp.b", "xrffn.b"],
-         [vert(-43.5, "xmlop.g", -13.4), vert(43.5, "xmlon.g", -13.4), vert(-50.0, "xrffp.b", -13.4),
-          vert(50.0, "xrffn.b", -13.4), lane(-13.4, -50.0, 50.0)]),
+         both(glo, "xmlop.g", -13.4) + both(mid("xrffp.b"), "xrffp.b", -13.4)
+         + [lane(-13.4, mid("xrffp.b"), -mid("xrffp.b"))]),
         ("vcmc", ["xrabp.b", "xrabn.b", "xmcmp.g", "xmcmn.g"],
-         [vert(-27.2, "xrabp.b", -14.4), vert(27.2, "xrabn.b", -14.4), vert(-34.0, "xmcmp.g", -14.4),
-          vert(34.0, "xmcmn.g", -14.4), lane(-14.4, -34.0, 34.0)]),
+         both(mid("xrabp.b"), "xrabp.b", -14.4) + both(gcm, "xmcmp.g", -14.4) + [lane(-14.4, gcm, -gcm)]),
         ("v2cm", ["xrzp.b", "xrzn.b", "xr2bp.b", "xr2bn.b", "xc2xp.bot", "xc2xn.bot"],
-         [vert(x, end, -15.4) for x, end in ((-42.0, "xrzp.b"), (42.0, "xrzn.b"), (-36.0, "xr2bp.b"),
-                                             (36.0, "xr2bn.b"), (-105.0, "xc2xp.bot"), (105.0, "xc2xn.bot"))]
-         + [lane(-15.4, -105.0, 105.0)]),
+         both(mid("xrzp.b"), "xrzp.b", -15.4) + both(mid("xr2bp.b"), "xr2bp.b", -15.4)
+         + both(-105.0, "xc2xp.bot", -15.4) + [lane(-15.4, -105.0, 105.0)]),
         ("vbl", ["xrbp.b", "xrbn.b", "xrbl1.b", "xrbl2.a"],
-         [vert(-55.0, "xrbp.b", -16.4), vert(55.0, "xrbn.b", -16.4), vert(-65.4, "xrbl1.b", -16.4),
-          vert(65.5, "xrbl2.a", -16.4), lane(-16.4, -65.4, 65.5)]),
+         both(mid("xrbp.b"), "xrbp.b", -16.4) + [vert(mid("xrbl1.b"), "xrbl1.b", -16.4),
+                                                 vert(mid("xrbl2.a"), "xrbl2.a", -16.4),
+                                                 lane(-16.4, mid("xrbl1.b"), mid("xrbl2.a"))]),
         ("tail1", ["xm1a1.s", "xm1b1.s", "xm1b2.s", "xm1a2.s", "xmt1.d"],
          [bar("xm1a1.s", "xm1b1.s"), bar("xm1b1.s", "xm1b2.s"), bar("xm1b2.s", "xm1a2.s"),
-          vert(-10.0, "xm1a1.s", "xmt1.d"), vert(10.0, "xm1a2.s", "xmt1.d")]),
+          vert(-pitch, "xm1a1.s", "xmt1.d"), vert(pitch, "xm1a2.s", "xmt1.d")]),
         ("ibias", ["xmb0.g", "xmb0.d", "xmt1.g", "xmltp.g", "xmltn.g"],
          [bar("xmb0.g", "xmltp.g"), bar("xmltp.g", "xmt1.g"), bar("xmt1.g", "xmltn.g"),
-          vert(-70.5, "xmb0.g", "xmb0.d")]),
+          vert(mid("xmb0.g"), "xmb0.g", "xmb0.d")]),
         ("vgp", ["xm1a1.g", "xm1a2.g"],
-         [vert(-18.5, "xm1a1.g", -47.6), vert(18.5, "xm1a2.g", -47.6), lane(-47.6, -18.5, 18.5)]),
+         [vert(-1.5 * pitch - 3.5, "xm1a1.g", -47.6), vert(1.5 * pitch + 3.5, "xm1a2.g", -47.6),
+          lane(-47.6, -1.5 * pitch - 3.5, 1.5 * pitch + 3.5)]),
         ("vgn", ["xm1b1.g", "xm1b2.g"], [bar("xm1b1.g", "xm1b2.g")]),
         ("v1p", ["xm1b1.d", "xm1b2.d"], [bar("xm1b1.d", "xm1b2.d")]),
         ("v1n", ["xm1a1.d", "xm1a2.d"],
-         [vert(-15.0, "xm1a1.d", -49.6), vert(15.0, "xm1a2.d", -48.6, -49.6), lane(-49.6, -15.0, 15.0)]),
+         [vert(-1.5 * pitch, "xm1a1.d", -49.6), vert(1.5 * pitch, "xm1a2.d", -48.6, -49.6),
+          lane(-49.6, -1.5 * pitch, 1.5 * pitch)]),
         ("lsp", ["xrdeg.a"], [vert(-0.7, -46.6, "xrdeg.a")]),
         ("lsn", ["xrdeg.b"], [vert(0.7, -46.6, "xrdeg.b")]),
-        ("vdd", ["rail_p", "xrbl1.a"], [vert(-78.6, "xrbl1.a", "rail_p")]),
+        ("vdd", ["rail_p", "xrbl1.a"], [vert(mid("xrbl1.a"), "xrbl1.a", "rail_p")]),
         ("vss", ["rail_n2", "rail_n1", "xcop.bot", "xcon.bot", "xrbl2.b"],
-         [vert(-73.0, "rail_n2", "rail_n1", "xcop.bot"), vert(73.0, "rail_n2", "rail_n1", "xcon.bot"),
-          vert(82.5, "xrbl2.b", "rail_n2")]),
+         both(-73.0, "xcop.bot", "rail_n2", "rail_n1") + [vert(mid("xrbl2.b"), "xrbl2.b", "rail_n2")]),
     ]
 
     def flipped(segment):
@@ -609,7 +659,7 @@ def build():
 
 
 if __name__ == "__main__":
-    print("layout: drawing saddle_ota")
+    print("layout: drawing saddle_ota", flush=True)
     top, placed = build()
     top.write(GDS)
     width, height = top.dbbox().width(), top.dbbox().height()
