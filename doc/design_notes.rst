@@ -170,3 +170,171 @@ at tt. On the current schematic it gives a sigma of 1.08 mV (limit 1.5 mV),
 against 0.92 mV over the 50 samples of CI. The stretch limit of 0.8 mV is
 missed. About 0.72 mV comes from the input pair, and most of the rest from the
 stage-1 loads and the R_F mismatch with the mirror's DC current.
+
+Layout of the OTA
+-----------------
+
+The OTA is drawn by ``layout/saddle_ota.py``, a klayout.db script that you
+run with ``make layout``. It writes ``build/layout/saddle_ota.gds`` in about
+2 s. The script calls the kit's Magic device generator once for every size in
+the tables at its top (``MOS``, ``RES`` and ``CAP``), reads the devices back,
+and adds its own gate, drain and source bars, taps, wires and port labels.
+Before it writes the GDS it stops with the net names if a wire misses one of
+its pins, or if two nets touch or stand closer than the metal spacing.
+``signoff/saddle_ota.toml`` signs the cell off alone. The rest of the channel
+is taken from its schematics through ``[spice] include``, so the ``loop``
+bench runs unchanged with the extracted OTA in place.
+
+.. image:: layout.png
+
+The picture is drawn from the GDS by ``make layout-picture``
+(``doc/layout_picture.py``).
+
+The cell is 231.4 um by 162.2 um (37,536 um2). From the top, it holds these
+rows:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Row
+     - Contents
+   * - Large capacitors
+     - C_FF and the stage-2 lag capacitors, upside down so that both plates
+       face the PMOS row
+   * - PMOS row
+     - stage-1 loads, stage 2, stage 3, the fast common-mode path and the LFB
+       loads, under the n-well tap that carries vdd
+   * - Resistors
+     - R_1 to R_FF of both halves, the degeneration resistor in the middle,
+       and the LFB gate divider at the ends
+   * - NMOS signal row
+     - the input quad in the middle, stage 2, stage 3 and the LFB pair
+   * - NMOS tail row
+     - the stage-1 tail, the LFB tails and the bias diode
+   * - Small capacitors
+     - C_Z, C_AB, the 1 pF output capacitors and the LFB input capacitors
+
+Every p-side device and wire is drawn once and mirrored about the vertical
+axis for the n side, so both halves see the same wiring. The input quad is one
+row of dummy, a1, b1, b2, a2 and dummy (ABBA), and the dummies have gate,
+source and drain on vss. The only wiring that differs between the halves is
+in the quad: the b drains (v1p) are joined by a bar between b1 and b2, while
+the a drains (v1n) are joined over the quad in fourth metal. The extraction
+gives 331 fF on v1p and 334 fF on v1n, and equal figures on every other pair
+of nets.
+
+Each MOS carries second-metal bars across its width for the gate, the drain
+and, where it is not on a rail, the source. Third metal runs vertically and
+fourth metal horizontally, and a via is placed wherever a net's wire crosses
+one of its own pins. Sources on a supply reach the tap rail in first metal.
+MIM top plates are reached through a fourth-metal tab 1.5 um outside the
+bottom plate.
+
+A MIM from the generator is at most 30 um a side, so each lag capacitor and
+each C_FF is four equal units in the schematic as in the layout. Long
+resistors are series strips of equal length in one generated array, and keep
+one instance in the schematic because LVS merges resistors in series.
+
+The quad's neighbours start 47.5 um from the axis, which leaves the quad room
+to grow by 60 % in width. If the quad outgrows it, the script stops and says
+so. A trial with 8-finger input devices (w = 80 um) and 2 um stage-1 loads
+passed DRC and LVS with only the tables and the schematic changed.
+
+Results of ``signoff run signoff/saddle_ota.toml -j 2``, which ends in
+SIGNOFF PASS in 17 s:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Check
+     - Result
+   * - DRC, the kit's KLayout deck and Magic's full rules
+     - no violation
+   * - LVS, Magic and netgen
+     - 65 devices and 10 ports match
+   * - Extracted wiring
+     - 2427 fF
+   * - Planted fault ``quad_gate_on_vgn``
+     - caught by LVS
+
+Phase margin of the channel's loop with the extracted OTA, against the same
+bench on the OTA's schematic (``signoff sim signoff/saddle_ota.toml loop
+--corner tt,ss_cold,ff_hot --schematic``), with the 2 pF ADC load and without
+it:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Corner
+     - Extracted
+     - Schematic
+     - Limit
+   * - tt
+     - 62.9 / 72.9 deg
+     - 64.6 / 75.2 deg
+     - at least 45 deg
+   * - ss_cold
+     - 67.4 / 76.2 deg
+     - 69.3 / 78.5 deg
+     - at least 45 deg
+   * - ff_hot
+     - 54.7 / 67.0 deg
+     - 56.1 / 69.2 deg
+     - at least 45 deg
+
+The wiring costs 1.4 to 2.3 degrees. The largest extracted terms are 0.23 pF
+between each stage-1 output and the LFB output, beside the 5 pF of C_FF
+(the edges of its four units and the wires that join them), and 51 fF from
+each stage-1 output to vss.
+
+Layout failures and fixes
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Fingers 256 um long in the first devices
+   Magic's generator takes ``w`` as the width of one finger, while the
+   schematic gives the total width. The script now passes ``w / nf``.
+
+Doubled shapes and a wrong stripe count
+   Devices of equal size share one generated cell, and each per-device GDS
+   carried it again, so reading them all into one layout doubled its shapes.
+   The script now generates each distinct size once.
+
+Two of three LFB input gates without a contact
+   At 0.15 um the generator contacts alternate gates at opposite ends, and
+   with the bottom contacts off two fingers had none. The gates are now
+   joined in poly above the device, and the unused bottom contacts get
+   enough first metal for the area rule (m1.6).
+
+Vias of 0.205 um (via2.1a, via2.2)
+   Cut arrays centred on a half grid step were rounded edge by edge. Cut
+   origins are now snapped to the 5 nm grid, and two wires that cross one
+   pin side by side share one via.
+
+Top-plate via 0.4 um from the bottom plate (capm.2b, capm.11)
+   The tab's via landed inside the 1.2 um and 1.34 um MIM spacings. The tab
+   now reaches 1.5 um past the bottom plate.
+
+Degeneration resistor 0.07 um from the stage-1 resistors (rpm.2, psdm.1)
+   Turned sideways between R_1p and R_1n it did not fit. It stands upright
+   between them now, 0.97 um from each.
+
+Degeneration resistor refused by Magic (P+ poly.1a)
+   Magic counts 0.08 um at each end of a high-resistance poly resistor as
+   contact, so a 0.5 um resistor has a 0.34 um body, below its 0.35 um rule.
+   The generator's own 0.5 um resistor fails Magic's check, and 0.505 um
+   passes. The resistor is 0.51 um long in the schematic and the layout,
+   which the kit's model puts 0.6 % above the 0.5 um value.
+
+Phase-margin row held to the schematic only
+   With the other blocks listed as cells without a layout, the row read
+   "has no layout yet; met on the schematic" and failed. The configuration
+   lists the OTA alone and includes the other blocks' schematics.
+
+Wires of the P row and the quad clashing after a resize
+   In the resize trial, fixed wire positions fell on moved devices. The
+   taps of each row are now placed from the pins, the stage-2 wire from the
+   PMOS row runs down a gap between the resistors, and the script checks the
+   spacing of each net to itself as well as to the others.

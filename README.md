@@ -22,7 +22,7 @@ The OTA is a fully differential three-stage amplifier with active-feedback compe
 
 ## Results
 
-Every figure below is from one whole sign-off run, `make ci` (`signoff run signoff/saddle_sense.toml`), on the schematic netlists with estimated wire loads. No block is drawn yet, so no figure comes from an extracted layout, and the model is not built yet. Where a bench prints a figure for the 2 pF ADC load and for no ADC load, the worse one is given.
+Every figure below is from one whole sign-off run, `make ci` (`signoff run signoff/saddle_sense.toml`), on the schematic netlists with estimated wire loads. The OTA is drawn and signed off on its own (`signoff/saddle_ota.toml`, phase margin on its extracted netlist), but the channel's configuration still simulates every block from its schematic, so no figure in this table comes from an extracted layout. The model is not built yet. Where a bench prints a figure for the 2 pF ADC load and for no ADC load, the worse one is given.
 
 | Row | Limit | tt | Worst of tt, ss_cold, ff_hot | Source |
 |---|---|---|---|---|
@@ -64,7 +64,7 @@ and run the tests, which is the command that CI calls:
 make ci
 ```
 
-`make ci` builds a Python environment in `.venv` from `requirements.txt`, runs the measurement tests with pytest, runs `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. Any other bench runs at tt with `make BENCH` (for example `make loop`), and `make plots` redraws the plots in `doc/`.
+`make ci` builds a Python environment in `.venv` from `requirements.txt`, runs the measurement tests with pytest, draws the OTA with `make layout`, runs `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. The layout needs Magic and KLayout's Python module (`$PYTHON_EXE`) as well. Any other bench runs at tt with `make BENCH` (for example `make loop`), and `make plots` redraws the plots in `doc/`.
 
 ## Ports
 
@@ -84,6 +84,7 @@ The IP has no enable and no digital input. The bias starts with the supply.
 |---|---|
 | `spice/` | one block a file (`saddle_rauch`, `saddle_ota`, `saddle_cmfb`, `saddle_bias`) and the top `saddle_sense` |
 | `bench/` | one ngspice deck a bench, the mirror model, and the measurement code the post scripts use |
-| `signoff/` | the configuration, the limits copied from the lock, and `pending` |
+| `layout/` | `saddle_ota.py`, the klayout.db script that draws the OTA into `build/layout/` |
+| `signoff/` | the configurations of the channel and of the drawn OTA, the limits copied from the lock, and `pending` |
 | `tests/` | pytest tests, `cases/` for inputs the project writes, `faults/` for the planted faults |
 | `doc/` | design notes, the design review table, and plots with the script that draws them |
