@@ -9,15 +9,19 @@ BASE_PYTHON := $(shell command -v python3.11 || command -v python3)
 # The post scripts run as python3, so the project's environment comes first.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all test ci signoff pending plots offset500 offset-terms crossings crossing-runs tools $(BENCHES)
+.PHONY: all test ci signoff pending plots offset500 offset-terms crossings crossing-runs layout layout-picture tools $(BENCHES)
+
+# klayout.db and the kit's Magic device generator draw the OTA
+KLAYOUT_PYTHON := $(or $(PYTHON_EXE),/opt/eda/bin/python)
 
 all: test
 
 # Stop early, with the package to install, where the machine lacks a tool.
 tools:
-	@for tool in ngspice signoff; do \
-		command -v $$tool >/dev/null || { echo "make: $$tool is not on PATH (ngspice 45 and the signoff command are needed)" >&2; exit 1; }; \
+	@for tool in ngspice signoff magic netgen klayout; do \
+		command -v $$tool >/dev/null || { echo "make: $$tool is not on PATH (ngspice 45, Magic, Netgen, KLayout and the signoff command are needed)" >&2; exit 1; }; \
 	done
+	@$(KLAYOUT_PYTHON) -c "import klayout.db" 2>/dev/null || { echo "make: $(KLAYOUT_PYTHON) has no klayout module (set PYTHON_EXE to a Python with it)" >&2; exit 1; }
 	@test -d "$$PDK_ROOT/sky130A" || { echo "make: the SKY130 kit is not under PDK_ROOT ($$PDK_ROOT)" >&2; exit 1; }
 	@$(BASE_PYTHON) -c "import venv, ensurepip" 2>/dev/null || { echo "make: $(BASE_PYTHON) has no venv module (Debian package python3-venv)" >&2; exit 1; }
 
@@ -48,8 +52,16 @@ pending:
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 
+# drawn OTA, from its script
+layout: tools
+	$(KLAYOUT_PYTHON) layout/saddle_ota.py
+
+# picture of the drawn OTA for the documents
+layout-picture: layout
+	klayout -zz -r doc/layout_picture.py -rd gds=build/layout/saddle_ota.gds -rd png=doc/layout.png
+
 # The pending list is printed whatever the verdict.
-ci: test
+ci: test layout
 	@status=0; $(MAKE) --no-print-directory signoff || status=1; \
 	$(MAKE) --no-print-directory pending; exit $$status
 
