@@ -69,9 +69,10 @@ ci: test layout
 offset500: $(PYTHON)
 	signoff sim $(CONFIG) op --corner tt --samples 500
 
-# offset terms by device at tt, recorded in doc/design_notes.rst
+# offset terms by device at tt, on the schematic because the extracted OTA
+# has no device names to probe
 offset-terms: $(PYTHON)
-	signoff sim bench/offset_terms.toml offset_terms --corner tt
+	signoff sim bench/offset_terms.toml offset_terms --corner tt --schematic
 
 # plots for the documents, from the benches' own runs at tt
 plots: $(PYTHON)
