@@ -82,7 +82,7 @@ plots: $(PYTHON)
 	$(PYTHON) doc/plots.py
 
 # crossings outside CI, three runs at a time, then doc/crossings.rst
-crossings: $(PYTHON)
+crossings: $(PYTHON) layout
 	rm -rf build/crossings
 	@runs="$$($(PYTHON) doc/crossings.py --runs)" && \
 	$(MAKE) --no-print-directory -j 3 crossing-runs CROSSING_RUNS="$$runs"

@@ -229,7 +229,8 @@ def write_page(corners, rows, runs):
         page += ["Every figure comes from the schematic netlists, which carry estimated wire",
                  "loads. signoff reported the netlists of the runs as follows:", ""]
     else:
-        page += ["signoff reported the netlists of the runs as follows:", ""]
+        page += ["signoff reported the netlists of the runs as follows, and every cell",
+                 "not named there runs its extracted layout:", ""]
     page += [f"* {netlist}" for netlist in netlists] or ["* none reported"]
     page += [
         "",

@@ -334,7 +334,8 @@ element sizes in ``saddle_rauch`` and to the mirror's fixed 200 kOhm and 2 pF,
 and computes f3db of the network with an ideal amplifier. C_X is the
 capacitance at the input node in differential mode (the mirror's 2 pF and
 twice the plate across the inputs). The transistor figures beside it are from
-the ``ac`` runs of ``make crossings``, and from CI's ``ac`` run at tt.
+the ``ac`` runs of ``make crossings`` and from the ``ac`` run at tt of
+``make ci``, both on the extracted OTA.
 
 .. list-table::
    :header-rows: 1
@@ -356,7 +357,7 @@ the ``ac`` runs of ``make crossings``, and from CI's ``ac`` run at tt.
      - 0.616
      - 9.13 MHz
      - 9.998 (tt)
-     - 9.57 (tt)
+     - 9.63 (tt)
    * - ss, high, 125 C
      - 11.92 kOhm
      - 4.78 kOhm
@@ -365,7 +366,7 @@ the ``ac`` runs of ``make crossings``, and from CI's ``ac`` run at tt.
      - 0.594
      - 6.70 MHz
      - 11.914 (ss_hot)
-     - 7.03 (ss_hot)
+     - 7.07 (ss_hot)
    * - ff, high, 125 C
      - 12.11 kOhm
      - 4.85 kOhm
@@ -374,7 +375,7 @@ the ``ac`` runs of ``make crossings``, and from CI's ``ac`` run at tt.
      - 0.594
      - 6.60 MHz
      - 12.1 (ff_hot_rc_high)
-     - 6.87 (ff_hot_rc_high)
+     - 6.90 (ff_hot_rc_high)
    * - ss, low, -40 C
      - 8.26 kOhm
      - 3.30 kOhm
@@ -383,7 +384,7 @@ the ``ac`` runs of ``make crossings``, and from CI's ``ac`` run at tt.
      - 0.643
      - 12.69 MHz
      - 8.256 (ss_cold_rc_low)
-     - 13.43 (ss_cold_rc_low)
+     - 13.54 (ss_cold_rc_low)
    * - ff, low, -40 C
      - 8.39 kOhm
      - 3.35 kOhm
@@ -392,13 +393,13 @@ the ``ac`` runs of ``make crossings``, and from CI's ``ac`` run at tt.
      - 0.642
      - 12.50 MHz
      - 8.385 (ff_cold)
-     - 13.08 (ff_cold)
+     - 13.16 (ff_cold)
 
 The calculated R_F agrees with the transimpedance that the ``ac`` bench reads
 to within 0.1 %, which checks the resistor terms. The ends of the network
-are 6.60 and 12.69 MHz, a ratio of 1.923. The transistors raise f3db by 4.1 %
-at the slow end and by 5.8 % at the fast end, so the channel's ends are 6.87
-and 13.43 MHz, a ratio of 1.954.
+are 6.60 and 12.69 MHz, a ratio of 1.923. The transistors raise f3db by 4.5 %
+at the slow end and by 6.7 % at the fast end, so the channel's ends are 6.90
+and 13.54 MHz, a ratio of 1.962.
 
 The body sheet resistance with its temperature coefficients spreads by 1.482
 between the two extremes, and the MIM area capacitance by 1.253. Their
@@ -421,7 +422,7 @@ networks), and takes the worse process at each end.
   row allows, the least ratio is 1.821. Eight networks hold both ends with
   an ideal amplifier, the best at 7.03 and 12.93 MHz, a margin of about
   0.5 % at each end. The transistors widened the drawn network's ratio by
-  1.6 %. If they widen a reshaped network alike, this margin is lost, and
+  2.0 %. If they widen a reshaped network alike, this margin is lost, and
   the peaking row would sit at its limit at the fast end.
 
 No centring therefore holds both ends. The -3 dB misses at the passive
@@ -547,6 +548,119 @@ The wiring costs 1.4 to 2.3 degrees. The largest extracted terms are 0.23 pF
 between each stage-1 output and the LFB output, beside the 5 pF of C_FF
 (the edges of its four units and the wires that join them), and 51 fF from
 each stage-1 output to vss.
+
+The channel on the extracted OTA
+--------------------------------
+
+``signoff/saddle_sense.toml`` gives ``saddle_ota`` its layout, so every bench
+of the channel runs the OTA's extracted netlist, while the network, the CMFB
+and the bias stay schematics with their estimated wire loads. The OTA's own
+estimated wire loads were taken out of ``spice/saddle_ota.spice``, because the
+extraction now supplies them and LVS refuses ideal capacitors.
+
+The ``loop`` figures below are from ``make ci`` on the extracted OTA, and from
+``signoff sim signoff/saddle_sense.toml loop --corner tt,ss_cold,ff_hot
+--schematic`` on the OTA's schematic without wire loads. Each cell gives the
+figure with the 2 pF ADC load, then without it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 12 31 31
+
+   * - Figure
+     - Corner
+     - Extracted OTA
+     - Schematic OTA
+   * - Loop gain at 10 MHz
+     - tt
+     - 27.6 / 29.0 dB
+     - 28.6 / 30.0 dB
+   * -
+     - ss_cold
+     - 24.4 / 25.8 dB
+     - 25.3 / 26.7 dB
+   * -
+     - ff_hot
+     - 31.0 / 32.6 dB
+     - 32.1 / 33.7 dB
+   * - Crossover
+     - tt
+     - 83.7 / 123.1 MHz
+     - 89.4 / 133.5 MHz
+   * -
+     - ss_cold
+     - 75.6 / 108.5 MHz
+     - 80.8 / 117.4 MHz
+   * -
+     - ff_hot
+     - 85.4 / 128.5 MHz
+     - 91.6 / 140.2 MHz
+   * - Phase margin
+     - tt
+     - 62.9 / 72.9 deg
+     - 64.6 / 75.2 deg
+   * -
+     - ss_cold
+     - 67.4 / 76.2 deg
+     - 69.3 / 78.5 deg
+   * -
+     - ff_hot
+     - 54.7 / 67.0 deg
+     - 56.1 / 69.2 deg
+   * - Gain at the phase dip
+     - tt
+     - 32.1 / 40.4 dB
+     - 33.9 / 40.9 dB
+   * -
+     - ss_cold
+     - 34.2 / 40.8 dB
+     - 36.5 / 41.2 dB
+   * -
+     - ff_hot
+     - 31.5 / 38.5 dB
+     - 34.5 / 39.1 dB
+   * - Gain margin above crossover
+     - tt
+     - 16.9 / 11.8 dB
+     - 16.9 / 11.3 dB
+   * -
+     - ss_cold
+     - 16.1 / 11.2 dB
+     - 16.0 / 10.7 dB
+   * -
+     - ff_hot
+     - 18.9 / 13.5 dB
+     - 19.0 / 13.2 dB
+
+With the wiring the crossover falls by about 7 % and the phase margin by 1.4
+to 2.3 degrees. The largest extracted terms sit at the stage-1 outputs, as
+the layout section gives. The lowest phase
+margin is 54.7 degrees at ff_hot, against the limit of 45 degrees, and the
+gain at the dip stays above 31 dB at every corner. The gain margin above
+crossover rises slightly without the ADC load, where it is thinnest.
+
+Every other binding row holds at the three corners on the extracted OTA in the
+same ``make ci`` run. The figures that moved most are the common-mode phase
+margin at ss_cold (57.3 degrees, from 61.5), the recovery at ss_cold (365 ns,
+from 344 ns) and the offset. The offset sigma over the 50 samples of CI is
+1.31 mV, and ``make offset500`` gives 1.16 mV over 500 samples, against 0.92
+and 1.08 mV on the schematic. The extracted netlist has one device for every
+finger, so each sample draws a different set of thresholds than it does on
+the schematic, and the two 50-sample figures are different draws. The
+500-sample figure rose by 7 %, about twice its own scatter, and the cause of
+that rise was not isolated. Both hold the specification's 1.5 mV, and the
+stretch limit of 0.8 mV stays missed.
+
+Planted fault that changed its latch state
+   The fault ``cmfb_swapped_sense`` turns the common-mode feedback positive.
+   On the schematic it latched both outputs at ground and the transimpedance
+   row failed. With the extracted OTA the operating point lands in the other
+   latch state, both outputs at 1.69 V, where the differential loop still
+   works and the transimpedance reads 9.86 kOhm at tt, inside its row. The
+   entry against the transimpedance stays as a listed miss in
+   ``signoff/pending``, and a second entry of the same patch,
+   ``cmfb_swapped_sense_startup``, fails the startup row, which waits for the
+   output common mode to reach vocm.
 
 Layout failures and fixes
 ~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -51,8 +51,8 @@ Plan review
      - f3db is centred at 9.5 MHz, R_F is drawn in four segments and each
        capacitor in few large plates. The crossings are run outside CI and
        each miss is listed.
-     - ``make crossings`` at the passive extremes. Its misses (6.87 MHz at
-       ff_hot_rc_high, 13.43 and 13.08 MHz at ss_cold_rc_low and ff_cold)
+     - ``make crossings`` at the passive extremes. Its misses (6.90 MHz at
+       ff_hot_rc_high, 13.54 and 13.16 MHz at ss_cold_rc_low and ff_cold)
        are listed in the pending file, and the design notes show why no
        centring holds both ends
    * - 5
@@ -146,3 +146,63 @@ Second review
      - ``startup`` also ramps the supply over 10 ms and prints the settling
        time of each ramp.
      - ``startup`` row, both ramps; planted fault ``startup_gate_on_nbias``
+
+Review of the first circuit
+---------------------------
+
+The first circuit on transistors was reviewed against the same documents
+before the OTA was drawn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The -3 dB frequency is lowest with res and cap high at 125 C and
+       highest with res and cap low at -40 C, and neither CI corner reaches
+       those extremes.
+     - serious
+     - The crossings run outside CI. The passive-spread calculation in the
+       design notes shows that no centring of the network holds both ends,
+       so the three misses are listed with their figures.
+     - ``make crossings`` and ``doc/crossings.rst``; pending rows
+       ``crossings_f3db_*``
+   * - 2
+     - At ff_hot the phase dip stopped at -179.9 degrees and the phase margin
+       was 55.7 degrees, the thinnest of the three corners, and layout
+       capacitance at the stage-1 and stage-2 outputs moves both.
+     - serious
+     - The OTA is drawn with both halves mirrored about one axis, and every
+       bench of the channel runs its extracted netlist. The design notes put
+       the extracted and schematic loop figures side by side.
+     - loop rows at every corner with both loads on the extracted OTA
+       (``make ci``); ``phase_margin`` row of ``signoff/saddle_ota.toml``
+   * - 3
+     - The ADC track-phase error (7 to 22 mV at the end of each 10 ns track
+       phase) has no limit.
+     - minor
+     - None yet. The ``sampling`` bench prints it as ``track_err_mv``, and
+       the model's error budget will carry it.
+     - pending row ``adc_kickback``
+   * - 4
+     - ``local`` split the OTA into its core and LFB subcircuits, so once the
+       OTA was drawn it would still simulate their schematics.
+     - serious
+     - ``saddle_ota`` is one cell whose LFB sense inputs (``sensep``,
+       ``sensen``) are ports, tied to the outputs in ``saddle_sense``.
+       ``local`` opens the LFB loop there, around the extracted OTA.
+     - ``local_phase_margin`` row at every corner on the extracted OTA
+   * - 5
+     - The README's two commands could stop on a fresh machine with an
+       unclear message where a tool or package is missing.
+     - minor
+     - The Makefile's ``tools`` step checks for ngspice, signoff, Magic,
+       Netgen, KLayout and its Python module, the kit under ``PDK_ROOT`` and
+       Python's venv module, and names what is missing. The README lists the
+       same needs.
+     - ``make tools``, called by ``make ac`` and ``make ci``
