@@ -438,8 +438,7 @@ run with ``make layout``. It writes ``build/layout/saddle_ota.gds`` in about
 2 s. The script calls the kit's Magic device generator once for every size in
 the tables at its top (``MOS``, ``RES`` and ``CAP``), reads the devices back,
 and adds its own gate, drain and source bars, taps, wires and port labels.
-Before it writes the GDS it stops with the net names if a wire misses one of
-its pins, or if two nets touch or stand closer than the metal spacing.
+Shorts, opens and spacing are left to the sign-off's DRC and LVS.
 ``signoff/saddle_ota.toml`` signs the cell off alone. The rest of the channel
 is taken from its schematics through ``[spice] include``, so the ``loop``
 bench runs unchanged with the extracted OTA in place.
@@ -708,5 +707,4 @@ Phase-margin row held to the schematic only
 Wires of the P row and the quad clashing after a resize
    In the resize trial, fixed wire positions fell on moved devices. The
    taps of each row are now placed from the pins, the stage-2 wire from the
-   PMOS row runs down a gap between the resistors, and the script checks the
-   spacing of each net to itself as well as to the others.
+   PMOS row runs down a gap between the resistors.

@@ -64,7 +64,6 @@ VIAS = {
     ("m3", "m4"): ("via3", 0.2, 0.2, 0.09, 0.065),
 }
 ORDER = ["m1", "m2", "m3", "m4"]
-SPACE = {"m1": 0.14, "m2": 0.14, "m3": 0.3, "m4": 0.3}
 
 ly = db.Layout()
 ly.dbu = 0.001
@@ -337,12 +336,10 @@ def overlap(a, b):
     return box if box[0] < box[2] and box[1] < box[3] else None
 
 
-def connect(cell, net, pins, segments):
+def connect(cell, pins, segments):
     """Draw a net's wires and the vias where they meet its own pins."""
     for name, b in segments:
         rect(cell, name, *b)
-    shapes = list(segments)
-    missing = []
     done = []
 
     def via_once(low, high, meet):
@@ -351,56 +348,18 @@ def connect(cell, net, pins, segments):
             done.append(((low, high), meet))
             via(cell, low, high, *meet)
 
-    for label, (name, b) in pins:
-        joined = False
+    for name, b in pins:
         for seg_name, seg in segments:
             meet = overlap(b, seg)
-            if not meet:
-                continue
-            if seg_name == name:
-                joined = True
-            elif meet[2] - meet[0] > 0.33 and meet[3] - meet[1] > 0.33:
-                joined = True
+            if meet and seg_name != name and meet[2] - meet[0] > 0.33 and meet[3] - meet[1] > 0.33:
                 low, high = sorted((name, seg_name), key=ORDER.index)
                 via_once(low, high, meet)
-        if not joined:
-            missing.append(label)
-        shapes.append((name, b))
     for i, (name_a, a) in enumerate(segments):
         for name_b, b in segments[i + 1:]:
             meet = overlap(a, b)
             if meet and name_a != name_b and min(meet[2] - meet[0], meet[3] - meet[1]) > 0.33:
                 low, high = sorted((name_a, name_b), key=ORDER.index)
                 via_once(low, high, meet)
-    if missing:
-        sys.exit(f"layout: net {net} does not reach {', '.join(missing)}")
-    return shapes
-
-
-def check_apart(drawn):
-    """Stop on wires or pins of two nets that touch or stand too close on one layer."""
-    regions = {}
-    for net, shapes in drawn.items():
-        for name, b in shapes:
-            regions.setdefault((net, name), db.Region()).insert(box(*b))
-    faults = []
-    for (net, name), shapes in regions.items():
-        notch = shapes.merged().space_check(nm(SPACE[name]))
-        if not notch.is_empty():
-            faults.append(f"{net} too close to itself on {name} near {notch.bbox().to_dtype(0.001).center()}")
-    keys = sorted(regions)
-    for i, (net_a, name_a) in enumerate(keys):
-        for net_b, name_b in keys[i + 1:]:
-            if name_a != name_b or net_a == net_b:
-                continue
-            gap = nm(SPACE[name_a])
-            close = regions[(net_a, name_a)].separation_check(regions[(net_b, name_b)], gap)
-            touch = regions[(net_a, name_a)] & regions[(net_b, name_b)]
-            if not touch.is_empty() or not close.is_empty():
-                where = (touch.bbox() if not touch.is_empty() else close.bbox()).to_dtype(0.001)
-                faults.append(f"{net_a} and {net_b} on {name_a} near {where.center()}")
-    if faults:
-        sys.exit("layout: " + "\n        ".join(faults))
 
 
 def label(cell, net, name, b):
@@ -645,10 +604,8 @@ def build():
         entry[0].extend(refs)
         entry[1].extend(segments)
 
-    drawn = {}
     for net, (refs, segments) in nets.items():
-        drawn[net] = connect(top, net, [(ref, pin(ref)) for ref in refs], segments)
-    check_apart(drawn)
+        connect(top, [pin(ref) for ref in refs], segments)
 
     # port labels
     for net, (name, b) in (("vdd", rails["rail_p"]), ("vss", rails["rail_n2"])):
