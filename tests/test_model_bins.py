@@ -43,8 +43,12 @@ def header(corner):
     return lines
 
 
+def bench_params(corner):
+    return {"icm": 0, "vocm_ref": 0.9, **corner.get("params", {})}
+
+
 def deck(corner):
-    params = {"icm": 0, "vocm_ref": 0.9, **corner.get("params", {})}
+    params = bench_params(corner)
     cells = [f".include {ROOT}/spice/{name}.spice" for name in
              ("saddle_rauch", "saddle_ota", "saddle_cmfb", "saddle_bias", "saddle_sense")]
     body = [
@@ -64,14 +68,13 @@ def deck(corner):
         ".endc",
         ".end",
     ]
-    return "\n".join(header(corner) + cells + body) + "\n", params["vocm_ref"]
+    return "\n".join(header(corner) + cells + body) + "\n"
 
 
 @pytest.mark.parametrize("corner", corners(), ids=lambda corner: corner["name"])
 def test_channel_settles_with_model_checks_on(corner, tmp_path):
     # run without signoff's start-up file, so ngspice checks every model bin
-    text, vocm = deck(corner)
-    (tmp_path / "deck.sp").write_text(text)
+    (tmp_path / "deck.sp").write_text(deck(corner))
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(tmp_path), HOME=str(tmp_path))
     print(f"model bins: operating point at {corner['name']}")
     result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, env=environment,
@@ -84,4 +87,4 @@ def test_channel_settles_with_model_checks_on(corner, tmp_path):
     assert set(values) == {"outp", "outn"}, log[-2000:]
     for name, value in values.items():
         print(f"model bins: {corner['name']} v({name}) = {float(value):.4f} V")
-        assert abs(float(value) - vocm) < 0.02
+        assert abs(float(value) - bench_params(corner)["vocm_ref"]) < 0.02
