@@ -78,6 +78,8 @@ offset-terms: $(PYTHON)
 plots: $(PYTHON)
 	signoff sim $(CONFIG) ac --corner tt
 	signoff sim $(CONFIG) loop --corner tt
+	signoff sim $(CONFIG) noise --corner tt
+	signoff sim $(CONFIG) op --corner tt --samples 50 -j 3
 	signoff sim $(CONFIG) recovery --corner tt
 	$(PYTHON) doc/plots.py
 

@@ -19,6 +19,12 @@ vdd vdd 0 {vdd}
 
 .control
 noise v(outp,outn) vdrive dec 50 1k 20meg 1
+
+* write the output noise density
+setplot noise1
+set wr_singlescale
+set wr_vecnames
+wrdata noise_density.dat onoise_spectrum
 setplot noise2
 
 * sum the network resistors
