@@ -1,0 +1,139 @@
+# saddle-sense datasheet
+
+saddle-sense is a current-input, second-order Rauch low-pass filter for the inductor-current telemetry channel of a multiphase buck controller. You drive it with the differential current of a sense-FET mirror, and it gives you a differential voltage for a 50 MS/s ADC. A full scale of ±50 uA in gives 1 Vpp differential out through a transimpedance of 10 kOhm, and the -3 dB frequency is 9.63 MHz at the typical corner (`make ci` on this revision, extracted OTA). It is built on SKY130 for a 1.8 V supply (1.62 to 1.98 V) over -40 to 125 C, and it has no trim.
+
+## How it works
+
+Each half of the channel is a multiple-feedback section around a fully differential OTA. The input current enters a node that carries C_IN to ground, R_1 joins that node to the OTA input, C_F joins the OTA input to the opposite output, and R_F returns that output to the input node. With vod = v(outp) - v(outn) and iid = i(inp) - i(inn), both currents flowing into the pins, the channel gives
+
+    Z(s) = vod / iid = R_F / (1 + s C_F (R_1 + R_F) + s^2 R_F R_1 C_F C_IN)
+
+with R_F = 10 kOhm. A current into inp raises outp. The mirror's own 2 pF on each input is part of C_IN, so the -3 dB frequency holds for a source close to 200 kOhm in parallel with 2 pF on each side.
+
+The OTA has three stages and active-feedback compensation. A high-Gm local-feedback stage senses the outputs and feeds the stage-1 outputs through an RC, and a class-AB stage drives the outputs. The loop is conditionally stable. In `make ci` on this revision (extracted OTA) its phase dips below -180 degrees near 5 MHz with at least 31.5 dB of loop gain at the three CI corners, and it recovers to a phase margin of 54.7 degrees or more, with a crossover of 84 to 123 MHz at tt. A common-mode feedback amplifier holds the output common mode at vocm, and a beta-multiplier bias starts with the supply.
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| inp, inn | current input | mirror current, ±50 uA differential full scale |
+| outp, outn | output | 1 Vpp differential full scale about vocm, into 2 pF each side |
+| vocm | input | output common-mode reference, gate load only |
+| vdd | supply | 1.62 to 1.98 V |
+| vss | ground | |
+
+The IP has no enable and no digital input.
+
+## Operating conditions
+
+| Condition | Range |
+|---|---|
+| Supply (vdd) | 1.62 to 1.98 V, 1.8 V nominal |
+| Temperature | -40 to 125 C |
+| vocm | 0.85 to 0.95 V, 0.9 V nominal |
+| Differential input current | ±50 uA full scale |
+| Common-mode input current | within ±5 uA |
+| Overload | 250 uA differential (five times full scale), with recovery after release |
+| Source | sense-FET mirror, 200 kOhm in parallel with 2 pF on each input |
+| Load | the ADC's 2 pF sampling capacitor on each output, switched at 50 MS/s |
+
+You must drive vocm, because nothing inside the channel sets it. The loop is checked both with the 2 pF ADC load and with none, because the ADC disconnects its capacitor in its hold phase. At full scale each output swings 0.25 V peak about vocm.
+
+## Performance
+
+The figures below are from `make ci` on this revision. In that run every bench uses the OTA's extracted netlist, taken from its drawn layout, while the feedback network, the CMFB and the bias stay schematics with estimated wire loads. The Source column marks such a figure "extracted" and a figure from a run with every block on its schematic "schematic". Each row gives the figure at tt (tt, 1.8 V, 27 C) and the worst of the three CI corners, where ss_cold is ss, 1.62 V, -40 C with res and cap high, and ff_hot is ff, 1.98 V, 125 C with res and cap low. Where a bench prints a figure for the 2 pF ADC load and for no ADC load, the worse one is given. Every limit is the specification's, apart from the sampling ring row, which is the project's own. A stretch row is printed and gates nothing.
+
+| Row | Limit | At tt | Worst corner | Status | Source |
+|---|---|---|---|---|---|
+| -3 dB frequency | 7 to 13 MHz | 9.63 MHz | 7.68 MHz (ss_cold), 12.20 MHz (ff_hot) | met | extracted |
+| Peaking | at most 1 dB | 0 dB | 0 dB | met | extracted |
+| Transimpedance at tt | 9.7 to 10.3 kOhm | 9.998 kOhm | held at tt alone | met | extracted |
+| Transimpedance, untrimmed | 8.0 to 12.5 kOhm | 9.998 kOhm | 9.09 kOhm (ff_hot), 10.99 kOhm (ss_cold) | met | extracted |
+| Loop gain at 10 MHz | at least 12 dB | 27.6 dB | 24.4 dB (ss_cold) | met | extracted |
+| Loop gain at 10 MHz, stretch | at least 16 dB | 27.6 dB | 24.4 dB (ss_cold) | met | extracted |
+| Phase margin | at least 45 deg | 62.9 deg | 54.7 deg (ff_hot) | met | extracted |
+| Gain at the phase dip | at least 10 dB | 32.1 dB | 31.5 dB (ff_hot) | met | extracted |
+| Gain margin above crossover | at least 10 dB | 11.8 dB | 11.2 dB (ss_cold) | met | extracted |
+| Local-loop phase margin | at least 45 deg | 180 deg | 152 deg (ss_cold) | met | extracted |
+| Common-mode phase margin | at least 45 deg | 93.6 deg | 57.3 deg (ss_cold) | met | extracted |
+| Recovery settling | at most 500 ns | 209 ns | 365 ns (ss_cold) | met | extracted |
+| Recovery ring | at most 2 mV | 0 mV | 0 mV | met | extracted |
+| Start-up settling | at most 10 us | 0 us | 0 us | met | extracted |
+| Offset sigma, 50 samples | at most 1.5 mV | 1.31 mV | held at tt alone | met | extracted |
+| Offset sigma, 50 samples, stretch | at most 0.8 mV | 1.31 mV | held at tt alone | missed | extracted |
+| Offset terms, root sum of squares | no limit | 1.09 mV | held at tt alone | | schematic |
+| THD at 1 Vpp, 1 MHz | at most -60 dBc | -106.6 dBc | -102.1 dBc (ss_cold) | met | extracted |
+| Output noise, 1 kHz to 20 MHz | at most 150 uVrms | 126 uVrms | held at tt alone | met | extracted |
+| Supply current | at most 3.0 mA | 1.86 mA | held at tt alone | met | extracted |
+| Model -3 dB error | at most 5 % | not run | not run | open | |
+| Sampling ring, the project's own row | at most 2 mV | 0 mV | 0.004 mV (ss_cold) | met | extracted |
+| OTA phase margin, the drawn OTA's row | at least 45 deg | 62.9 deg | 54.7 deg (ff_hot) | met | extracted |
+
+Note the following about some of the rows.
+
+* The local loop never reaches unity gain at tt, and the `local` bench prints 180 degrees for such a loop.
+* A start-up of 0 us means that the outputs have settled by the time the supply ramp ends.
+* The noise and offset rows were run again by `make plots` on this revision (extracted OTA, tt), which gave 126.3 uVrms and a sigma of 1.31 mV over the same 50 samples. Over 500 samples (`make offset500`, extracted OTA) the sigma is 1.16 mV.
+* The offset terms are from `make offset-terms` on this revision, which runs at tt on the schematic because the extracted OTA has no device names to probe. The stage-1 loads give 0.77 mV, the input pair 0.73 mV, R_F 0.21 mV and all other devices 0.15 mV.
+* The sampling ring row switches the 2 pF ADC load at 50 MS/s and checks that the output repeats from period to period. At the end of each 10 ns track phase the output is still 10.5 to 23.2 mV from its unswitched value (`make ci` on this revision, extracted OTA), which no limit covers.
+* The OTA phase margin row belongs to the drawn OTA's own configuration (`signoff run signoff/saddle_ota.toml` in `make ci`), which also requires zero DRC errors and an LVS match and ends in SIGNOFF PASS.
+
+## Crossings
+
+Outside CI, `make crossings` runs the `ac`, `loop`, `recovery`, `startup` and `thd` benches once at each of 14 crossings of the specification's ranges. These are the passive extremes against the transistor corners, sf and fs at 1.62 V at both ends of the temperature range, and ss_cold with ±5 uA of common-mode input current and vocm at 0.85 and 0.95 V. The figures in this section are from `make crossings` on the extracted OTA, as recorded on the page "Crossing runs". Every row holds at every crossing, except the -3 dB frequency at three passive extremes.
+
+| Crossing | Process, supply, temperature | res and cap | -3 dB frequency |
+|---|---|---|---|
+| ss_cold_rc_low | ss, 1.62 V, -40 C | low | 13.54 MHz |
+| ff_cold | ff, 1.98 V, -40 C | low | 13.16 MHz |
+| ff_hot_rc_high | ff, 1.98 V, 125 C | high | 6.90 MHz |
+
+The kit's passive spread puts the two ends of the feedback network 1.92 apart, against the 1.857 of the 7 to 13 MHz window, so no centring of the network holds both ends. The design notes give the calculation in "Passive spread and the -3 dB window". Over the crossings, you should therefore expect a -3 dB frequency from 6.90 to 13.54 MHz. The untrimmed transimpedance stays from 8.26 to 12.10 kOhm at the crossings, inside its row.
+
+The thinnest margins at the crossings are the following.
+
+| Figure | Crossing | Value | Limit |
+|---|---|---|---|
+| Phase margin | ff_hot_1v62 (ff, 1.62 V, 125 C, res and cap low), 2 pF ADC load | 53.0 deg | at least 45 deg |
+| Gain margin above crossover | ss_cold_vocm_0v95 (ss_cold with vocm at 0.95 V), no ADC load | 11.04 dB | at least 10 dB |
+| Recovery settling | ss_cold_icm_plus5u (ss_cold with +5 uA of common-mode input current) | 425 ns | at most 500 ns |
+| THD | fs_hot (fs, 1.62 V, 125 C) | -88.4 dBc | at most -60 dBc |
+
+## Open items
+
+The channel's sign-off (`signoff run signoff/saddle_sense.toml`) ends in SIGNOFF OPEN, because every row that it misses is on the pending list (`signoff/pending`). The open items are these.
+
+* The three -3 dB misses at the passive extremes above are listed, not mended.
+* The offset stretch row is missed. A resize of the input pair and the stage-1 loads reached 0.64 mV over 50 samples on the schematic, but it made recovery take 527 ns at ss_cold and cut the phase margin to 47.7 degrees at ff_hot, so the current sizes stand. The design notes record the attempt in "Offset over 500 samples".
+* The settling error at the end of each track phase with the ADC load switched (10.5 to 23.2 mV) has no limit in the specification.
+* One planted circuit fault, a swapped CMFB sense, is not caught by the transimpedance row on the extracted OTA. It latches both outputs at 1.69 V, where the differential loop still works and the transimpedance reads 9.86 kOhm at tt. The same fault fails the start-up row, which is kept as a second entry.
+* The Python model of errors and noise, its -3 dB row and its planted fault are not built yet.
+* signoff starts ngspice with its model checks off, so a device in a model bin that the kit refuses would pass silently. A test finds the operating point of the channel at each CI corner and each crossing with the checks on in its place.
+
+## Plots
+
+Each plot names its run at its foot. The first five are drawn by `make plots`, which runs the benches at tt on the extracted OTA and then `doc/plots.py`.
+
+![Channel transimpedance](channel_response.png)
+
+The channel's transimpedance against frequency, from the `ac` bench.
+
+![Differential loop gain](loop_gain.png)
+
+The differential loop gain and phase with the 2 pF ADC load and without it, from the `loop` bench. You can see the phase dip below -180 degrees near 5 MHz and its recovery before crossover.
+
+![Output noise density](noise_density.png)
+
+The differential output noise density from 1 kHz to 20 MHz, from the `noise` bench. It falls from 56 nV/sqrt(Hz) at 1 kHz to 23 nV/sqrt(Hz) in band and rises to 30 nV/sqrt(Hz) near 11 MHz, where R_1's noise is shaped up near the band edge.
+
+![Offset histogram](offset_histogram.png)
+
+The differential output offset of the 50 mismatch samples of the `op` bench (`signoff sim signoff/saddle_sense.toml op --corner tt --samples 50`). The samples lie from -3.12 to 2.67 mV with a mean of -0.23 mV.
+
+![Recovery](recovery.png)
+
+The outputs and their common mode through a 2 us overload of 250 uA and its release, from the `recovery` bench.
+
+![saddle_ota layout](layout.png)
+
+The drawn OTA, 231.4 um by 162.2 um, as pictured by `make layout-picture` from the layout that `make layout` writes.
