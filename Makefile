@@ -1,7 +1,7 @@
 # saddle-sense: benches, tests and sign-off
 
 CONFIG := signoff/saddle_sense.toml
-BENCHES := ac loop local cmloop op noise thd recovery startup sampling
+BENCHES := ac loop local cmloop op noise thd recovery startup sampling model
 VENV := .venv
 PYTHON := $(VENV)/bin/python
 BASE_PYTHON := $(shell command -v python3.11 || command -v python3)
@@ -9,7 +9,7 @@ BASE_PYTHON := $(shell command -v python3.11 || command -v python3)
 # The post scripts run as python3, so the project's environment comes first.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all test ci signoff pending plots offset500 offset-terms crossings crossing-runs layout layout-picture tools $(BENCHES)
+.PHONY: all test ci signoff pending plots budget offset500 offset-terms crossings crossing-runs layout layout-picture tools $(BENCHES)
 
 # klayout.db and the kit's Magic device generator draw the OTA
 KLAYOUT_PYTHON := $(or $(PYTHON_EXE),/opt/eda/bin/python)
@@ -75,13 +75,21 @@ offset-terms: $(PYTHON)
 	signoff sim bench/offset_terms.toml offset_terms --corner tt --schematic
 
 # plots for the documents, from the benches' own runs at tt
-plots: $(PYTHON)
+plots: $(PYTHON) layout
 	signoff sim $(CONFIG) ac --corner tt
+	signoff sim $(CONFIG) model --corner tt
 	signoff sim $(CONFIG) loop --corner tt
 	signoff sim $(CONFIG) noise --corner tt
 	signoff sim $(CONFIG) op --corner tt --samples 50 -j 3
 	signoff sim $(CONFIG) recovery --corner tt
 	$(PYTHON) doc/plots.py
+
+# ADC error budget from the model and the switched-load bench at each corner,
+# written into doc/datasheet.md and doc/adc_budget.png
+budget: $(PYTHON) layout
+	signoff sim $(CONFIG) model --corner tt,ss_cold,ff_hot -j 3
+	signoff sim $(CONFIG) sampling --corner tt,ss_cold,ff_hot -j 3
+	$(PYTHON) doc/adc_budget.py
 
 # crossings outside CI, three runs at a time, then doc/crossings.rst
 crossings: $(PYTHON) layout

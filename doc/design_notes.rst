@@ -708,3 +708,73 @@ Wires of the P row and the quad clashing after a resize
    In the resize trial, fixed wire positions fell on moved devices. The
    taps of each row are now placed from the pins, the stage-2 wire from the
    PMOS row runs down a gap between the resistors.
+
+The model of errors and noise
+-----------------------------
+
+The model treats the OTA as a differential two-port and solves the channel's
+six nodal equations around it. The OTA's admittances are measured in the
+channel itself, at its own operating point and with its own loads, so no
+block bench has to recreate the bias of the gates and outputs. Two AC runs
+inject a differential current, first at the gates and then at the outputs,
+on the network's side of zero-volt ammeters at the OTA's pins. With both
+injections, I = Y V gives all four admittances at each frequency. One vector
+fit, after Gustavsen and Semlyen, finds the common poles of Y11, Y21 and Y22
+from 1 kHz to 2 GHz with seven starting pairs, and the poles that no
+response needs are dropped before the final residues are found.
+
+At tt the fit leaves 12 poles and reproduces all three admittances to better
+than 0.01 % up to 200 MHz (``make budget``). The OTA's DC gain is 75.3 dB at
+tt and 71.8 dB at ff_hot, and its lowest poles sit at 1.3 MHz and 2.7 MHz,
+where the lag network of stage 2 acts. The model's -3 dB frequency stays
+within 0.14 % of the transistors' at the three CI corners.
+
+The planted fault ``feedback_plate_doubled`` draws the second plate of each
+C_F at twice its length. The model reads the new plate from the netlist
+through its element bench, and its -3 dB frequency falls to 5.80 MHz at tt,
+4.61 MHz at ss_cold and 7.36 MHz at ff_hot, so the model's own window row
+fails at tt and ss_cold (``signoff sim`` of the model bench on a patched
+copy, three corners). The model still tracks the transistors there to
+0.06 %.
+
+Model failures and fixes
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+Y12 spoiled the common poles
+   With Y12 in the fit, Y21 was off by 15 % near 180 MHz and Y22 by 8 %
+   in the first bench runs at tt.
+   Y12 spans eleven decades over the sweep, and its relative weight pulled
+   the common poles away from the other three. Y12 is now left out, and the
+   bench prints its ratio to the admittance of C_F, which stays under 0.1 %
+   up to 20 MHz. All three fits then agree to better than 0.01 %.
+
+A spare pole next to the jw axis at 1 kHz
+   A first fit on a known function left a pole pair at 1 kHz with a damping
+   of 5e-5, whose residue was negligible in band but whose DC value was
+   not. Poles that add less than 0.1 % to every response are dropped before
+   the final residues are fitted.
+
+Every mismatch sample gave the same offset
+   The OTA-alone deck set its own seed after the corner's header, and
+   ngspice keeps the first seed that it reads, so every sample drew the
+   header's seed. Each sample's seed now goes ahead of the header.
+
+One deck for all samples took 6.7 minutes
+   Twenty-four copies of the OTA in one deck drew independent mismatch, but
+   the operating point of the whole took 400 s in the first bench run at tt. Each sample now runs alone,
+   in about 1.3 s.
+
+Offsets read differently by hand
+   Runs of the block decks by hand gave other mismatch draws than the same
+   decks under signoff, which starts ngspice with its own ``.spiceinit``
+   (HSPICE compatibility among other settings). The decks are now only
+   judged as signoff runs them.
+
+Model noise under the transistors
+   The model reads 117.6 uVrms at tt against 126.3 uVrms from the ``noise``
+   bench. The densities agree to 1 % up to 3 MHz, and the model falls short
+   above 5 MHz, by 13 % in density at 20 MHz (``make plots``). The OTA's
+   input noise is measured with its gates driven from a stiff source, so a
+   noise current that the OTA returns into the network at its gates is not
+   in the model, but no run has shown that such a current accounts for the
+   gap, and the cause is still open. The -3 dB row does not depend on it.

@@ -186,9 +186,10 @@ before the OTA was drawn.
      - The ADC track-phase error (7 to 22 mV at the end of each 10 ns track
        phase) has no limit.
      - minor
-     - None yet. The ``sampling`` bench prints it as ``track_err_mv``, and
-       the model's error budget will carry it.
-     - pending row ``adc_kickback``
+     - No limit is set. The ``sampling`` bench prints it as
+       ``track_err_mv``, and the ADC error budget of the datasheet carries
+       it as a term in LSB that grows from mid-scale to full scale.
+     - ``make budget`` and the datasheet's budget tables
    * - 4
      - ``local`` split the OTA into its core and LFB subcircuits, so once the
        OTA was drawn it would still simulate their schematics.

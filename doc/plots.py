@@ -13,6 +13,8 @@ import numpy as np  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "bench"))
+sys.path.insert(0, str(ROOT / "model"))
+import channel  # noqa: E402
 import margins  # noqa: E402
 from waveform import read_table  # noqa: E402
 
@@ -56,11 +58,17 @@ def save(figure, name):
 def channel_response():
     data = np.loadtxt(run_file("ac", "ac_z.dat"))
     freq, z = data[:, 0], data[:, 1] + 1j * data[:, 2]
+    model = np.loadtxt(run_file("model", "model_z.dat"), ndmin=2)
+    if model.shape[1] != 5:
+        raise SystemExit("plots: model_z.dat needs five columns")
     figure, axis = plt.subplots(figsize=(6, 3.2))
-    axis.semilogx(freq, 20 * np.log10(np.abs(z)))
+    axis.semilogx(freq, 20 * np.log10(np.abs(z)), label="transistors (ac bench)")
+    axis.semilogx(model[:, 0], 20 * np.log10(np.abs(model[:, 1] + 1j * model[:, 2])), "--",
+                  label="model (model bench)")
     axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel("|vod / iid| (dB Ohm)")
     axis.set_title("Channel transimpedance")
+    axis.legend(fontsize=8)
     axis.grid(True, which="both", alpha=0.3)
     save(figure, "channel_response.png")
 
@@ -131,8 +139,12 @@ def read_noise_density(path):
 def noise_density():
     freq, density = read_noise_density(run_file("noise", "noise_density.dat"))
     total, unit = run_figure("noise", "noise", "tt")
+    params = channel.load(run_file("model", "model_params.json"))
+    model, _ = channel.output_noise(params, freq)
     figure, axis = plt.subplots(figsize=(6, 3.2))
-    axis.semilogx(freq, density / 1e-9)
+    axis.semilogx(freq, density / 1e-9, label="transistors (noise bench)")
+    axis.semilogx(freq, model / 1e-9, "--", label="model (model bench)")
+    axis.legend(fontsize=8)
     axis.set_ylim(bottom=0)
     axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel("nV / sqrt(Hz)")

@@ -26,32 +26,34 @@ The OTA is drawn by a klayout.db script (`layout/saddle_ota.py`, `make layout`) 
 
 ## Results
 
-Two runs give the figures below. The schematic column is from `make ci` at commit fd6e771, with every block on its schematic and estimated wire loads. The extracted column is from `make ci` on this revision, where every bench runs the OTA's extracted netlist (`signoff/saddle_sense.toml` gives `saddle_ota` its layout) and the network, the CMFB and the bias stay schematics with estimated wire loads. Each cell gives the figure at tt, then the worst of tt, ss_cold and ff_hot. Where a bench prints a figure for the 2 pF ADC load and for no ADC load, the worse one is given. The model is not built yet.
+Two runs give the figures below. The schematic column is from `make ci` at commit fd6e771, with every block on its schematic and estimated wire loads. The extracted column is from `make ci` on this revision, where every bench runs the OTA's extracted netlist (`signoff/saddle_sense.toml` gives `saddle_ota` its layout) and the network, the CMFB and the bias stay schematics with estimated wire loads. The model column is from `make budget` on this revision, where the Python model under `model/` rebuilds the channel from the extracted OTA's fitted two-port, its offset and noise and the network's elements at each corner; a blank cell is a figure that the model does not give. Each cell gives the figure at tt, then the worst of tt, ss_cold and ff_hot. Where a bench prints a figure for the 2 pF ADC load and for no ADC load, the worse one is given.
 
-| Row | Limit | Schematic | Extracted OTA |
-|---|---|---|---|
-| -3 dB frequency | 7 to 13 MHz | 9.57 MHz; 7.63 (ss_cold) to 12.11 MHz (ff_hot) | 9.63 MHz; 7.68 (ss_cold) to 12.20 MHz (ff_hot) |
-| Peaking | at most 1 dB | 0 dB; 0 dB | 0 dB; 0 dB |
-| Transimpedance at tt | 9.7 to 10.3 kOhm | 9.998 kOhm | 9.998 kOhm |
-| Transimpedance, untrimmed | 8.0 to 12.5 kOhm | 9.998 kOhm; 9.09 (ff_hot) to 10.99 kOhm (ss_cold) | 9.998 kOhm; 9.09 (ff_hot) to 10.99 kOhm (ss_cold) |
-| Loop gain at 10 MHz | at least 12 dB (stretch 16 dB) | 28.6 dB; 25.3 dB (ss_cold) | 27.6 dB; 24.4 dB (ss_cold) |
-| Phase margin | at least 45 deg | 64.1 deg; 55.7 deg (ff_hot) | 62.9 deg; 54.7 deg (ff_hot) |
-| Gain at the phase dip | at least 10 dB | 33.8 dB; 33.8 dB (tt) | 32.1 dB; 31.5 dB (ff_hot) |
-| Gain margin above crossover | at least 10 dB | 11.5 dB; 10.8 dB (ss_cold) | 11.8 dB; 11.2 dB (ss_cold) |
-| Local-loop phase margin | at least 45 deg | 180 deg (never reaches unity); 145 deg (ss_cold) | 180 deg (never reaches unity); 152 deg (ss_cold) |
-| Common-mode phase margin | at least 45 deg | 89.9 deg; 61.5 deg (ss_cold) | 93.6 deg; 57.3 deg (ss_cold) |
-| Recovery settling | at most 500 ns | 194 ns; 344 ns (ss_cold) | 209 ns; 365 ns (ss_cold) |
-| Recovery ring | at most 2 mV | 0 mV; 0 mV | 0 mV; 0 mV |
-| Start-up settling | at most 10 us | 0 us; 0 us | 0 us; 0 us |
-| Offset sigma, 50 samples at tt | at most 1.5 mV (stretch 0.8 mV) | 0.92 mV | 1.31 mV |
-| THD at 1 Vpp, 1 MHz | at most -60 dBc | -107.3 dBc; -102.8 dBc (ss_cold) | -106.6 dBc; -102.1 dBc (ss_cold) |
-| Output noise, 1 kHz to 20 MHz, at tt | at most 150 uVrms | 124 uVrms | 126 uVrms |
-| Supply current at tt | at most 3.0 mA | 1.87 mA | 1.86 mA |
-| Sampling ring, the project's own row | at most 2 mV | 0 mV; 0.002 mV (ss_cold) | 0 mV; 0.004 mV (ss_cold) |
-| OTA phase margin, `signoff/saddle_ota.toml` | at least 45 deg | | 62.9 deg; 54.7 deg (ff_hot) |
-| Model -3 dB error | at most 5 % | not built | not built |
+| Row | Limit | Schematic | Extracted OTA | Model |
+|---|---|---|---|---|
+| -3 dB frequency | 7 to 13 MHz | 9.57 MHz; 7.63 (ss_cold) to 12.11 MHz (ff_hot) | 9.63 MHz; 7.68 (ss_cold) to 12.20 MHz (ff_hot) | 9.62 MHz; 7.67 (ss_cold) to 12.18 MHz (ff_hot) |
+| Peaking | at most 1 dB | 0 dB; 0 dB | 0 dB; 0 dB | |
+| Transimpedance at tt | 9.7 to 10.3 kOhm | 9.998 kOhm | 9.998 kOhm | 9.997 kOhm |
+| Transimpedance, untrimmed | 8.0 to 12.5 kOhm | 9.998 kOhm; 9.09 (ff_hot) to 10.99 kOhm (ss_cold) | 9.998 kOhm; 9.09 (ff_hot) to 10.99 kOhm (ss_cold) | 9.997 kOhm; 9.09 (ff_hot) to 10.99 kOhm (ss_cold) |
+| Loop gain at 10 MHz | at least 12 dB (stretch 16 dB) | 28.6 dB; 25.3 dB (ss_cold) | 27.6 dB; 24.4 dB (ss_cold) | |
+| Phase margin | at least 45 deg | 64.1 deg; 55.7 deg (ff_hot) | 62.9 deg; 54.7 deg (ff_hot) | |
+| Gain at the phase dip | at least 10 dB | 33.8 dB; 33.8 dB (tt) | 32.1 dB; 31.5 dB (ff_hot) | |
+| Gain margin above crossover | at least 10 dB | 11.5 dB; 10.8 dB (ss_cold) | 11.8 dB; 11.2 dB (ss_cold) | |
+| Local-loop phase margin | at least 45 deg | 180 deg (never reaches unity); 145 deg (ss_cold) | 180 deg (never reaches unity); 152 deg (ss_cold) | |
+| Common-mode phase margin | at least 45 deg | 89.9 deg; 61.5 deg (ss_cold) | 93.6 deg; 57.3 deg (ss_cold) | |
+| Recovery settling | at most 500 ns | 194 ns; 344 ns (ss_cold) | 209 ns; 365 ns (ss_cold) | |
+| Recovery ring | at most 2 mV | 0 mV; 0 mV | 0 mV; 0 mV | |
+| Start-up settling | at most 10 us | 0 us; 0 us | 0 us; 0 us | |
+| Offset sigma, 50 samples at tt | at most 1.5 mV (stretch 0.8 mV) | 0.92 mV | 1.31 mV | 1.21 mV (24 OTA samples and 200 R_F samples) |
+| THD at 1 Vpp, 1 MHz | at most -60 dBc | -107.3 dBc; -102.8 dBc (ss_cold) | -106.6 dBc; -102.1 dBc (ss_cold) | |
+| Output noise, 1 kHz to 20 MHz, at tt | at most 150 uVrms | 124 uVrms | 126 uVrms | 118 uVrms |
+| Supply current at tt | at most 3.0 mA | 1.87 mA | 1.86 mA | |
+| Sampling ring, the project's own row | at most 2 mV | 0 mV; 0.002 mV (ss_cold) | 0 mV; 0.004 mV (ss_cold) | |
+| OTA phase margin, `signoff/saddle_ota.toml` | at least 45 deg | | 62.9 deg; 54.7 deg (ff_hot) | |
+| Model -3 dB error | at most 5 % | | | 0.13 %; 0.14 % (ff_hot) |
 
-The sampling-ring row is the project's own: the `sampling` bench switches the 2 pF ADC load at 50 MS/s and checks that the response repeats from period to period. At the end of each 10 ns track phase the output is still 10.5 to 23.2 mV from its unswitched value on the extracted OTA, which no limit covers yet. The offset stretch limit of 0.8 mV is missed: 1.31 mV over the 50 samples of CI and 1.16 mV over 500 samples (`make offset500`) on the extracted OTA, against 0.92 and 1.08 mV on the schematic. `make offset-terms` splits the offset into the terms of each device, and the design notes record the first attempt at the stretch limit. At the crossings outside CI (`make crossings`, extracted OTA) every row holds except the -3 dB frequency at three passive extremes (13.54 MHz at ss, 1.62 V, -40 C and 13.16 MHz at ff, 1.98 V, -40 C with res and cap low, and 6.90 MHz at ff, 1.98 V, 125 C with res and cap high). The kit's passive spread is wider than the 7 to 13 MHz window there, so no centring of the network holds both ends, as the design notes show. The thinnest margins at the crossings are a phase margin of 53.0 degrees (ff, 1.62 V, 125 C), a recovery of 425 ns (ss_cold with +5 uA of common-mode input current) and THD of -88.4 dBc (fs, 125 C). Every unmet row and every part not built yet is listed in `signoff/pending`.
+The sampling-ring row is the project's own: the `sampling` bench switches the 2 pF ADC load at 50 MS/s and checks that the response repeats from period to period. At the end of each 10 ns track phase the output is still 10.5 to 23.2 mV from its unswitched value at full scale on the extracted OTA. No limit covers it, and the ADC error budget in the datasheet carries it. The offset stretch limit of 0.8 mV is missed: 1.31 mV over the 50 samples of CI and 1.16 mV over 500 samples (`make offset500`) on the extracted OTA, against 0.92 and 1.08 mV on the schematic. `make offset-terms` splits the offset into the terms of each device, and the design notes record the first attempt at the stretch limit. At the crossings outside CI (`make crossings`, extracted OTA) every row holds except the -3 dB frequency at three passive extremes (13.54 MHz at ss, 1.62 V, -40 C and 13.16 MHz at ff, 1.98 V, -40 C with res and cap low, and 6.90 MHz at ff, 1.98 V, 125 C with res and cap high). The kit's passive spread is wider than the 7 to 13 MHz window there, so no centring of the network holds both ends, as the design notes show. The thinnest margins at the crossings are a phase margin of 53.0 degrees (ff, 1.62 V, 125 C), a recovery of 425 ns (ss_cold with +5 uA of common-mode input current) and THD of -88.4 dBc (fs, 125 C). The model's output noise reads about 7 % under the transistors at tt, all of it above 5 MHz, for a cause not found yet. Every unmet row and every part not built yet is listed in `signoff/pending`.
+
+The datasheet, `doc/datasheet.md`, gives every figure with its source (model, schematic or extracted) and its run, the model's figures, the crossings and the error budget of a 50 MS/s converter at 10 and 12 bits.
 
 The channel has no logic, so there is no logic bench and no digital flow.
 
@@ -71,7 +73,7 @@ and run the tests, which is the command that CI calls:
 make ci
 ```
 
-`make ci` builds a Python environment in `.venv` from `requirements.txt`, runs the measurement tests with pytest, draws the OTA with `make layout`, runs `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. Any other bench runs at tt with `make BENCH` (for example `make loop`), and `make plots` redraws the plots in `doc/`.
+`make ci` builds a Python environment in `.venv` from `requirements.txt`, runs the measurement tests with pytest, draws the OTA with `make layout`, runs `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. Any other bench runs at tt with `make BENCH` (for example `make loop` or `make model`), and `make plots` redraws the plots in `doc/`. `make budget` runs the `model` and `sampling` benches at the three CI corners and rewrites the model and budget tables of the datasheet and `doc/adc_budget.png`.
 
 `make crossings` runs the `ac`, `loop`, `recovery`, `startup` and `thd` benches once at each crossing outside CI (the corners of `crossings/saddle_sense.toml`), three runs at a time, and rewrites `doc/crossings.rst` with every figure and signoff's verdict for each row. It takes about 16 minutes and 47 CPU minutes on the extracted OTA, and it fails if any run fails or prints a figure short. A missed row does not make it fail, because the -3 dB frequency is known to miss at three passive extremes.
 
@@ -93,8 +95,9 @@ The IP has no enable and no digital input. The bias starts with the supply.
 |---|---|
 | `spice/` | one block a file (`saddle_rauch`, `saddle_ota`, `saddle_cmfb`, `saddle_bias`) and the top `saddle_sense` |
 | `bench/` | one ngspice deck a bench, the mirror model, and the measurement code the post scripts use |
+| `model/` | the Python model of the channel (`channel.py`), its rational fit (`fit.py`), the ADC error budget (`budget.py`) and the `model` bench (`bench.py`) with its block-bench decks |
 | `layout/` | `saddle_ota.py`, the klayout.db script that draws the OTA into `build/layout/` |
 | `signoff/` | the configurations of the channel and of the drawn OTA, the limits copied from the lock, and `pending` |
 | `crossings/` | the configuration of the crossings outside CI, which `make crossings` runs |
 | `tests/` | pytest tests, `cases/` for inputs the project writes, `faults/` for the planted faults |
-| `doc/` | design notes, the design review table, the crossing table and the passive-spread calculation with their scripts, and the plots and layout picture with the scripts that draw them |
+| `doc/` | the datasheet, design notes, the design review table, the ADC error budget script, the crossing table and the passive-spread calculation with their scripts, and the plots and layout picture with the scripts that draw them |
