@@ -225,12 +225,8 @@ def write_page(corners, rows, runs):
         "and then writes this page with ``doc/crossings.py``.",
         "",
     ]
-    if netlists and all(netlist.startswith("Schematic of") for netlist in netlists):
-        page += ["Every figure comes from the schematic netlists, which carry estimated wire",
-                 "loads. signoff reported the netlists of the runs as follows:", ""]
-    else:
-        page += ["signoff reported the netlists of the runs as follows, and every cell",
-                 "not named there runs its extracted layout:", ""]
+    page += ["signoff reported the netlists of the runs as follows, and every cell",
+             "not named there runs its extracted layout:", ""]
     page += [f"* {netlist}" for netlist in netlists] or ["* none reported"]
     page += [
         "",
