@@ -76,28 +76,30 @@ def describe_poles(poles):
     return ", ".join(words)
 
 
+MODEL_ROWS = (("-3 dB frequency, transistors (MHz)", "spice_f3db_mhz", "{:.3f}"),
+              ("-3 dB frequency, model (MHz)", "f3db_mhz", "{:.3f}"),
+              ("Model -3 dB error (%)", "f3db_err_pct", "{:.3f}"),
+              ("Output noise, 1 kHz to 20 MHz, model (uVrms)", "vn_uvrms", "{:.1f}"),
+              ("OTA input offset sigma, 24 samples (mV)", "ota_vos_sigma_mv", "{:.2f}"),
+              ("OTA DC gain (dB)", "dc_gain_db", "{:.1f}"))
+BUDGET_ROWS = (("Droop at 5 MHz (%)", "droop_pct", "{:.2f}"),
+               ("Gain at 45 MHz (dB)", "alias_db", "{:.1f}"),
+               ("Sampled noise, 1 kHz to 500 MHz (uVrms)", "sampled_noise_uvrms", "{:.0f}"),
+               ("Output offset sigma (mV)", "vos_sigma_mv", "{:.2f}"),
+               ("Error at the end of the track phase, full scale (mV)", "track_err_mv", "{:.1f}"))
+
+
+def corner_table(figures, rows):
+    lines = ["| Figure | " + " | ".join(CORNERS) + " |", "|---|" + "---|" * len(CORNERS)]
+    for label, key, form in rows:
+        lines.append(f"| {label} | " + " | ".join(form.format(figures[c][key]) for c in CORNERS) + " |")
+    return lines
+
+
 def tables(figures):
-    lines = [BEGIN, "",
-             "| Figure | " + " | ".join(CORNERS) + " |",
-             "|---|" + "---|" * len(CORNERS)]
-    rows = (("-3 dB frequency, transistors (MHz)", "spice_f3db_mhz", "{:.3f}"),
-            ("-3 dB frequency, model (MHz)", "f3db_mhz", "{:.3f}"),
-            ("Model -3 dB error (%)", "f3db_err_pct", "{:.3f}"),
-            ("Output noise, 1 kHz to 20 MHz, model (uVrms)", "vn_uvrms", "{:.1f}"),
-            ("OTA input offset sigma, 24 samples (mV)", "ota_vos_sigma_mv", "{:.2f}"),
-            ("OTA DC gain (dB)", "dc_gain_db", "{:.1f}"))
-    for label, key, form in rows:
-        lines.append(f"| {label} | " + " | ".join(form.format(figures[c][key]) for c in CORNERS) + " |")
-    lines += ["", f"The OTA's poles at tt lie at {describe_poles(figures['tt']['poles'])}.", "",
-              "| Figure | " + " | ".join(CORNERS) + " |",
-              "|---|" + "---|" * len(CORNERS)]
-    rows = (("Droop at 5 MHz (%)", "droop_pct", "{:.2f}"),
-            ("Gain at 45 MHz (dB)", "alias_db", "{:.1f}"),
-            ("Sampled noise, 1 kHz to 500 MHz (uVrms)", "sampled_noise_uvrms", "{:.0f}"),
-            ("Output offset sigma (mV)", "vos_sigma_mv", "{:.2f}"),
-            ("Error at the end of the track phase, full scale (mV)", "track_err_mv", "{:.1f}"))
-    for label, key, form in rows:
-        lines.append(f"| {label} | " + " | ".join(form.format(figures[c][key]) for c in CORNERS) + " |")
+    lines = [BEGIN, "", *corner_table(figures, MODEL_ROWS), "",
+             f"The OTA's poles at tt lie at {describe_poles(figures['tt']['poles'])}.", "",
+             *corner_table(figures, BUDGET_ROWS)]
 
     lines += ["", "| Error at a full-scale code (LSB) | "
               + " | ".join(f"{bits} bit, {c}" for bits in budget.RESOLUTIONS for c in CORNERS) + " |",
