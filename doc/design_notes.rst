@@ -771,10 +771,13 @@ Offsets read differently by hand
    judged as signoff runs them.
 
 Model noise under the transistors
-   The model reads 117.6 uVrms at tt against 126.3 uVrms from the ``noise``
-   bench. The densities agree to 1 % up to 3 MHz, and the model falls short
-   above 5 MHz, by 13 % in density at 20 MHz (``make plots``). The OTA's
-   input noise is measured with its gates driven from a stiff source, so a
-   noise current that the OTA returns into the network at its gates is not
-   in the model, but no run has shown that such a current accounts for the
-   gap, and the cause is still open. The -3 dB row does not depend on it.
+   With the OTA's input noise voltage alone, the model read 117.6 uVrms at
+   tt against 126.3 uVrms from the ``noise`` bench. The densities agreed to
+   1 % up to 3 MHz and fell short above, by 13 % at 20 MHz. The input noise
+   voltage was measured with the gates driven from a stiff source, which
+   hides any noise current at the gates. The OTA alone is now also driven
+   through three noiseless source impedances, which give the input noise
+   current and its complex correlation with the voltage. The current is
+   small but almost fully correlated and a quarter of a cycle ahead, as
+   through a capacitance, and the model now reads 126.4 uVrms at tt
+   (``make ci`` on this revision).

@@ -19,6 +19,9 @@ FIT_PAIRS = 7
 FIT_BAND = (1e3, 2e9)
 FIT_CHECK = (1e3, 200e6)
 
+# source impedances of the noise runs: resistance and capacitance a gate line
+NOISE_SOURCES = ((1e-3, 0.0), (2e3, 0.0), (8e3, 0.0), (8e3, 2e-12))
+
 
 def complex_pairs(values):
     return [[float(v.real), float(v.imag)] for v in np.atleast_1d(values)]
@@ -118,13 +121,44 @@ def ota_offset(corner, vg_cm):
 
 
 def ota_noise(corner, vg_cm):
-    """OTA input noise density with the gates driven from a stiff source."""
-    decks.run(corner, "ota_noise.sp", "ota_noise", params={"vg_cm": vg_cm})
-    path = corner.folder / "ota_noise.dat"
-    if not path.is_file():
-        raise decks.DeckError(f"{path} is missing")
-    data = np.loadtxt(path, skiprows=1, ndmin=2)
-    return data[:, 0], data[:, 1]
+    """OTA input noise voltage, noise current and their correlation.
+
+    The OTA alone is driven from four noiseless source impedances in each
+    gate line: none, two resistors and a resistor with a capacitor across
+    it. The noise at the source is |en - Zs in|^2 for a differential source
+    impedance Zs, so the last three runs give the current's density and
+    its complex correlation with the voltage at each frequency.
+    """
+    densities = []
+    for k, (resistance, capacitance) in enumerate(NOISE_SOURCES):
+        decks.run(corner, "ota_noise.sp", f"ota_noise_{k}",
+                  params={"vg_cm": vg_cm, "rsource": resistance, "csource": capacitance})
+        path = corner.folder / "ota_noise.dat"
+        if not path.is_file():
+            raise decks.DeckError(f"{path} is missing")
+        data = np.loadtxt(path, skiprows=1, ndmin=2)
+        freq = data[:, 0]
+        densities.append(data[:, 1] ** 2)
+        path.rename(corner.folder / f"ota_noise_{k}.dat")
+
+    # solve for the current and the correlation at each frequency
+    voltage = densities[0]
+    omega = 2 * np.pi * freq
+    sources = [2 * r / (1 + 1j * omega * r * c) for r, c in NOISE_SOURCES[1:]]
+    current = np.zeros(len(freq))
+    correlation = np.zeros(len(freq), dtype=complex)
+    for i in range(len(freq)):
+        matrix = [[abs(z[i]) ** 2, -2 * z[i].real, -2 * z[i].imag] for z in sources]
+        rhs = [density[i] - voltage[i] for density in densities[1:]]
+        power, real, imaginary = np.linalg.solve(matrix, rhs)
+        current[i] = max(power, 0.0)
+        correlation[i] = real + 1j * imaginary
+
+    # A correlation above one is rounding where the current is negligible.
+    limit = np.sqrt(voltage * current)
+    correlation = np.where(np.abs(correlation) > limit, correlation / np.maximum(np.abs(correlation), 1e-300) * limit,
+                           correlation)
+    return freq, np.sqrt(voltage), np.sqrt(current), correlation
 
 
 def transistor_response(corner):
@@ -147,7 +181,7 @@ def main():
     band = freq <= 20e6
     reverse = float(np.max(np.abs(y["y12"][band]) / (2 * np.pi * freq[band] * network["c_f"])))
     offsets = ota_offset(corner, vg_cm)
-    noise_freq, noise_density = ota_noise(corner, vg_cm)
+    noise_freq, noise_density, noise_current, noise_correlation = ota_noise(corner, vg_cm)
 
     raw = {
         "corner": corner.name, "temp": corner.temp, "vdd": corner.vdd,
@@ -158,6 +192,7 @@ def main():
             **{name: {"residues": complex_pairs(term["residues"]), "direct": float(term["direct"]),
                       "slope": float(term["slope"])} for name, term in terms.items()},
             "noise_freq": noise_freq.tolist(), "noise_density": noise_density.tolist(),
+            "noise_current": noise_current.tolist(), "noise_correlation": complex_pairs(noise_correlation),
             "vos_sigma": float(np.std(offsets, ddof=1)), "vos_samples": offsets.tolist(),
             "vg_cm": vg_cm, "fit_error": fit_errors, "y12_share": reverse,
         },

@@ -14,8 +14,8 @@ INP, INN, VGP, VGN, OUTP, OUTN = range(6)
 
 NETWORK_KEYS = ("r_f", "c_r_f", "r_1", "c_r_1", "c_f", "c_in", "c_wire_out", "c_wire_gate",
                 "r_mirror", "c_mirror", "c_load", "r_f_sigma")
-OTA_KEYS = ("poles", "y11", "y21", "y22", "noise_freq", "noise_density",
-            "vos_sigma", "vg_cm")
+OTA_KEYS = ("poles", "y11", "y21", "y22", "noise_freq", "noise_density", "noise_current",
+            "noise_correlation", "vos_sigma", "vg_cm")
 TERM_KEYS = ("residues", "direct", "slope")
 
 
@@ -74,10 +74,14 @@ class Parameters:
                                 "slope": float(term["slope"])}
         self.noise_freq = np.asarray(ota["noise_freq"], dtype=float)
         self.noise_density = np.asarray(ota["noise_density"], dtype=float)
-        if self.noise_freq.shape != self.noise_density.shape or len(self.noise_freq) < 2:
-            raise ValueError("ota noise_freq and noise_density must be equal lists")
+        self.noise_current = np.asarray(ota["noise_current"], dtype=float)
+        self.noise_correlation = _complex(ota["noise_correlation"], "noise_correlation")
+        lengths = {len(self.noise_freq), len(self.noise_density), len(self.noise_current),
+                   len(self.noise_correlation)}
+        if len(lengths) != 1 or len(self.noise_freq) < 2:
+            raise ValueError("the OTA's noise lists must be of one length, two or more")
         self.vos_sigma = float(ota["vos_sigma"])
-        values = [*self.network.values(), self.vos_sigma, *self.noise_density]
+        values = [*self.network.values(), self.vos_sigma, *self.noise_density, *self.noise_current]
         if not np.all(np.isfinite(values)) or min(self.network[k] for k in ("r_f", "r_1", "c_f")) <= 0:
             raise ValueError("a parameter is not a positive finite number")
 
@@ -177,8 +181,9 @@ def corner_frequency(freq, z, reference=100e3):
 def noise_gains(params, freq):
     """Differential output per unit of each noise source.
 
-    Resistors carry a current source across them, the OTA its input
-    voltage in series with the gates.
+    Resistors carry a current source across them. The OTA has its input
+    voltage in series with the gates and its input current drawn from the
+    positive gate node into the OTA and returned to the negative one.
     """
     net = params.network
     gains = {}
@@ -190,30 +195,41 @@ def noise_gains(params, freq):
             currents[:, b] = -1
         gains.setdefault(name, []).append((_output(params, freq, currents), net[name]))
 
-    # The series source drives the pins as a gate voltage would.
+    # The series voltage drives the pins as a gate voltage would.
     y = ota_admittance(params, freq)
     currents = np.zeros((len(freq), 6), dtype=complex)
     currents[:, VGP], currents[:, VGN] = -y["y11"], y["y11"]
     currents[:, OUTP], currents[:, OUTN] = -y["y21"], y["y21"]
-    gains["ota"] = [(_output(params, freq, currents), None)]
+    voltage_gain = _output(params, freq, currents)
+    currents = np.zeros((len(freq), 6), dtype=complex)
+    currents[:, VGP], currents[:, VGN] = -1, 1
+    gains["ota"] = (voltage_gain, _output(params, freq, currents))
     return gains
 
 
-def ota_noise_density(params, freq):
-    """OTA input noise density, interpolated on log scales."""
-    return np.exp(np.interp(np.log(freq), np.log(params.noise_freq), np.log(params.noise_density)))
+def ota_noise(params, freq):
+    """OTA input noise voltage and current densities and their correlation."""
+    log_freq, log_points = np.log(freq), np.log(params.noise_freq)
+    voltage = np.exp(np.interp(log_freq, log_points, np.log(params.noise_density)))
+    current = np.interp(log_freq, log_points, params.noise_current)
+    correlation = (np.interp(log_freq, log_points, params.noise_correlation.real)
+                   + 1j * np.interp(log_freq, log_points, params.noise_correlation.imag))
+    return voltage, current, correlation
 
 
 def output_noise(params, freq):
     """Differential output noise density and the share of each source."""
     kt4 = 4 * BOLTZMANN * (params.temp + KELVIN)
+    gains = noise_gains(params, freq)
     shares = {}
-    for name, sources in noise_gains(params, freq).items():
-        power = np.zeros(len(freq))
-        for gain, resistance in sources:
-            density = ota_noise_density(params, freq) ** 2 if resistance is None else kt4 / resistance
-            power += np.abs(gain) ** 2 * density
-        shares[name] = power
+    for name in ("r_f", "r_1", "r_mirror"):
+        shares[name] = sum(np.abs(gain) ** 2 * kt4 / resistance for gain, resistance in gains[name])
+
+    # |He en + Hi in|^2 with the two sources correlated
+    voltage_gain, current_gain = gains["ota"]
+    voltage, current, correlation = ota_noise(params, freq)
+    shares["ota"] = (np.abs(voltage_gain * voltage) ** 2 + np.abs(current_gain * current) ** 2
+                     + 2 * np.real(voltage_gain * np.conj(current_gain) * correlation))
     return np.sqrt(sum(shares.values())), shares
 
 
@@ -236,7 +252,7 @@ def offset_sigma(params):
     vin_cm = (params.vocm / net["r_f"] + params.icm) / (1 / net["r_f"] + 1 / net["r_mirror"])
     feedback_current = (params.vocm - vin_cm) / net["r_f"]
     gains = noise_gains(params, freq)
-    ota_gain = abs(gains["ota"][0][0][0])
+    ota_gain = abs(gains["ota"][0][0])
     resistor_gains = [abs(gain[0]) for gain, _ in gains["r_f"]]
     variance = (ota_gain * params.vos_sigma) ** 2
     variance += sum((gain * feedback_current * net["r_f_sigma"]) ** 2 for gain in resistor_gains)

@@ -41,6 +41,7 @@ def raw_parameters(network=None, poles=(), y21=None, y22=1e3, y11=0.0):
             "y21": y21 if y21 is not None else term(-1e9 * y22),
             "y22": term(y22, [0j] * len(poles)),
             "noise_freq": [1e3, 1e9], "noise_density": [5e-9, 5e-9],
+            "noise_current": [0.0, 0.0], "noise_correlation": [[0.0, 0.0], [0.0, 0.0]],
             "vos_sigma": 1e-3, "vg_cm": 0.86,
         },
     }
@@ -133,6 +134,22 @@ def test_resistor_noise_alone_gives_the_textbook_low_frequency_density():
     assert density[0] ** 2 == pytest.approx(expected, rel=1e-3)
 
 
+def test_correlated_ota_noise_adds_as_one_source():
+    print("model: OTA noise current fully correlated with its voltage")
+    params = parameters()
+    freq = np.array([1e6, 10e6])
+
+    # in = k en exactly, so the output is |He + k Hi|^2 Se
+    k = 2e-5 + 3e-5j
+    params.noise_density = np.array([5e-9, 5e-9])
+    params.noise_current = np.abs(k) * params.noise_density
+    params.noise_correlation = np.conj(k) * params.noise_density ** 2
+    voltage_gain, current_gain = channel.noise_gains(params, freq)["ota"]
+    _, shares = channel.output_noise(params, freq)
+    expected = np.abs(voltage_gain + k * current_gain) ** 2 * 25e-18
+    assert shares["ota"] == pytest.approx(expected, rel=1e-9)
+
+
 def test_offset_of_an_ideal_network_is_the_ota_offset_times_the_dc_noise_gain():
     print("model: offset against its DC noise gain")
     params = parameters(network={"r_f_sigma": 0.0})
@@ -140,11 +157,15 @@ def test_offset_of_an_ideal_network_is_the_ota_offset_times_the_dc_noise_gain():
     assert channel.offset_sigma(params) == pytest.approx(1e-3 * gain, rel=1e-4)
 
 
-@pytest.mark.parametrize("name", ["model_params_garbled.json", "model_params_no_poles.json",
-                                  "model_params_short_residues.json", "model_params_negative_r_f.json"])
-def test_a_bad_parameter_file_fails(name):
+@pytest.mark.parametrize("name, reason", [
+    ("model_params_garbled.json", "not JSON"),
+    ("model_params_no_poles.json", "lacks poles"),
+    ("model_params_short_residues.json", "1 residues for 2 poles"),
+    ("model_params_negative_r_f.json", "positive"),
+])
+def test_a_bad_parameter_file_fails(name, reason):
     print(f"model: reading {name}")
-    with pytest.raises(channel.ParameterError):
+    with pytest.raises(channel.ParameterError, match=reason):
         channel.load(os.path.join(CASES, name))
 
 

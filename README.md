@@ -45,13 +45,13 @@ Two runs give the figures below. The schematic column is from `make ci` at commi
 | Start-up settling | at most 10 us | 0 us; 0 us | 0 us; 0 us | |
 | Offset sigma, 50 samples at tt | at most 1.5 mV (stretch 0.8 mV) | 0.92 mV | 1.31 mV | 1.21 mV (24 OTA samples and 200 R_F samples) |
 | THD at 1 Vpp, 1 MHz | at most -60 dBc | -107.3 dBc; -102.8 dBc (ss_cold) | -106.6 dBc; -102.1 dBc (ss_cold) | |
-| Output noise, 1 kHz to 20 MHz, at tt | at most 150 uVrms | 124 uVrms | 126 uVrms | 118 uVrms |
+| Output noise, 1 kHz to 20 MHz, at tt | at most 150 uVrms | 124 uVrms | 126 uVrms | 126 uVrms |
 | Supply current at tt | at most 3.0 mA | 1.87 mA | 1.86 mA | |
 | Sampling ring, the project's own row | at most 2 mV | 0 mV; 0.002 mV (ss_cold) | 0 mV; 0.004 mV (ss_cold) | |
 | OTA phase margin, `signoff/saddle_ota.toml` | at least 45 deg | | 62.9 deg; 54.7 deg (ff_hot) | |
 | Model -3 dB error | at most 5 % | | | 0.13 %; 0.14 % (ff_hot) |
 
-The sampling-ring row is the project's own: the `sampling` bench switches the 2 pF ADC load at 50 MS/s and checks that the response repeats from period to period. At the end of each 10 ns track phase the output is still 10.5 to 23.2 mV from its unswitched value at full scale on the extracted OTA. No limit covers it, and the ADC error budget in the datasheet carries it. The offset stretch limit of 0.8 mV is missed: 1.31 mV over the 50 samples of CI and 1.16 mV over 500 samples (`make offset500`) on the extracted OTA, against 0.92 and 1.08 mV on the schematic. `make offset-terms` splits the offset into the terms of each device, and the design notes record the first attempt at the stretch limit. At the crossings outside CI (`make crossings`, extracted OTA) every row holds except the -3 dB frequency at three passive extremes (13.54 MHz at ss, 1.62 V, -40 C and 13.16 MHz at ff, 1.98 V, -40 C with res and cap low, and 6.90 MHz at ff, 1.98 V, 125 C with res and cap high). The kit's passive spread is wider than the 7 to 13 MHz window there, so no centring of the network holds both ends, as the design notes show. The thinnest margins at the crossings are a phase margin of 53.0 degrees (ff, 1.62 V, 125 C), a recovery of 425 ns (ss_cold with +5 uA of common-mode input current) and THD of -88.4 dBc (fs, 125 C). The model's output noise reads about 7 % under the transistors at tt, all of it above 5 MHz, for a cause not found yet. Every unmet row and every part not built yet is listed in `signoff/pending`.
+The sampling-ring row is the project's own: the `sampling` bench switches the 2 pF ADC load at 50 MS/s and checks that the response repeats from period to period. At the end of each 10 ns track phase the output is still 10.5 to 23.2 mV from its unswitched value at full scale on the extracted OTA. No limit covers it, and the ADC error budget in the datasheet carries it. The offset stretch limit of 0.8 mV is missed: 1.31 mV over the 50 samples of CI and 1.16 mV over 500 samples (`make offset500`) on the extracted OTA, against 0.92 and 1.08 mV on the schematic. `make offset-terms` splits the offset into the terms of each device, and the design notes record the first attempt at the stretch limit. At the crossings outside CI (`make crossings`, extracted OTA) every row holds except the -3 dB frequency at three passive extremes (13.54 MHz at ss, 1.62 V, -40 C and 13.16 MHz at ff, 1.98 V, -40 C with res and cap low, and 6.90 MHz at ff, 1.98 V, 125 C with res and cap high). The kit's passive spread is wider than the 7 to 13 MHz window there, so no centring of the network holds both ends, as the design notes show. The thinnest margins at the crossings are a phase margin of 53.0 degrees (ff, 1.62 V, 125 C), a recovery of 425 ns (ss_cold with +5 uA of common-mode input current) and THD of -88.4 dBc (fs, 125 C). Every unmet row and every part not built yet is listed in `signoff/pending`.
 
 The datasheet, `doc/datasheet.md`, gives every figure with its source (model, schematic or extracted) and its run, the model's figures, the crossings and the error budget of a 50 MS/s converter at 10 and 12 bits.
 

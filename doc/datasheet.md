@@ -67,7 +67,7 @@ The figures below are from `make ci` on this revision. In that run every bench u
 | Supply current | at most 3.0 mA | 1.86 mA | held at tt alone | met | extracted |
 | Model -3 dB error | at most 5 % | 0.13 % | 0.14 % (ff_hot) | met | model against extracted |
 | Model -3 dB frequency, the project's own row | 7 to 13 MHz | 9.62 MHz | 7.67 MHz (ss_cold) | met | model |
-| Model output noise, the project's own row | at most 150 uVrms | 117.6 uVrms | held at tt alone | met | model |
+| Model output noise, the project's own row | at most 150 uVrms | 126.4 uVrms | held at tt alone | met | model |
 | Sampling ring, the project's own row | at most 2 mV | 0 mV | 0.004 mV (ss_cold) | met | extracted |
 | OTA phase margin, the drawn OTA's row | at least 45 deg | 62.9 deg | 54.7 deg (ff_hot) | met | extracted |
 
@@ -87,10 +87,10 @@ The Python model under `model/` rebuilds the channel at each corner from parts m
 
 * The OTA's differential two-port is measured in the channel, at the channel's own operating point and loads. Currents are injected at the gates and at the outputs in turn, ammeters at the OTA's pins give Y11, Y21 and Y22, and one vector fit finds their common poles and each one's residues. Y12 is left out, because it stays under 0.1 % of the admittance of C_F up to 20 MHz.
 * Every device of the feedback network is simulated alone, for R_F, R_1 and their capacitance to the substrate, C_F and C_IN. 200 copies of R_F with the kit's mismatch give its sigma.
-* The OTA alone, with its CMFB and bias, has its gates at the channel's input common mode and a noiseless servo that nulls its output. It gives the OTA's input noise density and, over 24 mismatch samples with fixed seeds (sample k uses seed k), its input offset.
+* The OTA alone, with its CMFB and bias, has its gates at the channel's input common mode and a noiseless servo that nulls its output. Driven from four noiseless source impedances in turn (none, 2 kOhm, 8 kOhm, and 8 kOhm with 2 pF across it, in each gate line), it gives the OTA's input noise voltage, its input noise current and their correlation. Over 24 mismatch samples with fixed seeds (sample k uses seed k), it gives the OTA's input offset.
 * The whole channel's AC gives the transistors' -3 dB frequency, which the model must match within 5 %.
 
-The model then solves the six nodal equations of the channel, with the mirror's 200 kOhm and 2 pF on each input and the 2 pF load on each output. The output offset adds the OTA's offset at the DC noise gain and the mismatch of the two R_F, which carry the feedback current. The output noise adds the OTA's input noise at its noise gain and the thermal noise of R_F, R_1 and the mirror's resistors.
+The model then solves the six nodal equations of the channel, with the mirror's 200 kOhm and 2 pF on each input and the 2 pF load on each output. The output offset adds the OTA's offset at the DC noise gain and the mismatch of the two R_F, which carry the feedback current. The output noise adds the OTA's correlated input noise voltage and current, each at its own gain to the output, and the thermal noise of R_F, R_1 and the mirror's resistors.
 
 The tables below are written by `doc/adc_budget.py` from `make budget` on this revision (extracted OTA), which runs the `model` and `sampling` benches at the three CI corners.
 
@@ -101,7 +101,7 @@ The tables below are written by `doc/adc_budget.py` from `make budget` on this r
 | -3 dB frequency, transistors (MHz) | 9.632 | 7.677 | 12.200 |
 | -3 dB frequency, model (MHz) | 9.620 | 7.667 | 12.184 |
 | Model -3 dB error (%) | 0.129 | 0.136 | 0.140 |
-| Output noise, 1 kHz to 20 MHz, model (uVrms) | 117.6 | 104.7 | 134.8 |
+| Output noise, 1 kHz to 20 MHz, model (uVrms) | 126.4 | 113.6 | 143.9 |
 | OTA input offset sigma, 24 samples (mV) | 1.14 | 1.27 | 1.03 |
 | OTA DC gain (dB) | 75.3 | 75.5 | 71.8 |
 
@@ -111,7 +111,7 @@ The OTA's poles at tt lie at 1.32 MHz, 2.65 MHz, 5.45 MHz, 6.52 MHz, 9.08 MHz (a
 |---|---|---|---|
 | Droop at 5 MHz (%) | 7.41 | 13.04 | 3.57 |
 | Gain at 45 MHz (dB) | -22.5 | -26.0 | -18.7 |
-| Sampled noise, 1 kHz to 500 MHz (uVrms) | 190 | 168 | 223 |
+| Sampled noise, 1 kHz to 500 MHz (uVrms) | 337 | 281 | 414 |
 | Output offset sigma (mV) | 1.21 | 1.36 | 1.09 |
 | Error at the end of the track phase, full scale (mV) | 17.3 | 23.2 | 10.5 |
 
@@ -121,12 +121,12 @@ The OTA's poles at tt lie at 1.32 MHz, 2.65 MHz, 5.45 MHz, 6.52 MHz, 9.08 MHz (a
 | Full-scale tone at 45 MHz, aliased | 38.5 | 25.6 | 59.1 | 154.1 | 102.4 | 236.4 |
 | End of the track phase | 17.7 | 23.7 | 10.7 | 70.9 | 95.0 | 42.9 |
 | Offset, 3 sigma | 3.7 | 4.2 | 3.4 | 14.9 | 16.7 | 13.4 |
-| Noise, rms | 0.2 | 0.2 | 0.2 | 0.8 | 0.7 | 0.9 |
-| Sum | 98.0 | 120.3 | 91.6 | 392.3 | 481.7 | 366.9 |
+| Noise, rms | 0.3 | 0.3 | 0.4 | 1.4 | 1.2 | 1.7 |
+| Sum | 98.2 | 120.5 | 91.8 | 392.9 | 482.2 | 367.6 |
 
 <!-- end of the generated budget tables -->
 
-The model's output noise reads about 7 % under the `noise` bench at tt. The two densities agree below 3 MHz, and the model falls short above 5 MHz (see the noise plot below). The cause is not found yet. The OTA's input noise density is measured with its gates driven from a stiff source, so a noise current at the OTA's gates would be missing from the model, but no run has shown that it accounts for the gap. The -3 dB frequency, which the specification holds the model to, does not depend on the noise.
+The OTA's input noise current is small (0.16 pA/sqrt(Hz) at 10 MHz at tt, `make budget`), but it is almost fully correlated with the noise voltage and a quarter of a cycle ahead of it, as a current through a capacitance would be. Driven into the network's impedance at the gates, it raises the OTA's share of the output noise above 3 MHz. With it, the model's output noise at tt is 126.4 uVrms against 126.3 uVrms from the `noise` bench (`make ci` on this revision).
 
 ## ADC error budget
 
@@ -170,7 +170,6 @@ The channel's sign-off (`signoff run signoff/saddle_sense.toml`) ends in SIGNOFF
 * The three -3 dB misses at the passive extremes above are listed, not mended.
 * The offset stretch row is missed. A resize of the input pair and the stage-1 loads reached 0.64 mV over 50 samples on the schematic, but it made recovery take 527 ns at ss_cold and cut the phase margin to 47.7 degrees at ff_hot, so the current sizes stand. The design notes record the attempt in "Offset over 500 samples".
 * One planted circuit fault, a swapped CMFB sense, is not caught by the transimpedance row on the extracted OTA. It latches both outputs at 1.69 V, where the differential loop still works and the transimpedance reads 9.86 kOhm at tt. The same fault fails the start-up row, which is kept as a second entry.
-* The model's output noise reads about 7 % under the transistors at tt, all of it above 5 MHz, for a cause not found yet.
 * signoff starts ngspice with its model checks off, so a device in a model bin that the kit refuses would pass silently. A test finds the operating point of the channel at each CI corner and each crossing with the checks on in its place.
 
 ## Plots
