@@ -778,6 +778,6 @@ Model noise under the transistors
    hides any noise current at the gates. The OTA alone is now also driven
    through three noiseless source impedances, which give the input noise
    current and its complex correlation with the voltage. The current is
-   small but almost fully correlated and a quarter of a cycle ahead, as
-   through a capacitance, and the model now reads 126.4 uVrms at tt
-   (``make ci`` on this revision).
+   small but almost fully correlated with the voltage, in quadrature with
+   it, and the model now reads 126.4 uVrms at tt (``make ci`` on this
+   revision).

@@ -126,7 +126,7 @@ The OTA's poles at tt lie at 1.32 MHz, 2.65 MHz, 5.45 MHz, 6.52 MHz, 9.08 MHz (a
 
 <!-- end of the generated budget tables -->
 
-The OTA's input noise current is small (0.16 pA/sqrt(Hz) at 10 MHz at tt, `make budget`), but it is almost fully correlated with the noise voltage and a quarter of a cycle ahead of it, as a current through a capacitance would be. Driven into the network's impedance at the gates, it raises the OTA's share of the output noise above 3 MHz. With it, the model's output noise at tt is 126.4 uVrms against 126.3 uVrms from the `noise` bench (`make ci` on this revision).
+The OTA's input noise current is small (0.16 pA/sqrt(Hz) at 10 MHz at tt, `make budget`), but it is almost fully correlated with the noise voltage, in quadrature with it. Driven into the network's impedance at the gates, it raises the OTA's share of the output noise above 3 MHz. With it, the model's output noise at tt is 126.4 uVrms against 126.3 uVrms from the `noise` bench (`make ci` on this revision).
 
 ## ADC error budget
 
