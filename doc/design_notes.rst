@@ -723,11 +723,11 @@ fit, after Gustavsen and Semlyen, finds the common poles of Y11, Y21 and Y22
 from 1 kHz to 2 GHz with seven starting pairs, and the poles that no
 response needs are dropped before the final residues are found.
 
-At tt the fit leaves 12 poles and reproduces all three admittances to better
+At tt the fit leaves 14 poles and reproduces all three admittances to better
 than 0.01 % up to 200 MHz (``make budget``). The OTA's DC gain is 75.3 dB at
-tt and 71.8 dB at ff_hot, and its lowest poles sit at 1.3 MHz and 2.7 MHz,
-where the lag network of stage 2 acts. The model's -3 dB frequency stays
-within 0.14 % of the transistors' at the three CI corners.
+tt and 71.8 dB at ff_hot, and its lowest poles sit at 1.3 MHz and 2.7 MHz.
+The model's -3 dB frequency stays within 0.14 % of the transistors' at the
+three CI corners.
 
 The planted fault ``feedback_plate_doubled`` draws the second plate of each
 C_F at twice its length. The model reads the new plate from the netlist
