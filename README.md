@@ -26,7 +26,7 @@ The OTA is drawn by a klayout.db script (`layout/saddle_ota.py`, `make layout`) 
 
 ## Results
 
-Two runs give the figures below. The schematic column is from `make ci` at commit fd6e771, with every block on its schematic and estimated wire loads. The extracted column is from `make ci` on this revision, where every bench runs the OTA's extracted netlist (`signoff/saddle_sense.toml` gives `saddle_ota` its layout) and the network, the CMFB and the bias stay schematics with estimated wire loads. The model column is from `make budget` on this revision, where the Python model under `model/` rebuilds the channel from the extracted OTA's fitted two-port, its offset and noise and the network's elements at each corner; a blank cell is a figure that the model does not give. Each cell gives the figure at tt, then the worst of tt, ss_cold and ff_hot. Where a bench prints a figure for the 2 pF ADC load and for no ADC load, the worse one is given.
+Three runs give the figures below. The schematic column is from `make ci` at commit fd6e771, with every block on its schematic and estimated wire loads. The extracted column is from `make ci` on this revision, where every bench runs the OTA's extracted netlist (`signoff/saddle_sense.toml` gives `saddle_ota` its layout) and the network, the CMFB and the bias stay schematics with estimated wire loads. The model column is from `make budget` on this revision, where the Python model under `model/` rebuilds the channel from the extracted OTA's fitted two-port, its offset and noise and the network's elements at each corner. A blank cell in the model column is a figure that the model does not give. Each cell gives the figure at tt, then the worst of tt, ss_cold and ff_hot. Where a bench prints a figure for the 2 pF ADC load and for no ADC load, the worse one is given.
 
 | Row | Limit | Schematic | Extracted OTA | Model |
 |---|---|---|---|---|
