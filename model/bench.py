@@ -156,8 +156,7 @@ def ota_noise(corner, vg_cm):
 
     # A correlation above one is rounding where the current is negligible.
     limit = np.sqrt(voltage * current)
-    correlation = np.where(np.abs(correlation) > limit, correlation / np.maximum(np.abs(correlation), 1e-300) * limit,
-                           correlation)
+    correlation *= np.minimum(1, limit / np.maximum(np.abs(correlation), 1e-300))
     return freq, np.sqrt(voltage), np.sqrt(current), correlation
 
 

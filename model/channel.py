@@ -153,17 +153,22 @@ def nodal_matrix(params, freq):
     return matrix
 
 
-def _output(params, freq, currents):
-    """Differential output for node currents injected at each frequency."""
-    voltages = np.linalg.solve(nodal_matrix(params, freq), currents[..., None])[..., 0]
-    return voltages[:, OUTP] - voltages[:, OUTN]
+def _outputs(params, freq, injections):
+    """Differential output for each injection, a map of node to current.
+
+    The nodal matrix is built and factored once for all injections.
+    """
+    currents = np.zeros((len(freq), 6, len(injections)), dtype=complex)
+    for column, injection in enumerate(injections):
+        for node, current in injection.items():
+            currents[:, node, column] = current
+    voltages = np.linalg.solve(nodal_matrix(params, freq), currents)
+    return [voltages[:, OUTP, column] - voltages[:, OUTN, column] for column in range(len(injections))]
 
 
 def transimpedance(params, freq):
     """Z(s): differential output over the mirror's differential current."""
-    currents = np.zeros((len(freq), 6), dtype=complex)
-    currents[:, INP], currents[:, INN] = 0.5, -0.5
-    return _output(params, freq, currents)
+    return _outputs(params, freq, [{INP: 0.5, INN: -0.5}])[0]
 
 
 def corner_frequency(freq, z, reference=100e3):
@@ -186,24 +191,20 @@ def noise_gains(params, freq):
     positive gate node into the OTA and returned to the negative one.
     """
     net = params.network
-    gains = {}
-    for name, a, b in (("r_f", INP, OUTN), ("r_f", INN, OUTP), ("r_1", INP, VGP),
-                       ("r_1", INN, VGN), ("r_mirror", INP, None), ("r_mirror", INN, None)):
-        currents = np.zeros((len(freq), 6), dtype=complex)
-        currents[:, a] = 1
-        if b is not None:
-            currents[:, b] = -1
-        gains.setdefault(name, []).append((_output(params, freq, currents), net[name]))
+    resistors = (("r_f", INP, OUTN), ("r_f", INN, OUTP), ("r_1", INP, VGP),
+                 ("r_1", INN, VGN), ("r_mirror", INP, None), ("r_mirror", INN, None))
+    injections = [{a: 1} if b is None else {a: 1, b: -1} for _, a, b in resistors]
 
     # The series voltage drives the pins as a gate voltage would.
     y = ota_admittance(params, freq)
-    currents = np.zeros((len(freq), 6), dtype=complex)
-    currents[:, VGP], currents[:, VGN] = -y["y11"], y["y11"]
-    currents[:, OUTP], currents[:, OUTN] = -y["y21"], y["y21"]
-    voltage_gain = _output(params, freq, currents)
-    currents = np.zeros((len(freq), 6), dtype=complex)
-    currents[:, VGP], currents[:, VGN] = -1, 1
-    gains["ota"] = (voltage_gain, _output(params, freq, currents))
+    injections.append({VGP: -y["y11"], VGN: y["y11"], OUTP: -y["y21"], OUTN: y["y21"]})
+    injections.append({VGP: -1, VGN: 1})
+
+    outputs = _outputs(params, freq, injections)
+    gains = {}
+    for (name, _, _), output in zip(resistors, outputs):
+        gains.setdefault(name, []).append((output, net[name]))
+    gains["ota"] = (outputs[-2], outputs[-1])
     return gains
 
 
