@@ -7,12 +7,17 @@
 * drive, load and supply the channel
 vdrive drive 0 dc 0
 xmirror drive inp inn 0 saddle_mirror
-xdut inp inn outp outn vocm vdd 0 saddle_sense
+xdut inp inn outp outn vocm bw vdd 0 saddle_sense
 cloadp outp 0 2p
 cloadn outn 0 2p
 vocmref vocmref 0 0.9
 rvocm vocmref vocm 1k
 vdd vdd 0 {vdd}
+
+* bandwidth select, static, 0 for the wide mode
+.param bw=0
+vbw bwdrive 0 {bw * vdd}
+rbw bwdrive bw 1k
 
 .save v(outp) v(outn) i(vdd)
 

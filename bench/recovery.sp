@@ -21,12 +21,17 @@
 * drive, load and supply the channel
 vdrive drive 0 pwl(0 0 {t_on} 0 {t_on + 10n} {overload} {t_off} {overload} {t_off + fall} 0)
 xmirror drive inp inn 0 saddle_mirror
-xdut inp inn outp outn vocm vdd 0 saddle_sense
+xdut inp inn outp outn vocm bw vdd 0 saddle_sense
 cloadp outp 0 2p
 cloadn outn 0 2p
 vocmref vocmref 0 {vocm_run}
 rvocm vocmref vocm 1k
 vdd vdd 0 {vdd}
+
+* bandwidth select, static, 0 for the wide mode
+.param bw=0
+vbw bwdrive 0 {bw * vdd}
+rbw bwdrive bw 1k
 
 .save v(outp) v(outn) v(vocm) v(drive) v(xdut.xota.lsp) v(xdut.xota.lsn)
 

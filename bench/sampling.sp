@@ -7,10 +7,15 @@
 * drive at full scale, so each connection moves 0.25 V a side of charge
 vdrive drive 0 dc 50u
 xmirror drive inp inn 0 saddle_mirror
-xdut inp inn outp outn vocm vdd 0 saddle_sense
+xdut inp inn outp outn vocm bw vdd 0 saddle_sense
 vocmref vocmref 0 0.9
 rvocm vocmref vocm 1k
 vdd vdd 0 {vdd}
+
+* bandwidth select, static, 0 for the wide mode
+.param bw=0
+vbw bwdrive 0 {bw * vdd}
+rbw bwdrive bw 1k
 
 * sampling clock: track while high, 0.2 ns edges, switching from 1 us
 vclk clk 0 pulse(0 1 1u 0.2n 0.2n 9.8n 20n)

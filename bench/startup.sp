@@ -10,12 +10,17 @@
 * drive, load and supply the channel
 vdrive drive 0 dc 0
 xmirror drive inp inn 0 saddle_mirror
-xdut inp inn outp outn vocm vdd 0 saddle_sense
+xdut inp inn outp outn vocm bw vdd 0 saddle_sense
 cloadp outp 0 2p
 cloadn outn 0 2p
 vocmref vocmref 0 {vocm_ref}
 rvocm vocmref vocm 1k
 vdd vdd 0 pwl(0 0 {ramp} {vdd})
+
+* bandwidth select, tied to the supply for the narrow mode or to ground
+.param bw=0
+ebw bwdrive 0 vdd 0 {bw}
+rbw bwdrive bw 1k
 
 .save v(outp) v(outn) v(vocm) v(vdd)
 

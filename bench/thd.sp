@@ -13,12 +13,17 @@
 * drive, load and supply the channel
 vdrive drive 0 dc 0 ac 1 sin(0 1u 1meg)
 xmirror drive inp inn 0 saddle_mirror
-xdut inp inn outp outn vocm vdd 0 saddle_sense
+xdut inp inn outp outn vocm bw vdd 0 saddle_sense
 cloadp outp 0 2p
 cloadn outn 0 2p
 vocmref vocmref 0 {vocm_ref}
 rvocm vocmref vocm 1k
 vdd vdd 0 {vdd}
+
+* bandwidth select, static, 0 for the wide mode
+.param bw=0
+vbw bwdrive 0 {bw * vdd}
+rbw bwdrive bw 1k
 
 * clean reference for the FFT floor
 vclean clean 0 sin(0 0.5 1meg)

@@ -2,6 +2,11 @@
 
 * supply and common-mode reference
 vvdd vdd 0 {vdd}
+
+* bandwidth select, static, 0 for the wide mode
+.param bw=0
+vbw bwdrive 0 {bw * vdd}
+rbw bwdrive bw 1k
 vvocm vocm_src 0 {vocm_ref}
 rvocm vocm_src vocm 1k
 
@@ -10,7 +15,7 @@ vdrive drive 0 dc 0 ac 1
 xmirror drive inp inn 0 saddle_mirror
 
 * channel blocks
-xrauch inp inn gp gn outp outn 0 saddle_rauch
+xrauch inp inn gp gn outp outn bw vdd 0 saddle_rauch
 xota gp gn outp outn outp outn vcmc ibota vdd 0 saddle_ota
 xcmfb outp outn vocm vcmc ibcmfb vdd 0 saddle_cmfb
 xbias ibota ibcmfb vdd 0 saddle_bias

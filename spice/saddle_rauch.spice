@@ -1,5 +1,5 @@
 * saddle-sense Rauch network
-.subckt saddle_rauch inp inn vgp vgn outp outn vss
+.subckt saddle_rauch inp inn vgp vgn outp outn bw vdd vss
 
 * feedback resistor, p side, four 2.5 kOhm segments
 xrfp1 inp rfp1 vss sky130_fd_pr__res_high_po w=1.41 l=9.65
@@ -19,18 +19,95 @@ xr1p inp vgp vss sky130_fd_pr__res_high_po w=1.41 l=16.16
 xr1n inn vgn vss sky130_fd_pr__res_high_po w=1.41 l=16.16
 
 * feedback capacitors, 1.7 pF a side in two plates for Q = 0.71
-xcfp1 outn vgp sky130_fd_pr__cap_mim_m3_1 w=30.35 l=13.83
-xcfp2 outn vgp sky130_fd_pr__cap_mim_m3_1 w=30.35 l=13.83
-xcfn1 outp vgn sky130_fd_pr__cap_mim_m3_1 w=30.35 l=13.83
-xcfn2 outp vgn sky130_fd_pr__cap_mim_m3_1 w=30.35 l=13.83
+* The plates are 0.5 % longer than without the narrow mode, because its
+* input taps and the off switches lift the wide corner by as much.
+xcfp1 outn vgp sky130_fd_pr__cap_mim_m3_1 w=30.35 l=13.9
+xcfp2 outn vgp sky130_fd_pr__cap_mim_m3_1 w=30.35 l=13.9
+xcfn1 outp vgn sky130_fd_pr__cap_mim_m3_1 w=30.35 l=13.9
+xcfn2 outp vgn sky130_fd_pr__cap_mim_m3_1 w=30.35 l=13.9
 
-* input capacitor, 0.63 pF across the inputs (1.27 pF a side differentially)
+* input capacitor, 0.53 pF across the inputs (1.05 pF a side differentially)
 * The mirror supplies the common-mode capacitance, so one differential plate is enough.
-xcin inp inn sky130_fd_pr__cap_mim_m3_1 w=17.65 l=17.65
+* The off input switches of the narrow mode add the rest of the former 0.63 pF.
+xcin inp inn sky130_fd_pr__cap_mim_m3_1 w=16.2 l=16.2
 
 * estimated wire loads of the long feedback routes
 cwop outp vss 20f
 cwon outn vss 20f
 cwgp vgp vss 10f
 cwgn vgn vss 10f
+
+* switch phases
+* hold is high in the wide mode and on in the narrow one.
+xinvhn hold bw vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the second inverter and the hold gates
+xinvhp hold bw vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice the NMOS for even edges
+xinvon on hold vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=3.48 as=3.48 pd=25.16 ps=25.16 $ about 3.6 pF of switch gates, edges of a few ns
+xinvop on hold vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=4 ad=6.96 as=6.96 pd=50.32 ps=50.32 $ twice the NMOS for even edges
+
+* input common mode for the plates that are out
+* R_1 carries no DC current, so this is the summing nodes' common mode too.
+* The taps carry no DC current and load each input with 1 MOhm.
+xrtip1 inp tip1 vss sky130_fd_pr__res_high_po w=0.35 l=250 $ 250 kOhm, narrowest poly for the least capacitance
+xrtip2 tip1 tip2 vss sky130_fd_pr__res_high_po w=0.35 l=250 $ 250 kOhm
+xrtip3 tip2 tip3 vss sky130_fd_pr__res_high_po w=0.35 l=250 $ 250 kOhm
+xrtip4 tip3 icm vss sky130_fd_pr__res_high_po w=0.35 l=250 $ 250 kOhm
+xrtin1 inn tin1 vss sky130_fd_pr__res_high_po w=0.35 l=250 $ matched to xrtip1
+xrtin2 tin1 tin2 vss sky130_fd_pr__res_high_po w=0.35 l=250 $ matched to xrtip2
+xrtin3 tin2 tin3 vss sky130_fd_pr__res_high_po w=0.35 l=250 $ matched to xrtip3
+xrtin4 tin3 icm vss sky130_fd_pr__res_high_po w=0.35 l=250 $ matched to xrtip4
+
+* narrow feedback capacitor, p side, 4.8 pF in three plates
+* With C_F it makes 3.84 times the wide C_F, which centres the narrow corner.
+* The output plate is wired to the output and only the summing plate is
+* switched. A transmission gate at the output swings with it and, weak near
+* 0.9 V at ss, 1.62 V, -40 C, distorts the narrow mode. While the plate is
+* out, 1 MOhm holds it at the input common mode, and it rides on the output
+* above 30 kHz, so the output sees it only through the plate's own 0.1 pF.
+xcnfp1 outn fap sky130_fd_pr__cap_mim_m3_1 w=28.2 l=28.2
+xcnfp2 outn fap sky130_fd_pr__cap_mim_m3_1 w=28.2 l=28.2
+xcnfp3 outn fap sky130_fd_pr__cap_mim_m3_1 w=28.2 l=28.2
+xsgp1 vgp on fap vss sky130_fd_pr__nfet_01v8_lvt w=160 l=0.25 nf=11 ad=46.4 as=46.4 pd=326.4 ps=326.4 $ 170 Ohm at ss, 1.62 V, -40 C; l=0.25 nearly as good there as l=0.5 and 1.6 times better at tt
+xrhfp1 fap hfp1 vss sky130_fd_pr__res_high_po w=0.35 l=250 $ 250 kOhm
+xrhfp2 hfp1 hfp2 vss sky130_fd_pr__res_high_po w=0.35 l=250 $ 250 kOhm
+xrhfp3 hfp2 hfp3 vss sky130_fd_pr__res_high_po w=0.35 l=250 $ 250 kOhm
+xrhfp4 hfp3 icm vss sky130_fd_pr__res_high_po w=0.35 l=250 $ 250 kOhm
+
+* narrow feedback capacitor, n side
+xcnfn1 outp fan sky130_fd_pr__cap_mim_m3_1 w=28.2 l=28.2
+xcnfn2 outp fan sky130_fd_pr__cap_mim_m3_1 w=28.2 l=28.2
+xcnfn3 outp fan sky130_fd_pr__cap_mim_m3_1 w=28.2 l=28.2
+xsgn1 vgn on fan vss sky130_fd_pr__nfet_01v8_lvt w=160 l=0.25 nf=11 ad=46.4 as=46.4 pd=326.4 ps=326.4 $ matched to xsgp1
+xrhfn1 fan hfn1 vss sky130_fd_pr__res_high_po w=0.35 l=250 $ matched to xrhfp1
+xrhfn2 hfn1 hfn2 vss sky130_fd_pr__res_high_po w=0.35 l=250 $ matched to xrhfp2
+xrhfn3 hfn2 hfn3 vss sky130_fd_pr__res_high_po w=0.35 l=250 $ matched to xrhfp3
+xrhfn4 hfn3 icm vss sky130_fd_pr__res_high_po w=0.35 l=250 $ matched to xrhfp4
+
+* narrow gate capacitor across the OTA inputs, 0.4 pF a side differentially
+* It trades the narrow phase margin at ff, 1.98 V, 125 C against the gain
+* margin above crossover at ss, 1.62 V, -40 C.
+xcng gap gan sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xsgp2 vgp on gap vss sky130_fd_pr__nfet_01v8_lvt w=13 l=0.25 nf=1 ad=3.77 as=3.77 pd=26.58 ps=26.58 $ same R C as the feedback branch
+xsgn2 vgn on gan vss sky130_fd_pr__nfet_01v8_lvt w=13 l=0.25 nf=1 ad=3.77 as=3.77 pd=26.58 ps=26.58 $ same R C as the feedback branch
+xhgp gap hold icm vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the plate only
+xhgn gan hold icm vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the plate only
+
+* narrow input capacitor across the inputs, 4.6 pF in three plates
+* With C_IN and the mirror it makes 3.84 times the wide input capacitance.
+* The inputs swing by about 80 mV a side at 1 MHz in this mode, and a switch
+* near threshold distorts, so these switches are sized for the swing, at half
+* the feedback branch's R C. The mirror's 2 pF and C_IN hold the inputs at
+* crossover, so this branch's R C does not enter the feedback factor.
+xcni1 iap ian sky130_fd_pr__cap_mim_m3_1 w=27.7 l=27.7
+xcni2 iap ian sky130_fd_pr__cap_mim_m3_1 w=27.7 l=27.7
+xcni3 iap ian sky130_fd_pr__cap_mim_m3_1 w=27.7 l=27.7
+xsip1 inp on iap vss sky130_fd_pr__nfet_01v8_lvt w=620 l=0.25 nf=41 ad=179.8 as=179.8 pd=1264 ps=1264 $ 45 Ohm at ss, 1.62 V, -40 C; THD -63 dBc with vocm at 0.95 V there
+xsin1 inn on ian vss sky130_fd_pr__nfet_01v8_lvt w=620 l=0.25 nf=41 ad=179.8 as=179.8 pd=1264 ps=1264 $ matched to xsip1
+xhip iap hold icm vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ holds the plate only
+xhin ian hold icm vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ holds the plate only
+
+* estimated wire loads of the switched plates
+cwfap fap vss 10f
+cwfan fan vss 10f
+cwiap iap vss 10f
+cwian ian vss 10f
 .ends saddle_rauch
