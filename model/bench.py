@@ -48,13 +48,26 @@ def measure_elements(corner, devices):
     def parallel(pattern):
         return sum(figures[f"c_{n}"] for n in members(pattern))
 
+    def plates_out(other):
+        """Narrow plates on an output, in series with their plate node.
+
+        While the narrow mode is out, the plate node floats on 1 MOhm and
+        rides on the output, so the output sees only the plates in series
+        with the node's parasitic.
+        """
+        plates = parallel(rf"xcnf{other}\d+")
+        node = parallel(rf"xsg{other}1") + parallel(rf"cwfa{other}") + parallel(rf"xrhf{other}1")
+        return plates * node / (plates + node)
+
     # Each half is checked against the other, because the model is differential.
     values = {}
-    for side in "pn":
+    for side, other in (("p", "n"), ("n", "p")):
         values[side] = {
             "r_f": series(rf"xrf{side}\d+"), "r_1": series(rf"xr1{side}"),
-            "c_f": parallel(rf"xcf{side}\d+"),
-            "c_wire_out": parallel(rf"cwo{side}"), "c_wire_gate": parallel(rf"cwg{side}"),
+            "r_tap": series(rf"xrti{side}\d+"), "c_f": parallel(rf"xcf{side}\d+"),
+            "c_wire_out": parallel(rf"cwo{side}") + plates_out(other),
+            "c_wire_gate": parallel(rf"cwg{side}") + parallel(rf"xsg{side}1") + parallel(rf"xsg{side}2"),
+            "c_wire_in": parallel(rf"xsi{side}1"),
         }
     for key in values["p"]:
         p, n = np.ravel(values["p"][key]), np.ravel(values["n"][key])
@@ -64,8 +77,10 @@ def measure_elements(corner, devices):
     return {
         "r_f": half["r_f"][0], "c_r_f": half["r_f"][1],
         "r_1": half["r_1"][0], "c_r_1": half["r_1"][1],
+        "r_tap": half["r_tap"][0], "c_r_tap": half["r_tap"][1],
         "c_f": half["c_f"], "c_in": parallel(r"xcin\d*"),
         "c_wire_out": half["c_wire_out"], "c_wire_gate": half["c_wire_gate"],
+        "c_wire_in": half["c_wire_in"],
     }
 
 

@@ -13,7 +13,7 @@ NOISE_BAND = (1e3, 20e6)
 INP, INN, VGP, VGN, OUTP, OUTN = range(6)
 
 NETWORK_KEYS = ("r_f", "c_r_f", "r_1", "c_r_1", "c_f", "c_in", "c_wire_out", "c_wire_gate",
-                "r_mirror", "c_mirror", "c_load", "r_f_sigma")
+                "c_wire_in", "r_tap", "c_r_tap", "r_mirror", "c_mirror", "c_load", "r_f_sigma")
 OTA_KEYS = ("poles", "y11", "y21", "y22", "noise_freq", "noise_density", "noise_current",
             "noise_correlation", "vos_sigma", "vg_cm")
 TERM_KEYS = ("residues", "direct", "slope")
@@ -82,7 +82,8 @@ class Parameters:
             raise ValueError("the OTA's noise lists must be of one length, two or more")
         self.vos_sigma = float(ota["vos_sigma"])
         values = [*self.network.values(), self.vos_sigma, *self.noise_density, *self.noise_current]
-        if not np.all(np.isfinite(values)) or min(self.network[k] for k in ("r_f", "r_1", "c_f")) <= 0:
+        positive = ("r_f", "r_1", "r_tap", "c_f")
+        if not np.all(np.isfinite(values)) or min(self.network[k] for k in positive) <= 0:
             raise ValueError("a parameter is not a positive finite number")
 
 
@@ -120,9 +121,10 @@ def nodal_matrix(params, freq):
     s = 2j * np.pi * np.asarray(freq, dtype=float)
     matrix = np.zeros((len(s), 6, 6), dtype=complex)
 
-    # mirror, input capacitor, load
+    # mirror, input taps, input capacitor, load
     for node in (INP, INN):
         _conductance(matrix, node, None, 1 / net["r_mirror"] + s * net["c_mirror"])
+        _conductance(matrix, node, None, 1 / net["r_tap"] + s * (net["c_r_tap"] / 2 + net["c_wire_in"]))
     _conductance(matrix, INP, INN, s * net["c_in"])
     for node in (OUTP, OUTN):
         _conductance(matrix, node, None, s * (net["c_load"] + net["c_wire_out"]))
@@ -192,7 +194,8 @@ def noise_gains(params, freq):
     """
     net = params.network
     resistors = (("r_f", INP, OUTN), ("r_f", INN, OUTP), ("r_1", INP, VGP),
-                 ("r_1", INN, VGN), ("r_mirror", INP, None), ("r_mirror", INN, None))
+                 ("r_1", INN, VGN), ("r_mirror", INP, None), ("r_mirror", INN, None),
+                 ("r_tap", INP, None), ("r_tap", INN, None))
     injections = [{a: 1} if b is None else {a: 1, b: -1} for _, a, b in resistors]
 
     # The series voltage drives the pins as a gate voltage would.
@@ -223,7 +226,7 @@ def output_noise(params, freq):
     kt4 = 4 * BOLTZMANN * (params.temp + KELVIN)
     gains = noise_gains(params, freq)
     shares = {}
-    for name in ("r_f", "r_1", "r_mirror"):
+    for name in ("r_f", "r_1", "r_mirror", "r_tap"):
         shares[name] = sum(np.abs(gain) ** 2 * kt4 / resistance for gain, resistance in gains[name])
 
     # |He en + Hi in|^2 with the two sources correlated
@@ -250,6 +253,8 @@ def offset_sigma(params):
     """
     freq = np.array([0.0])
     net = params.network
+
+    # The taps end on the input common mode, so they carry no DC current.
     vin_cm = (params.vocm / net["r_f"] + params.icm) / (1 / net["r_f"] + 1 / net["r_mirror"])
     feedback_current = (params.vocm - vin_cm) / net["r_f"]
     gains = noise_gains(params, freq)

@@ -13,6 +13,9 @@ ROOT = HERE.parent
 MIRROR = ROOT / "bench" / "mirror.spice"
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
 
+# nets that are high in the wide mode (bw = 0)
+HIGH_NETS = {"hold", "vdd"}
+
 
 class DeckError(Exception):
     pass
@@ -118,7 +121,10 @@ def network_devices(netlist, cell="saddle_rauch"):
             continue
         if words[0] == ".ends":
             return devices
-        devices[words[0].lower()] = words
+
+        # drop an inline comment, whose words would read as the model
+        comment = next((i for i, word in enumerate(words) if word.startswith("$")), len(words))
+        devices[words[0].lower()] = words[:comment]
     raise DeckError(f"{netlist}: {cell} has no .ends")
 
 
@@ -131,12 +137,19 @@ def _pins(words):
 
 
 def element_lines(devices):
-    """One driven copy of every device, with the lines that echo it."""
-    lines, control = [], []
+    """One driven copy of every device, with the lines that echo it.
+
+    A switch must be measured as it sits in the wide mode, off. Pins on a
+    net that is high there go to the corner's supply, every other pin to
+    ground. The driven pin sits at the output common mode, near its own
+    operating point, because an off junction at 0 V reads too large.
+    """
+    lines, control = ["v_high high 0 {vdd}"], []
     for name, words in devices.items():
         pins = _pins(words)
-        lines.append(f"v_{name} d_{name} 0 dc 0 ac 1")
-        lines.append(" ".join([name, f"d_{name}"] + ["0"] * (pins - 1) + words[pins + 1:]))
+        others = ["high" if net.lower() in HIGH_NETS else "0" for net in words[2:pins + 1]]
+        lines.append(f"v_{name} d_{name} 0 dc {{vocm_ref}} ac 1")
+        lines.append(" ".join([name, f"d_{name}", *others, *words[pins + 1:]]))
         control += [f"let admittance = -i(v_{name})",
                     "let conductance = real(admittance[0])",
                     "let capacitance = imag(admittance[3]) / (2 * pi * frequency[3])",

@@ -21,9 +21,12 @@ FREQ = np.logspace(4, 9, 2001)
 # network of the channel at its nominal values, with no parasitics
 NETWORK = {
     "r_f": 10e3, "c_r_f": 0.0, "r_1": 4e3, "c_r_1": 0.0, "c_f": 1.7e-12, "c_in": 0.63e-12,
-    "c_wire_out": 0.0, "c_wire_gate": 0.0, "r_mirror": 200e3, "c_mirror": 2e-12,
-    "c_load": 2e-12, "r_f_sigma": 0.003,
+    "c_wire_out": 0.0, "c_wire_gate": 0.0, "c_wire_in": 0.0, "r_tap": 1e6, "c_r_tap": 0.0,
+    "r_mirror": 200e3, "c_mirror": 2e-12, "c_load": 2e-12, "r_f_sigma": 0.003,
 }
+
+# input loads of the wide mode, off switches and tap chains
+INPUT_LOADS = {"c_wire_in": 0.23e-12, "c_r_tap": 0.04e-12}
 
 
 def term(direct, residues=()):
@@ -51,11 +54,17 @@ def parameters(**kwargs):
     return channel.Parameters(raw_parameters(**kwargs))
 
 
+def input_load(s, net):
+    """Admittance from one input to ground: the mirror and the tap."""
+    return (1 / net["r_mirror"] + 1 / net["r_tap"]
+            + s * (net["c_mirror"] + net["c_wire_in"] + net["c_r_tap"] / 2))
+
+
 def textbook_rauch(freq, net):
     """Current-input Rauch transimpedance with an ideal OTA, per half circuit."""
     s = 2j * np.pi * freq
-    input_admittance = 1 / net["r_mirror"] + 1 / net["r_f"] + 1 / net["r_1"]
-    input_capacitance = net["c_mirror"] + 2 * net["c_in"]
+    input_admittance = 1 / net["r_mirror"] + 1 / net["r_tap"] + 1 / net["r_f"] + 1 / net["r_1"]
+    input_capacitance = net["c_mirror"] + net["c_wire_in"] + net["c_r_tap"] / 2 + 2 * net["c_in"]
     tau = net["c_f"] * net["r_1"] * net["r_f"]
     return net["r_f"] / (1 + s * tau * input_admittance + s ** 2 * tau * input_capacitance)
 
@@ -67,7 +76,7 @@ def half_circuit(freq, net, gain):
     for k, (sk, a) in enumerate(zip(s, gain)):
         # unknowns x (input) and y (output), with the gate at y / a
         matrix = np.array([
-            [1 / net["r_mirror"] + sk * (net["c_mirror"] + 2 * net["c_in"]) + 1 / net["r_f"] + 1 / net["r_1"],
+            [input_load(sk, net) + sk * 2 * net["c_in"] + 1 / net["r_f"] + 1 / net["r_1"],
              1 / net["r_f"] - 1 / (net["r_1"] * a)],
             [-1 / net["r_1"], (1 / net["r_1"] + sk * net["c_f"]) / a + sk * net["c_f"]],
         ])
@@ -78,9 +87,9 @@ def half_circuit(freq, net, gain):
 
 def test_ideal_ota_gives_the_textbook_rauch_response():
     print("model: ideal OTA against the textbook transimpedance")
-    params = parameters()
+    params = parameters(network=INPUT_LOADS)
     model = channel.transimpedance(params, FREQ)
-    expected = textbook_rauch(FREQ, NETWORK)
+    expected = textbook_rauch(FREQ, params.network)
     assert np.max(np.abs(model / expected - 1)) < 1e-4
     f0 = 1 / (2 * np.pi * np.sqrt(NETWORK["r_1"] * NETWORK["r_f"] * NETWORK["c_f"]
                                   * (NETWORK["c_mirror"] + 2 * NETWORK["c_in"])))
@@ -95,17 +104,17 @@ def test_single_pole_ota_moves_the_corner_as_the_half_circuit_does():
     y22 = 1e3
     # Y21 = -A(s) Y22 with A(s) = gain / (1 - s / pole)
     y21 = term(0.0, [gain * y22 * pole])
-    params = parameters(poles=[complex(pole)], y21=y21, y22=y22)
+    params = parameters(network=INPUT_LOADS, poles=[complex(pole)], y21=y21, y22=y22)
     s = 2j * np.pi * FREQ
     a = gain / (1 - s / pole)
     model = channel.transimpedance(params, FREQ)
-    expected = half_circuit(FREQ, NETWORK, a)
+    expected = half_circuit(FREQ, params.network, a)
 
     # The OTA's 1 kS output conductance tells above 100 MHz.
     band = FREQ <= 100e6
     assert np.max(np.abs(model[band] / expected[band] - 1)) < 1e-4
 
-    ideal = channel.corner_frequency(FREQ, textbook_rauch(FREQ, NETWORK))
+    ideal = channel.corner_frequency(FREQ, textbook_rauch(FREQ, params.network))
     finite = channel.corner_frequency(FREQ, model)
     print(f"model: corner {ideal / 1e6:.3f} MHz ideal, {finite / 1e6:.3f} MHz at 50 MHz GBW")
     assert finite == pytest.approx(channel.corner_frequency(FREQ, expected), rel=1e-4)
@@ -128,10 +137,14 @@ def test_resistor_noise_alone_gives_the_textbook_low_frequency_density():
     density, shares = channel.output_noise(params, np.array([1e3]))
     kt4 = 4 * channel.BOLTZMANN * (27 + channel.KELVIN)
 
-    # R_F and the mirror inject into a virtual ground, R_1 sits at the noise gain
-    r_f, r_1, r_mirror = NETWORK["r_f"], NETWORK["r_1"], NETWORK["r_mirror"]
-    expected = 2 * kt4 * (r_f + r_f ** 2 / r_mirror + r_1 * (1 + r_f / r_mirror) ** 2)
-    assert density[0] ** 2 == pytest.approx(expected, rel=1e-3)
+    # R_F, the mirror and the taps inject into a virtual ground, R_1 sits at the noise gain
+    r_f, r_1, r_mirror, r_tap = NETWORK["r_f"], NETWORK["r_1"], NETWORK["r_mirror"], NETWORK["r_tap"]
+    noise_gain = 1 + r_f / r_mirror + r_f / r_tap
+    expected = 2 * kt4 * (r_f + r_f ** 2 / r_mirror + r_f ** 2 / r_tap + r_1 * noise_gain ** 2)
+
+    # Densities are near 1e-16 V^2/Hz, under pytest's default absolute tolerance of 1e-12.
+    assert density[0] ** 2 == pytest.approx(expected, rel=1e-3, abs=0)
+    assert shares["r_tap"][0] == pytest.approx(2 * kt4 * r_f ** 2 / r_tap, rel=1e-3, abs=0)
 
 
 def test_correlated_ota_noise_adds_as_one_source():
@@ -147,13 +160,13 @@ def test_correlated_ota_noise_adds_as_one_source():
     voltage_gain, current_gain = channel.noise_gains(params, freq)["ota"]
     _, shares = channel.output_noise(params, freq)
     expected = np.abs(voltage_gain + k * current_gain) ** 2 * 25e-18
-    assert shares["ota"] == pytest.approx(expected, rel=1e-9)
+    assert shares["ota"] == pytest.approx(expected, rel=1e-9, abs=0)
 
 
 def test_offset_of_an_ideal_network_is_the_ota_offset_times_the_dc_noise_gain():
     print("model: offset against its DC noise gain")
     params = parameters(network={"r_f_sigma": 0.0})
-    gain = 1 + NETWORK["r_f"] / NETWORK["r_mirror"]
+    gain = 1 + NETWORK["r_f"] / NETWORK["r_mirror"] + NETWORK["r_f"] / NETWORK["r_tap"]
     assert channel.offset_sigma(params) == pytest.approx(1e-3 * gain, rel=1e-4)
 
 
