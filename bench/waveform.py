@@ -165,9 +165,15 @@ def _unique(time, value):
     return time[keep], value[keep]
 
 
+def crossings(time, value, level):
+    """Times where value passes level, interpolated, and whether each one rises."""
+    above = value >= level
+    index = np.nonzero(above[:-1] != above[1:])[0]
+    fraction = (value[index] - level) / (value[index] - value[index + 1])
+    return time[index] + fraction * (time[index + 1] - time[index]), above[index + 1]
+
+
 def falling_edges(time, value, level):
     """Times where value falls through level, interpolated."""
-    above = value >= level
-    index = np.nonzero(above[:-1] & ~above[1:])[0]
-    fraction = (value[index] - level) / (value[index] - value[index + 1])
-    return time[index] + fraction * (time[index + 1] - time[index])
+    times, rising = crossings(time, value, level)
+    return times[~rising]

@@ -185,7 +185,7 @@ def test_missing_column_fails(tmp_path):
 
 # post scripts
 
-@pytest.mark.parametrize("script", ["post_thd.py", "post_recovery.py", "post_startup.py"])
+@pytest.mark.parametrize("script", ["post_thd.py", "post_recovery.py", "post_startup.py", "post_mode.py"])
 def test_post_fails_without_data(tmp_path, script):
     result = run_post(script, tmp_path)
     assert result.returncode != 0
@@ -288,5 +288,114 @@ def test_post_sampling_fails_on_bad_input(tmp_path, fault):
         lines = path.read_text().splitlines()
         path.write_text("\n".join(lines[:len(lines) // 4]) + "\n")
     result = run_post("post_sampling.py", tmp_path)
+    assert result.returncode != 0
+    assert "=" not in result.stdout
+
+
+# changes of bandwidth
+
+def test_crossings_of_a_known_square():
+    time = np.linspace(0, 10e-6, 10001)
+    bw = np.interp(time, [0, 1e-6, 1.002e-6, 5e-6, 5.002e-6, 10e-6], [0, 0, 1.8, 1.8, 0, 0])
+    times, rising = waveform.crossings(time, bw, 0.9)
+    print(f"bw crosses at {times * 1e6} us, rising {rising}")
+    assert times == pytest.approx([1.001e-6, 5.001e-6], abs=1e-12)
+    assert list(rising) == [True, False]
+
+
+# settling time constant and wobble of each segment, in the post script's order
+MODE_SEGMENTS = [(30e-9, 0.0), (60e-9, 0.0), (45e-9, 3e-3), (20e-9, 0.0), (150e-9, 0.0), (90e-9, 0.0)]
+
+
+def mode_record(time, changes, overload, segments, final):
+    """bw, drive and a vod that decays from 0.2 V off its final value after each event."""
+    bw = np.zeros_like(time)
+    for change in changes:
+        bw = np.where(time > change, 1.8 - bw, bw)
+    drive = np.zeros_like(time)
+    if overload:
+        drive = np.interp(time, [0, 1e-6, 1.01e-6, 3.01e-6, 3.02e-6, time[-1]],
+                          [0, 0, 250e-6, 250e-6, 0, 0])
+        starts = [3.02e-6]
+    else:
+        starts = list(changes)
+    vod = np.full_like(time, final)
+    for start, (tau, wobble) in zip(starts, segments):
+        after = time - start
+        vod = np.where(after >= 0, final + 0.2 * np.exp(-after / tau)
+                       + wobble / 2 * np.sin(2 * np.pi * 37e6 * time), vod)
+    return bw, drive, vod
+
+
+def write_mode_cases(directory, segments=MODE_SEGMENTS, zero_changes=(1e-6, 5e-6)):
+    cases = [("mode_zero.dat", zero_changes, False, 0.0, 9e-6),
+             ("mode_full.dat", (1e-6, 5e-6), False, 0.5, 9e-6),
+             ("mode_overload.dat", (2e-6,), False, 0.0, 7.01e-6),
+             ("mode_overload_back.dat", (2e-6,), True, 0.0, 7.01e-6)]
+    used = 0
+    for name, changes, _, final, stop in cases:
+        overload = name.startswith("mode_overload")
+        count = 1 if overload else len(changes)
+        time = uneven_time(stop, 1e-9)
+        bw, drive, vod = mode_record(time, changes, overload, segments[used:used + count], final)
+        used += count
+        write_table(directory / name, {"time": time, "v(outp)": 0.9 + vod / 2, "v(outn)": 0.9 - vod / 2,
+                                       "v(vocm)": np.full_like(time, 0.9), "v(drive)": drive,
+                                       "v(bw)": bw})
+
+
+def test_post_mode_reads_each_change(tmp_path):
+    write_mode_cases(tmp_path)
+    result = run_post("post_mode.py", tmp_path)
+    assert result.returncode == 0, result.stderr
+    print(result.stdout)
+    settle = figures(result.stdout, "settle_us")
+    expected = [tau * math.log(0.2 / 10e-3) * 1e6 for tau, _ in MODE_SEGMENTS]
+    assert settle[:2] + settle[3:] == pytest.approx(expected[:2] + expected[3:], rel=0.02)
+
+    # the wobble of 1.5 mV peak moves the entry into the 10 mV band
+    tau, wobble = MODE_SEGMENTS[2]
+    bounds = [tau * math.log(0.2 / (10e-3 + sign * wobble / 2)) * 1e6 for sign in (1, -1)]
+    assert bounds[0] * 0.98 < settle[2] < bounds[1] * 1.02
+    rings = figures(result.stdout, "ring_mv")
+    assert rings[2] == pytest.approx(3.0, rel=0.05)
+    assert rings[:2] + rings[3:] == pytest.approx([0.0] * 5, abs=1e-3)
+
+
+def test_post_mode_reads_a_slow_segment_against_its_own_end(tmp_path):
+    # A 2 us time constant is still 27 mV off at the next change, and the
+    # segment settles against its value over its last 100 ns.
+    tau = 2e-6
+    segments = [(tau, 0.0)] + MODE_SEGMENTS[1:]
+    write_mode_cases(tmp_path, segments)
+    result = run_post("post_mode.py", tmp_path)
+    assert result.returncode == 0, result.stderr
+    end = 0.2 * math.exp(-(4e-6 - 50e-9) / tau)
+    expected = -tau * math.log((10e-3 + end) / 0.2) * 1e6
+    settle = figures(result.stdout, "settle_us")
+    print(f"slow segment settles in {settle[0]} us, {expected:.3f} us expected")
+    assert settle[0] == pytest.approx(expected, rel=0.01)
+    assert settle[0] > 2.0
+
+
+@pytest.mark.parametrize("fault", ["missing", "garbled", "one change", "no bw column",
+                                   "change after release"])
+def test_post_mode_fails_on_bad_input(tmp_path, fault):
+    write_mode_cases(tmp_path, zero_changes=(1e-6,) if fault == "one change" else (1e-6, 5e-6))
+    if fault == "missing":
+        (tmp_path / "mode_full.dat").unlink()
+    elif fault == "garbled":
+        (tmp_path / "mode_overload.dat").write_text((CASES / "waveform_garbled.dat").read_text())
+    elif fault == "no bw column":
+        path = tmp_path / "mode_zero.dat"
+        path.write_text(path.read_text().replace("v(bw)", "v(bwx)", 1))
+    elif fault == "change after release":
+        time = uneven_time(7.01e-6, 1e-9)
+        bw, drive, vod = mode_record(time, (4e-6,), True, MODE_SEGMENTS[:1], 0.0)
+        write_table(tmp_path / "mode_overload_back.dat",
+                    {"time": time, "v(outp)": 0.9 + vod / 2, "v(outn)": 0.9 - vod / 2,
+                     "v(vocm)": np.full_like(time, 0.9), "v(drive)": drive, "v(bw)": bw})
+    result = run_post("post_mode.py", tmp_path)
+    print(result.stderr.strip().splitlines()[-1])
     assert result.returncode != 0
     assert "=" not in result.stdout
