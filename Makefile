@@ -1,7 +1,7 @@
 # saddle-sense: benches, tests and sign-off
 
 CONFIG := signoff/saddle_sense.toml
-BENCHES := ac loop local cmloop op noise thd recovery startup sampling model
+BENCHES := ac loop local cmloop op noise thd recovery startup sampling mode model
 VENV := .venv
 PYTHON := $(VENV)/bin/python
 BASE_PYTHON := $(shell command -v python3.11 || command -v python3)
@@ -9,10 +9,11 @@ BASE_PYTHON := $(shell command -v python3.11 || command -v python3)
 # The post scripts run as python3, so the project's environment comes first.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all test ci signoff pending plots budget offset500 offset-terms crossings crossing-runs layout layout-picture tools $(BENCHES)
+.PHONY: all test ci signoff pending plots budget offset500 offset-terms crossings crossing-runs narrow-review layout layout-picture tools $(BENCHES)
 
 # klayout.db and the kit's Magic device generator draw the OTA
 KLAYOUT_PYTHON := $(or $(PYTHON_EXE),/opt/eda/bin/python)
+OTA_GDS := build/layout/saddle_ota.gds
 
 all: test
 
@@ -32,8 +33,8 @@ $(PYTHON): requirements.txt | tools
 	$(VENV)/bin/pip install -q -r requirements.txt
 	@touch $@
 
-# one bench at the typical corner
-$(BENCHES): $(PYTHON) tools
+# one bench at the typical corner, on the drawn OTA
+$(BENCHES): $(PYTHON) tools $(OTA_GDS)
 	signoff sim $(CONFIG) $@ --corner tt
 
 # measurement tests
@@ -53,7 +54,12 @@ pending:
 	@cat signoff/pending
 
 # drawn OTA, from its script
+# layout always draws again, as the planted layout fault needs, and the
+# benches draw only where the GDS is missing or older than its script.
 layout: tools
+	$(KLAYOUT_PYTHON) layout/saddle_ota.py
+
+$(OTA_GDS): layout/saddle_ota.py | tools
 	$(KLAYOUT_PYTHON) layout/saddle_ota.py
 
 # picture of the drawn OTA for the documents
@@ -66,7 +72,7 @@ ci: test layout
 	$(MAKE) --no-print-directory pending; exit $$status
 
 # offset over 500 mismatch samples, recorded in doc/design_notes.rst
-offset500: $(PYTHON)
+offset500: $(PYTHON) $(OTA_GDS)
 	signoff sim $(CONFIG) op --corner tt --samples 500
 
 # offset terms by device at tt, on the schematic because the extracted OTA
@@ -90,6 +96,13 @@ budget: $(PYTHON) layout
 	signoff sim $(CONFIG) model --corner tt,ss_cold,ff_hot -j 3
 	signoff sim $(CONFIG) sampling --corner tt,ss_cold,ff_hot -j 3
 	$(PYTHON) doc/adc_budget.py
+
+# narrow mode where its switches are weakest and its load heaviest, outside
+# CI, recorded in doc/design_review.rst
+narrow-review: $(PYTHON) $(OTA_GDS)
+	signoff sim crossings/saddle_sense.toml loop --corner ff_hot_1v62,ss_cold_vocm_0v95,ss_cold_icm_plus5u --at bw=1 -j 3 --out build/narrow-review/loop
+	signoff sim crossings/saddle_sense.toml thd --corner ss_cold_vocm_0v95,ss_cold_icm_plus5u --at bw=1 -j 2 --out build/narrow-review/thd
+	signoff sim crossings/saddle_sense.toml ac --corner ss_cold_vocm_0v95,ss_cold_icm_plus5u --at bw=1 -j 2 --out build/narrow-review/ac
 
 # crossings outside CI, three runs at a time, then doc/crossings.rst
 crossings: $(PYTHON) layout
