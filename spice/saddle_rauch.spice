@@ -19,17 +19,16 @@ xr1p inp vgp vss sky130_fd_pr__res_high_po w=1.41 l=16.16
 xr1n inn vgn vss sky130_fd_pr__res_high_po w=1.41 l=16.16
 
 * feedback capacitors, 1.7 pF a side in two plates for Q = 0.71
-* The plates are 0.5 % longer than without the narrow mode, because its
-* input taps and the off switches lift the wide corner by as much.
-xcfp1 outn vgp sky130_fd_pr__cap_mim_m3_1 w=30.35 l=13.9
-xcfp2 outn vgp sky130_fd_pr__cap_mim_m3_1 w=30.35 l=13.9
-xcfn1 outp vgn sky130_fd_pr__cap_mim_m3_1 w=30.35 l=13.9
-xcfn2 outp vgn sky130_fd_pr__cap_mim_m3_1 w=30.35 l=13.9
+xcfp1 outn vgp sky130_fd_pr__cap_mim_m3_1 w=30.35 l=13.83
+xcfp2 outn vgp sky130_fd_pr__cap_mim_m3_1 w=30.35 l=13.83
+xcfn1 outp vgn sky130_fd_pr__cap_mim_m3_1 w=30.35 l=13.83
+xcfn2 outp vgn sky130_fd_pr__cap_mim_m3_1 w=30.35 l=13.83
 
-* input capacitor, 0.53 pF across the inputs (1.05 pF a side differentially)
+* input capacitor, 0.42 pF across the inputs (0.84 pF a side differentially)
 * The mirror supplies the common-mode capacitance, so one differential plate is enough.
-* The off input switches of the narrow mode add the rest of the former 0.63 pF.
-xcin inp inn sky130_fd_pr__cap_mim_m3_1 w=16.2 l=16.2
+* The narrow mode's off input switches add 0.4 pF a side, so the plate is cut
+* from 0.63 pF to keep the wide input capacitance, and with it Q and R_1's noise.
+xcin inp inn sky130_fd_pr__cap_mim_m3_1 w=14.5 l=14.5
 
 * estimated wire loads of the long feedback routes
 cwop outp vss 20f
