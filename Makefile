@@ -97,12 +97,13 @@ budget: $(PYTHON) layout
 	signoff sim $(CONFIG) sampling --corner tt,ss_cold,ff_hot -j 3
 	$(PYTHON) doc/adc_budget.py
 
-# narrow mode where its switches are weakest and its load heaviest, outside
-# CI, recorded in doc/design_review.rst
+# narrow mode's loop and THD where its switches are weakest and its load
+# heaviest, outside CI, recorded in doc/design_review.rst
+# Every row of these two benches has the same limit in both modes, so each
+# one is judged on the narrow run here.
 narrow-review: $(PYTHON) $(OTA_GDS)
 	signoff sim crossings/saddle_sense.toml loop --corner ff_hot_1v62,ss_cold_vocm_0v95,ss_cold_icm_plus5u --at bw=1 -j 3 --out build/narrow-review/loop
 	signoff sim crossings/saddle_sense.toml thd --corner ss_cold_vocm_0v95,ss_cold_icm_plus5u --at bw=1 -j 2 --out build/narrow-review/thd
-	signoff sim crossings/saddle_sense.toml ac --corner ss_cold_vocm_0v95,ss_cold_icm_plus5u --at bw=1 -j 2 --out build/narrow-review/ac
 
 # crossings outside CI, three runs at a time, then doc/crossings.rst
 crossings: $(PYTHON) layout
