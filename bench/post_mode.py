@@ -57,7 +57,7 @@ def measure(path, label, count, overload):
     # and the change must fall inside it.
     if overload:
         release = input_settled_at(time, table["v(drive)"])
-        if not changes[0] < release:
+        if changes[0] >= release:
             raise WaveformError(f"{path}: bw changes at {changes[0]:g} s, after the release")
         starts = [release]
     else:
