@@ -781,3 +781,157 @@ Model noise under the transistors
    small but almost fully correlated with the voltage, in quadrature with
    it, and the model now reads 126.4 uVrms at tt (``make ci`` on this
    revision).
+
+The narrow mode
+---------------
+
+With ``bw`` high the channel switches capacitance in and keeps its
+resistors, so the transimpedance is the same and the corner falls by about
+four. Two inverters make the phases ``hold`` (high in the wide mode) and
+``on`` (high in the narrow mode). Three branches switch in:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 22 28 28
+
+   * - Branch
+     - Capacitance
+     - Switch
+     - Held while out
+   * - Narrow C_F, each side
+     - 4.8 pF, three plates
+     - lvt NMOS at the summing node, 160 um by 0.25 um
+     - summing plate at icm through 1 MOhm; output plate wired to the output
+   * - Narrow C_G
+     - 0.2 pF across the OTA inputs
+     - lvt NMOS at each input, 13 um by 0.25 um
+     - both plates at icm
+   * - Narrow C_IN
+     - 4.6 pF across the inputs
+     - lvt NMOS at each input, 620 um by 0.25 um
+     - both plates at icm
+
+With the wide C_F, and with the wide C_IN and the mirror's 2 pF, the narrow
+C_F and the whole input capacitance are both 3.84 times the wide ones, so Q
+holds and the corner sits near 2.4 MHz at tt, central in the 1.75 to 3.25 MHz
+window between ss_cold and ff_hot. ``icm`` is the midpoint of two 1 MOhm taps
+from the inputs. R_1 carries no DC current, so icm is the summing nodes'
+common mode as well, and no plate is held at vss or from vocm.
+
+In the wide mode the narrow C_F's summing plate rides on the output through
+the 4.8 pF, because its 1 MOhm hold has a corner near 30 kHz. The output then
+sees only the plates in series with their node's own capacitance, about
+0.11 pF, and that node never floats. The off switches load each summing node
+with about 0.11 pF and each input with about 0.4 pF. The fixed C_IN plate was
+cut from 0.63 to 0.42 pF across the inputs for the input switches, which
+keeps the wide input capacitance, the wide corner and R_1's noise gain.
+
+Above the band the feedback factor is C_F / (C_F + C_G). In the narrow mode
+it rises from about 0.68 to 0.85, and the network loads each output with
+about 1 pF instead of 0.54 pF. The switch at the summing node and the C_G
+switch are sized for the same R C (170 Ohm with 4.8 pF, and 2.1 kOhm with
+0.4 pF a side, scaled from a 10 um switch at 0.85 V at ss_cold), so above about 200 MHz at ss_cold both branches
+fade together and the feedback factor slides back towards its wide value.
+C_G trades the narrow phase margin at ff_hot against the gain margin above
+crossover at ss_cold. The input switches are sized for the input swing
+instead, because the mirror's 2 pF and C_IN short the inputs at crossover
+and their branch does not enter the feedback factor.
+
+The loop figures below are from ``make ci`` on this revision, extracted OTA.
+Each cell gives the wide figure, then the narrow one, with the 2 pF ADC load;
+the gain margin above crossover is the lesser of the two loads.
+
+=====================================  ===============  ===============  ===============
+Figure                                 tt               ss_cold          ff_hot
+=====================================  ===============  ===============  ===============
+-3 dB frequency (MHz)                  9.61 / 2.41      7.65 / 1.93      12.19 / 3.01
+Crossover (MHz)                        78.8 / 88.2      71.0 / 78.3      81.0 / 91.7
+Phase margin (deg)                     61.3 / 55.4      65.9 / 60.2      52.9 / 47.1
+Gain at the phase dip (dB)             31.1 / 22.2      33.1 / 23.5      30.4 / 19.2
+Gain margin above crossover (dB)       12.7 / 13.3      12.2 / 12.5      14.5 / 14.8
+=====================================  ===============  ===============  ===============
+
+The narrow mode's phase stays above -153 degrees below crossover (its
+deepest, -152.2 degrees, at ff_hot with the 2 pF load), so the narrow loop is
+not conditionally stable and its gain at the dip is read at the phase
+minimum.
+
+Narrow-mode failures and fixes
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Unless a note names another run, the figures below came from ``signoff
+sim`` runs of the named bench at the named corners with ``--at bw=1``, on
+variants of the network or on small decks kept in ``build/`` and not
+committed.
+
+Transmission gates at the outputs distorted the narrow mode
+   With a transmission gate of 40 um NMOS and 120 um PMOS between each
+   narrow C_F and its output, as planned, THD was -54.6 dBc at ss_cold and
+   the phase margin 45.0 degrees at ff_hot. Near 0.9 V at ss, 1.62 V, -40 C
+   both devices of the gate sit near threshold, the NMOS with 0.9 V of body
+   bias and the PMOS with 0.7 V, so the gate's resistance changes several
+   times over the 0.5 Vpp swing, in series with C_F. A wider gate adds its
+   channel capacitance to the output, which costs phase margin at ff_hot.
+   Three attempts kept the gate:
+
+   ==========================================================  ============  ==============
+   Output switch                                               THD ss_cold   PM ff_hot, 2 pF
+   ==========================================================  ============  ==============
+   NMOS 40 um, PMOS 120 um, as planned                         -54.6 dBc     45.0 deg
+   PMOS 240 um in its own well, tied to the plate              -62.5 dBc     44.3 deg
+   both devices tied to the plate (NMOS in an isolated well)   -65.1 dBc     45.8 deg
+   none: output plate wired to the output                      -76.3 dBc     47.1 deg
+   ==========================================================  ============  ==============
+
+   The narrow C_F is now switched at the summing node only. Its summing
+   plate rides on the output while it is out, so the output needs no switch
+   in either mode. The last line of the table is the network as built, with
+   its 620 um input switches.
+
+The inputs' switches distorted where they are weakest
+   With input switches of 310 um, which gave the input branch the same R C
+   as the others, THD in the narrow mode was -58.7 dBc at ss_cold with vocm
+   at 0.95 V and -57.0 dBc with +5 uA of common-mode input current, both
+   crossings. The inputs swing by about 80 mV a side at 1 MHz in the narrow
+   mode, because R_1 carries the whole current of the fourfold C_F. At 620 um
+   the same runs read -63.4 and -61.7 dBc (``make narrow-review``), and
+   -76.3 dBc at ss_cold (``make ci``).
+
+An lvt NMOS at 0.85 V barely conducts at ss_cold
+   A 10 um switch of 0.15 um length with both ends at 0.85 V and its body at
+   vss measured 3.7 kOhm at ss_cold against 244 Ohm at tt. The body bias of
+   0.85 V lifts its threshold to within a few tens of millivolts of the
+   gate. Longer devices conduct better there, which is the kit's reverse
+   short-channel effect (2.7 kOhm at 0.25 um and 2.3 kOhm at 0.5 um), and
+   worse at tt. The switches are 0.25 um long.
+
+Small switches lowered the narrow corner at ss_cold
+   In the first network, with transmission gates at the outputs, every
+   switch at a quarter of its first size put the narrow corner at 1.73 MHz
+   at ss_cold, under the 1.75 MHz limit, because the switch resistance
+   damps the input node and C_F at the band edge. At full size it read
+   1.88 MHz.
+
+Wide corner and noise moved by the new parts
+   The input taps and the off switches raised the wide corner from 9.63 to
+   9.68 MHz at tt. Lengthening the fixed C_F plates by 0.5 % put it back,
+   but with the 620 um input switches the wide noise read 130.5 uVrms at tt
+   against 126.3 uVrms before. The model, from a model bench run at tt with
+   each new load taken out in turn, read 130.6 uVrms as built, 125.2 uVrms
+   without the input switches' 0.4 pF a side, which raises R_1's noise gain
+   above the zero of (1 + s R_F C_IN), and 129.0 uVrms without the
+   summing-node switches. The fixed C_F is back at its first size
+   and the fixed C_IN plate is cut from 17.65 to 14.5 um a side instead, so
+   the whole input capacitance is as before, and the noise reads 128.1
+   uVrms.
+
+Off switches read too large at 0 V in the element bench
+   Measured with every pin at 0 V, an input switch read 304 fF with other
+   conducting devices in the deck and 245 fF alone, under signoff's HSPICE
+   compatibility settings, against 197 fF at its working bias of 0.86 V. The
+   element bench now drives each device from vocm.
+
+Model noise tests that could not fail
+   The noise tests compared densities near 1e-16 V2/Hz with pytest's default
+   absolute tolerance of 1e-12, so any value passed. They now compare with
+   no absolute tolerance, and a doubled or missing noise source fails them.

@@ -207,3 +207,87 @@ before the OTA was drawn.
        Python's venv module, and names what is missing. The README lists the
        same needs.
      - ``make tools``, called by ``make ac`` and ``make ci``
+
+Review of the narrow mode
+-------------------------
+
+The narrow mode and the drawing of the whole channel were reviewed from the
+whole plan, the netlists and the measured figures before either was built.
+Findings 1, 2 and 5 are covered here. Finding 3 is covered once the model
+measures the network at its ports in each mode (pending item
+``narrow_model``), and finding 4 once the whole channel is drawn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Holding the feedback factor with three times the gate capacitance
+       would load each output with 2.2 pF of the network in the narrow mode,
+       and cost 6 to 10 degrees of phase margin at ff_hot with the 2 pF ADC
+       load.
+     - serious
+     - 0.2 pF across the OTA inputs (0.4 pF a side) is switched in, trimmed
+       on the loop bench. The narrow C_F has no switch at the output, so the
+       output carries no switch capacitance in either mode.
+     - ``narrow_phase_margin`` and ``narrow_gain_margin_high`` rows at every
+       corner, both loads: 47.1 deg at ff_hot and 12.5 dB at ss_cold, the
+       least of each (``make ci``); ``make narrow-review`` at ff_hot_1v62:
+       45.4 deg and 15.5 dB
+   * - 2
+     - At ss, 1.62 V, -40 C an lvt NMOS at 0.80 to 0.95 V has about 0.1 V of
+       overdrive and a PMOS at the summing node is nearly off, so switches
+       sized to the junction budgets give hundreds of ohms.
+     - serious
+     - lvt NMOS switches at the summing nodes and inputs, 0.25 um long,
+       nearly as good at ss_cold as 0.5 um and better at tt. The feedback
+       and gate
+       branches have the same R C, so the feedback factor slides between its
+       narrow and wide values. The transmission gate planned at the outputs
+       distorted the narrow mode at ss_cold, so the narrow C_F is switched
+       at the summing node only (design notes, The narrow mode).
+     - narrow loop and ``narrow_thd`` rows at ss_cold: 60.2 deg, 12.5 dB
+       above crossover and -76.3 dBc (``make ci``); ``make narrow-review``
+       at ss_cold_vocm_0v95 and ss_cold_icm_plus5u, where the switches are
+       weakest: 59.7 and 59.3 deg, -63.4 and -61.7 dBc
+   * - 3
+     - The model bench picks the network's devices by name, and its element
+       deck grounds every pin but the driven one, so it cannot read a switch
+       in the narrow mode or a drawn network.
+     - serious
+     - The wide mode is read with every pin on ``hold`` or ``vdd`` at the
+       supply, so each switch is off as in the channel. The network at its
+       ports, in both modes, is not built yet.
+     - ``model_f3db`` in the wide mode at every corner, 0.09 to 0.11 %
+       (``make ci``); pending item ``narrow_model``
+   * - 4
+     - The drawn top is never checked or extracted, so a short or a swapped
+       summing node between blocks would not be seen.
+     - serious
+     - The assembled top gets its own drawn configuration once the whole
+       channel is drawn.
+     - not built yet
+   * - 5
+     - With bw tied high the switches conduct only late in the supply ramp,
+       after the bias and both loops run, so about 20 pF joins with its
+       power-up charge.
+     - serious
+     - ``startup`` drives bw from the supply through 1 kOhm, so bw ramps with
+       it, and the narrow rows run both ramps.
+     - ``narrow_startup`` row at every corner, both ramps: settled by the
+       end of each ramp (``make ci``); not yet run at the crossings (pending
+       item ``crossings_narrow``)
+   * - 6
+     - ``make ac``, the README's first command, stopped in a fresh clone
+       because the bench targets did not draw the OTA whose extracted netlist
+       the configuration names.
+     - minor
+     - Every bench target draws the OTA where its GDS is missing or older
+       than its script, and ``.ci/run`` runs ``make ac`` in its clean clone
+       before the tests.
+     - ``.ci/run``
