@@ -833,7 +833,22 @@ switch are sized for the same R C (170 Ohm with 4.8 pF, and 2.1 kOhm with
 0.4 pF a side, scaled from a 10 um switch at 0.85 V at ss_cold), so above about 200 MHz at ss_cold both branches
 fade together and the feedback factor slides back towards its wide value.
 C_G trades the narrow phase margin at ff_hot against the gain margin above
-crossover at ss_cold. The input switches are sized for the input swing
+crossover at tt and ss_cold. It was trimmed on the ``loop`` bench with
+``bw`` high (``signoff sim`` at the three corners on copies of the network
+that differ in C_G alone), each figure the least of both loads:
+
+==========================  ==================  ===============================
+C_G across the OTA inputs   PM at ff_hot (deg)  Gain margin above crossover (dB)
+==========================  ==================  ===============================
+none                        48.9                11.9 (tt), 11.9 (ss_cold)
+0.1 pF                      48.0                12.6 (tt), 12.4 (ss_cold)
+0.2 pF, as built            47.1                13.3 (tt), 12.5 (ss_cold)
+0.3 pF                      46.3                13.9 (tt), 12.4 (ss_cold)
+==========================  ==================  ===============================
+
+Above 0.2 pF the gain margin at ss_cold no longer grows, and 0.2 pF (0.4 pF
+a side) leaves the phase margin 2.1 degrees and the gain margin 2.5 dB clear
+of their rows. The input switches are sized for the input swing
 instead, because the mirror's 2 pF and C_IN short the inputs at crossover
 and their branch does not enter the feedback factor.
 
