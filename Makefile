@@ -105,7 +105,8 @@ narrow-review: $(PYTHON) $(OTA_GDS)
 	signoff sim crossings/saddle_sense.toml loop --corner ff_hot_1v62,ss_cold_vocm_0v95,ss_cold_icm_plus5u --at bw=1 -j 3 --out build/narrow-review/loop
 	signoff sim crossings/saddle_sense.toml thd --corner ss_cold_vocm_0v95,ss_cold_icm_plus5u --at bw=1 -j 2 --out build/narrow-review/thd
 
-# crossings outside CI, three runs at a time, then doc/crossings.rst
+# crossings outside CI, three runs at a time, each running the wide and the
+# narrow mode together on two workers, then doc/crossings.rst
 crossings: $(PYTHON) layout
 	rm -rf build/crossings
 	@runs="$$($(PYTHON) doc/crossings.py --runs)" && \
@@ -119,6 +120,6 @@ crossing-runs: $(patsubst %,build/crossings/%.status,$(CROSSING_RUNS))
 build/crossings/%.status:
 	@mkdir -p $(@D)
 	@echo "crossings: running $(*F) at $(*D)"
-	@signoff sim crossings/saddle_sense.toml $(*F) --corner $(*D) -j 1 \
+	@signoff sim crossings/saddle_sense.toml $(*F) --corner $(*D) -j 2 \
 		--out build/crossings/$* > build/crossings/$*.log 2>&1; \
 	echo $$? > $@; echo "crossings: $(*F) at $(*D) exited with $$(cat $@)"

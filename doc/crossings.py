@@ -11,7 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CONFIG = Path("crossings") / "saddle_sense.toml"
 RUNS = Path("build") / "crossings"
 OUTPUT = Path("doc") / "crossings.rst"
-COMMAND = ("signoff sim crossings/saddle_sense.toml BENCH --corner CORNER -j 1 "
+COMMAND = ("signoff sim crossings/saddle_sense.toml BENCH --corner CORNER -j 2 "
            "--out build/crossings/CORNER/BENCH")
 
 # Each bench prints its figures once for every case, in this order. The
@@ -27,18 +27,24 @@ BENCHES = {
 }
 TABLE_ORDER = ("ac", "loop", "recovery", "startup", "thd")
 
+# signoff runs a bench with narrow rows twice, once as in the specification
+# and once with bw high, and gives the second run its own folder.
+MODES = {"wide": "", "narrow": "_bw_1"}
+
 FIGURE = re.compile(r"^([A-Za-z_]\w*) = (\S+)\s*$")
 ROW = re.compile(r"^row (\w+), (.+?): (.*)$")
-DETAIL = re.compile(r"^(\S+ \S+) \((.*?)\) at \S+?(?:;|$)")
+DETAIL = re.compile(r"^(\S+ \S+) \((.*?)\) at \S+?(?: bw=1)?(?:;|$)")
+NARROW = re.compile(r" at \S+ bw=1(?:;|$)")
 NETLIST = re.compile(r"^Not a sign-off\. (.*?); runs in ")
 
 
 class Run:
-    """One signoff sim run of one bench at one crossing."""
+    """One mode of a signoff sim run of one bench at one crossing."""
 
-    def __init__(self, corner, bench):
+    def __init__(self, corner, bench, mode="wide"):
         self.corner = corner
         self.bench = bench
+        self.mode = mode
         self.status = None
         self.rows = []
         self.netlist = None
@@ -96,10 +102,9 @@ def check_figures(run):
             run.problems.append(f"{name} is printed but has no column here")
 
 
-def check_rows(run):
-    verdicts = [verdict for _, verdict, _ in run.rows]
+def check_rows(run, verdicts):
     if not run.rows:
-        run.problems.append("signoff printed no row verdict")
+        run.problems.append(f"signoff printed no row verdict for the {run.mode} mode")
     for name, verdict, detail in run.rows:
         if verdict not in ("met", "missed"):
             run.problems.append(f"row {name}: {verdict}: {detail}")
@@ -107,14 +112,14 @@ def check_rows(run):
         run.problems.append("no exit status (the run did not finish)")
     elif run.status not in (0, 1):
         run.problems.append(f"signoff exited with {run.status}")
-    elif run.status == 1 and "missed" not in verdicts and not run.problems:
+    elif run.status == 1 and set(verdicts) <= {"met"} and not run.problems:
         run.problems.append("signoff exited with 1 and missed no row")
     elif run.status == 0 and "missed" in verdicts:
         run.problems.append("signoff exited with 0 and missed a row")
 
 
-def read_run(corner, bench):
-    run = Run(corner, bench)
+def read_run(corner, bench, mode="wide"):
+    run = Run(corner, bench, mode)
     base = ROOT / RUNS / corner
     log = base / f"{bench}.log"
     status = base / f"{bench}.status"
@@ -123,11 +128,14 @@ def read_run(corner, bench):
         return run
 
     # verdicts and netlists as signoff printed them
+    verdicts = []
     for line in log.read_text(errors="replace").splitlines():
         match = ROW.match(line)
         if match:
             name, verdict, detail = match.groups()
-            run.rows.append((name, verdict.split(" on the ")[0], detail))
+            verdicts.append(verdict.split(" on the ")[0])
+            if ("narrow" if NARROW.search(detail) else "wide") == mode:
+                run.rows.append((name, verdicts[-1], detail))
         match = NETLIST.match(line)
         if match:
             run.netlist = match.group(1)
@@ -135,9 +143,9 @@ def read_run(corner, bench):
         run.status = int(status.read_text())
 
     # figures as the deck and its post script printed them
-    read_figures(run, base / bench / "spec" / bench / corner)
+    read_figures(run, base / bench / "spec" / bench / (corner + MODES[mode]))
     check_figures(run)
-    check_rows(run)
+    check_rows(run, verdicts)
     if run.netlist is None:
         run.problems.append("signoff named no netlist")
     return run
@@ -160,8 +168,8 @@ def corner_text(corner):
     ]
 
 
-def list_table(header, lines, widths=None):
-    text = [".. list-table::", "   :header-rows: 1"]
+def list_table(header, lines, widths=None, title=""):
+    text = [f".. list-table:: {title}".rstrip(), "   :header-rows: 1"]
     if widths:
         text.append("   :widths: " + " ".join(str(width) for width in widths))
     text.append("")
@@ -224,6 +232,12 @@ def write_page(corners, rows, runs):
         "",
         "and then writes this page with ``doc/crossings.py``.",
         "",
+        "Each run simulates both modes of the channel, one on each of its two workers.",
+        "The wide mode (``bw`` low) is held to the rows of the specification. The narrow",
+        "mode (``bw`` high) is held to the project's own rows, named ``narrow_*`` in",
+        "``signoff/saddle_sense.toml`` with ``at = {bw = 1}``, and its figures come from",
+        "the run's ``CORNER_bw_1`` folder.",
+        "",
     ]
     page += ["signoff reported the netlists of the runs as follows, and every cell",
              "not named there runs its extracted layout:", ""]
@@ -231,8 +245,8 @@ def write_page(corners, rows, runs):
     page += [
         "",
         "Each verdict below is the one that signoff printed for the run. A run that",
-        "failed, or printed a figure short, is listed as a failure and makes",
-        "``make crossings`` fail.",
+        "failed in either mode, or printed a figure short, is listed as a failure of",
+        "that mode and makes ``make crossings`` fail.",
         "",
         "Crossings",
         "---------",
@@ -254,17 +268,17 @@ def write_page(corners, rows, runs):
         for run, (name, _, detail) in binding:
             match = DETAIL.match(detail)
             value, limit = match.groups() if match else (detail, "")
-            lines.append([run.corner, run.bench, name, value, limit])
-        page += list_table(["Crossing", "Bench", "Row", "Worst figure", "Limit"], lines)
-        if any(row[0] == "f3db" for _, row in binding):
+            lines.append([run.corner, run.mode, run.bench, name, value, limit])
+        page += list_table(["Crossing", "Mode", "Bench", "Row", "Worst figure", "Limit"], lines)
+        if any(row[0] in ("f3db", "narrow_f3db") for _, row in binding):
             page += [
                 "The -3 dB frequency cannot hold both passive extremes, whatever the",
                 "network is centred on. The design notes give the calculation from the",
-                "kit's spread.",
+                "kit's spread, and ``doc/passive_spread.py`` prints it for both modes.",
                 "",
             ]
     else:
-        page += ["No row that applies at every corner was missed.", ""]
+        page += ["No row that applies at every corner was missed in either mode.", ""]
     if other:
         page += [
             "These rows were missed too, but gate nothing at the crossings, because they",
@@ -275,18 +289,20 @@ def write_page(corners, rows, runs):
         for run, (name, _, detail) in other:
             match = DETAIL.match(detail)
             value, limit = match.groups() if match else (detail, "")
-            lines.append([run.corner, name, row_scope(rows.get(name)), value, limit])
-        page += list_table(["Crossing", "Row", "Scope", "Worst figure", "Limit"], lines)
+            lines.append([run.corner, run.mode, name, row_scope(rows.get(name)), value, limit])
+        page += list_table(["Crossing", "Mode", "Row", "Scope", "Worst figure", "Limit"], lines)
 
     # failures
     page += ["Failed runs", "-----------", ""]
     if failures:
-        lines = [[run.corner, run.bench, "; ".join(run.problems)] for run in failures]
-        page += list_table(["Crossing", "Bench", "Failure"], lines, widths=[20, 10, 70])
+        lines = [[run.corner, run.bench, run.mode, "; ".join(run.problems)] for run in failures]
+        page += list_table(["Crossing", "Bench", "Mode", "Failure"], lines,
+                           widths=[20, 10, 10, 60])
     else:
-        page += ["None. Every run printed each of its figures, and a verdict for each row.", ""]
+        page += ["None. Every run printed each of its figures in both modes, and a verdict",
+                 "for each row.", ""]
 
-    # figures by bench
+    # figures by bench and mode
     page += ["Figures", "-------", ""]
     for bench in TABLE_ORDER:
         cases, names = BENCHES[bench]
@@ -294,21 +310,23 @@ def write_page(corners, rows, runs):
         if cases:
             page += ["Each cell gives the figure for " + ", ".join(cases[:-1])
                      + f" and {cases[-1]}, in that order.", ""]
-        lines = []
-        for corner in corners:
-            run = runs[corner["name"], bench]
-            lines.append([corner["name"]] + [figure_cell(run, name) for name in names]
-                         + [verdict_text(run, rows)])
-        page += list_table(["Crossing"] + [f"``{name}``" for name in names] + ["Rows"], lines)
+        for mode, title in (("wide", "Wide mode, bw low"), ("narrow", "Narrow mode, bw high")):
+            lines = []
+            for corner in corners:
+                run = runs[corner["name"], bench, mode]
+                lines.append([corner["name"]] + [figure_cell(run, name) for name in names]
+                             + [verdict_text(run, rows)])
+            page += list_table(["Crossing"] + [f"``{name}``" for name in names] + ["Rows"],
+                               lines, title=title)
 
     (ROOT / OUTPUT).write_text("\n".join(page).rstrip() + "\n")
 
 
-def main():
+def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--runs", action="store_true",
                         help="print CORNER/BENCH for every run, longest benches first")
-    arguments = parser.parse_args()
+    arguments = parser.parse_args(argv)
     corners, rows = load_config(CONFIG)
     if not corners:
         print(f"crossings: {CONFIG} defines no crossing", file=sys.stderr)
@@ -319,23 +337,37 @@ def main():
         print(" ".join(f"{corner['name']}/{bench}" for bench in BENCHES for corner in corners))
         return 0
 
-    # read every run
+    # Stop before reading where a run never started, as a page of such runs
+    # would replace the committed one with nothing but failures.
+    missing = [f"{corner['name']}/{bench}" for corner in corners for bench in BENCHES
+               if not (ROOT / RUNS / corner["name"] / f"{bench}.log").exists()]
+    if missing:
+        print(f"crossings: {len(missing)} of {len(corners) * len(BENCHES)} runs are missing "
+              f"under {RUNS} (first {missing[0]}); run make crossings. {OUTPUT} is unchanged.",
+              file=sys.stderr)
+        return 1
+
+    # read both modes of every run
     runs = {}
     for corner in corners:
         for bench in BENCHES:
-            run = read_run(corner["name"], bench)
-            runs[corner["name"], bench] = run
-            state = "failed: " + "; ".join(run.problems) if run.failed else "read"
-            print(f"crossings: {corner['name']} {bench} {state}")
+            for mode in MODES:
+                run = read_run(corner["name"], bench, mode)
+                runs[corner["name"], bench, mode] = run
+                state = "failed: " + "; ".join(run.problems) if run.failed else "read"
+                print(f"crossings: {corner['name']} {bench} {mode} {state}")
 
     # write the page
     write_page(corners, rows, runs)
     failed = sum(run.failed for run in runs.values())
-    missed = [row[0] for run in runs.values() if not run.failed
-              for row in run.rows if row[1] == "missed"]
-    binding = sum(not row_scope(rows.get(name)) for name in missed)
-    print(f"crossings: wrote {OUTPUT}, {len(runs)} runs, {failed} failed, "
-          f"{binding} misses, {len(missed) - binding} of stretch or tt rows")
+    print(f"crossings: wrote {OUTPUT}, {len(runs) // len(MODES)} runs in {len(MODES)} modes, "
+          f"{failed} modes failed")
+    for mode in MODES:
+        missed = [row[0] for run in runs.values() if run.mode == mode and not run.failed
+                  for row in run.rows if row[1] == "missed"]
+        binding = sum(not row_scope(rows.get(name)) for name in missed)
+        print(f"crossings: {mode} mode, {binding} misses, "
+              f"{len(missed) - binding} of stretch or tt rows")
     return 1 if failed else 0
 
 

@@ -22,6 +22,7 @@ HEAD_DW = 0.1558
 TNOM = 30.0
 
 WINDOW = (7e6, 13e6)
+NARROW_WINDOW = (1.75e6, 3.25e6)
 PEAKING_DB = 1.0
 EXTREMES = [
     ("tt", "nom", 27),
@@ -66,8 +67,9 @@ def kit(process, passives):
 
 def network():
     """Width and length of every res_high_po and cap_mim_m3_1 of the p-side half."""
-    parts = {"rf": [], "r1": [], "cf": [], "cin": []}
-    prefixes = {"xrfp": "rf", "xr1p": "r1", "xcfp": "cf", "xcin": "cin"}
+    parts = {"rf": [], "r1": [], "cf": [], "cin": [], "narrow_cf": [], "narrow_cin": []}
+    prefixes = {"xrfp": "rf", "xr1p": "r1", "xcfp": "cf", "xcin": "cin",
+                "xcnfp": "narrow_cf", "xcni": "narrow_cin"}
     for line in NETWORK.read_text().splitlines():
         fields = line.split()
         if not fields or "sky130_fd_pr__" not in line:
@@ -102,7 +104,7 @@ def f3db(rf, r1, cf, cx):
     return math.sqrt(omega2) / (2 * math.pi)
 
 
-def elements(parts, model, temp, scales=(1.0, 1.0, 1.0)):
+def elements(parts, model, temp, scales=(1.0, 1.0, 1.0), narrow=False):
     """R_F, R_1, C_F and the capacitance at the input node, with R_1, C_F and C_IN scaled."""
     r1_scale, cf_scale, cin_scale = scales
     rf = sum(resistance(model, w, l, temp) for w, l in parts["rf"])
@@ -114,6 +116,12 @@ def elements(parts, model, temp, scales=(1.0, 1.0, 1.0)):
     cin = sum(capacitance(model, w * math.sqrt(cin_scale), l * math.sqrt(cin_scale))
               for w, l in parts["cin"])
 
+    # Add the narrow plates through ideal switches. C_G sits across the OTA's
+    # inputs, a virtual ground here, so it does not enter the corner.
+    if narrow:
+        cf += sum(capacitance(model, w, l) for w, l in parts["narrow_cf"])
+        cin += sum(capacitance(model, w, l) for w, l in parts["narrow_cin"])
+
     # The plate across the inputs counts twice a side in differential mode.
     return rf, r1, cf, MIRROR_C + 2 * cin
 
@@ -122,10 +130,10 @@ def quality(rf, r1, cf, cx):
     return math.sqrt(rf * r1 * cf * cx) / (cf * (r1 + rf + r1 * rf / MIRROR_R))
 
 
-def ends(parts, scales):
+def ends(parts, scales, narrow=False):
     """Lowest and highest f3db over the two passive extremes, and the highest Q."""
-    slow = [elements(parts, kit(process, "high"), 125, scales) for process in ("ss", "ff")]
-    fast = [elements(parts, kit(process, "low"), -40, scales) for process in ("ss", "ff")]
+    slow = [elements(parts, kit(process, "high"), 125, scales, narrow) for process in ("ss", "ff")]
+    fast = [elements(parts, kit(process, "low"), -40, scales, narrow) for process in ("ss", "ff")]
     low = min(f3db(*values) for values in slow)
     high = max(f3db(*values) for values in fast)
     return low, high, max(quality(*values) for values in slow + fast)
@@ -148,16 +156,19 @@ def main():
     parts = network()
     print(f"passive_spread: network from {NETWORK.relative_to(ROOT)}, kit from {KIT}")
 
-    # each extreme as drawn
-    print(f"{'process':8} {'passives':9} {'temp':>5} {'R_F':>9} {'R_1':>9} {'C_F':>8} {'C_X':>8} {'Q':>6} {'f3db':>9}")
-    for process, passives, temp in EXTREMES:
-        values = elements(parts, kit(process, passives), temp)
-        rf, r1, cf, cx = values
-        print(f"{process:8} {passives:9} {temp:5d} {rf / 1e3:7.3f} k {r1 / 1e3:7.3f} k "
-              f"{cf * 1e12:5.3f} p {cx * 1e12:5.3f} p {quality(*values):6.3f} "
-              f"{f3db(*values) / 1e6:6.2f} MHz")
-    low, high, _ = ends(parts, (1.0, 1.0, 1.0))
-    print(f"window ratio {WINDOW[1] / WINDOW[0]:.4f}, ratio as drawn {high / low:.4f}")
+    # each extreme as drawn, in both modes
+    for mode, narrow, window in (("wide", False, WINDOW), ("narrow", True, NARROW_WINDOW)):
+        print(f"{mode} mode")
+        print(f"{'process':8} {'passives':9} {'temp':>5} {'R_F':>9} {'R_1':>9} {'C_F':>8} {'C_X':>8} {'Q':>6} {'f3db':>9}")
+        for process, passives, temp in EXTREMES:
+            values = elements(parts, kit(process, passives), temp, narrow=narrow)
+            rf, r1, cf, cx = values
+            print(f"{process:8} {passives:9} {temp:5d} {rf / 1e3:7.3f} k {r1 / 1e3:7.3f} k "
+                  f"{cf * 1e12:5.3f} p {cx * 1e12:5.3f} p {quality(*values):6.3f} "
+                  f"{f3db(*values) / 1e6:6.2f} MHz")
+        low, high, _ = ends(parts, (1.0, 1.0, 1.0), narrow)
+        print(f"window {window[0] / 1e6:g} to {window[1] / 1e6:g} MHz, ratio {window[1] / window[0]:.4f}, "
+              f"ends as drawn {low / 1e6:.2f} to {high / 1e6:.2f} MHz, ratio {high / low:.4f}")
 
     # body and area terms alone, which every centring keeps
     slow, fast = kit("ff", "high"), kit("ss", "low")

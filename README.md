@@ -81,7 +81,7 @@ make ci
 
 `make ci` builds a Python environment in `.venv` from `requirements.txt`, runs the measurement tests with pytest, draws the OTA with `make layout`, runs `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. Any other bench runs at tt with `make BENCH` (for example `make loop`, `make mode` or `make model`), in both modes where the bench has narrow rows, and draws the OTA first if its GDS is missing. `make plots` redraws the plots in `doc/`. `make budget` runs the `model` and `sampling` benches at the three CI corners and rewrites the model and budget tables of the datasheet and `doc/adc_budget.png`.
 
-`make crossings` runs the `ac`, `loop`, `recovery`, `startup` and `thd` benches once at each crossing outside CI (the corners of `crossings/saddle_sense.toml`), three runs at a time, and rewrites `doc/crossings.rst` with every figure and signoff's verdict for each row. It takes about 16 minutes and 47 CPU minutes on the extracted OTA, and it fails if any run fails or prints a figure short. A missed row does not make it fail, because the -3 dB frequency is known to miss at three passive extremes. `make narrow-review` runs the narrow mode's `loop` at three crossings and its `thd` at two, and fails on a missed row.
+`make crossings` runs the `ac`, `loop`, `recovery`, `startup` and `thd` benches once at each crossing outside CI (the corners of `crossings/saddle_sense.toml`) in both modes, three runs at a time with the two modes of each run side by side, and rewrites `doc/crossings.rst` with every figure and signoff's verdict for each row. It takes about 15 minutes and 83 CPU minutes on the extracted OTA, and it fails if any run fails or prints a figure short in either mode. A missed row does not make it fail, because the -3 dB frequency is known to miss at passive extremes in both modes. `make narrow-review` runs the narrow mode's `loop` at three crossings and its `thd` at two, and fails on a missed row.
 
 ## Ports
 
