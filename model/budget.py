@@ -6,20 +6,22 @@ import channel
 
 SAMPLE_RATE = 50e6
 FULL_SCALE = 1.0
-BAND_EDGE = 5e6
+# The narrow mode's band ends four times lower, as its corner does.
+BAND_EDGES = {"wide": 5e6, "narrow": 1.25e6}
 SAMPLED_NOISE_BAND = (1e3, 500e6)
 RESOLUTIONS = (10, 12)
 
 
-def corner_figures(params):
-    """Figures of one corner that the budget is built from.
+def corner_figures(params, mode="wide"):
+    """Figures of one corner and mode that the budget is built from.
 
     Droop is the gain lost at the band edge. Aliasing is the attenuation
     of a tone at the sampling frequency less the band edge, which folds
     onto the band edge. The sampled noise is the whole output noise, since
     the converter folds every frequency into its first Nyquist zone.
     """
-    freq = np.array([100e3, BAND_EDGE, SAMPLE_RATE - BAND_EDGE])
+    edge = BAND_EDGES[mode]
+    freq = np.array([100e3, edge, SAMPLE_RATE - edge])
     z = np.abs(channel.transimpedance(params, freq))
     return {
         "droop_pct": (1 - z[1] / z[0]) * 100,

@@ -5,15 +5,19 @@ from pathlib import Path
 
 import numpy as np
 
+import network
+
 BOLTZMANN = 1.380649e-23
 KELVIN = 273.15
 NOISE_BAND = (1e3, 20e6)
 
-# node order of the nodal equations
+# node order of the nodal equations, and the nodes of each half circuit in
+# the order input, gate, opposite output
 INP, INN, VGP, VGN, OUTP, OUTN = range(6)
+HALF_P = (INP, VGP, OUTN)
+HALF_N = (INN, VGN, OUTP)
 
-NETWORK_KEYS = ("r_f", "c_r_f", "r_1", "c_r_1", "c_f", "c_in", "c_wire_out", "c_wire_gate",
-                "c_wire_in", "r_tap", "c_r_tap", "r_mirror", "c_mirror", "c_load", "r_f_sigma")
+NETWORK_KEYS = ("r_mirror", "c_mirror", "c_load", "r_f_sigma")
 OTA_KEYS = ("poles", "y11", "y21", "y22", "noise_freq", "noise_density", "noise_current",
             "noise_correlation", "vos_sigma", "vg_cm")
 TERM_KEYS = ("residues", "direct", "slope")
@@ -60,6 +64,14 @@ class Parameters:
         self.vocm = float(raw["vocm"])
         self.icm = float(raw["icm"])
         self.network = {key: float(raw["network"][key]) for key in NETWORK_KEYS}
+        self.halves = {}
+        for half in network.HALVES:
+            branches = raw["network"][half]
+            if set(branches) != set(network.BRANCHES):
+                raise KeyError(f"network {half} needs the branches {', '.join(network.BRANCHES)}")
+            self.halves[half] = {name: {key: float(branch[key]) for key in network.ELEMENT_KEYS}
+                                 for name, branch in branches.items()}
+        self.r_f = 1 / self.halves["differential"]["r_f"]["g"]
         ota = raw["ota"]
         self.poles = _complex(ota["poles"], "poles")
         self.terms = {}
@@ -81,9 +93,12 @@ class Parameters:
         if len(lengths) != 1 or len(self.noise_freq) < 2:
             raise ValueError("the OTA's noise lists must be of one length, two or more")
         self.vos_sigma = float(ota["vos_sigma"])
-        values = [*self.network.values(), self.vos_sigma, *self.noise_density, *self.noise_current]
-        positive = ("r_f", "r_1", "r_tap", "c_f")
-        if not np.all(np.isfinite(values)) or min(self.network[k] for k in positive) <= 0:
+        elements = [value for half in self.halves.values() for branch in half.values()
+                    for value in branch.values()]
+        values = [*self.network.values(), *elements, self.vos_sigma, *self.noise_density,
+                  *self.noise_current]
+        resistors = [self.halves["differential"][name]["g"] for name in ("r_f", "r_1")]
+        if not np.all(np.isfinite(values)) or min(resistors + [self.network["r_mirror"]]) <= 0:
             raise ValueError("a parameter is not a positive finite number")
 
 
@@ -104,44 +119,39 @@ def ota_admittance(params, freq):
     return result
 
 
-def _conductance(matrix, a, b, y):
-    """Stamp an admittance between nodes a and b (None is ground)."""
-    for node, sign in ((a, 1), (b, -1)):
-        if node is None:
-            continue
-        matrix[..., node, node] += y
-        other = b if node == a else a
-        if other is not None:
-            matrix[..., node, other] -= y
+def _ground(matrix, node, y):
+    matrix[..., node, node] += y
+
+
+def network_matrix(halves, freq, names=tuple(network.BRANCHES)):
+    """Single-ended admittance of the network from its two half circuits.
+
+    The p and n pins of a pair see half of the common-mode matrix plus or
+    minus half of the differential one.
+    """
+    matrix = np.zeros((len(freq), 6, 6), dtype=complex)
+    for half, sign in (("differential", -1), ("common", 1)):
+        block = network.half_matrix(halves[half], freq, names) / 2
+        for i in range(3):
+            for j in range(3):
+                matrix[:, HALF_P[i], HALF_P[j]] += block[:, i, j]
+                matrix[:, HALF_N[i], HALF_N[j]] += block[:, i, j]
+                matrix[:, HALF_P[i], HALF_N[j]] += sign * block[:, i, j]
+                matrix[:, HALF_N[i], HALF_P[j]] += sign * block[:, i, j]
+    return matrix
 
 
 def nodal_matrix(params, freq):
     """Admittance matrix of the channel at each frequency."""
     net = params.network
     s = 2j * np.pi * np.asarray(freq, dtype=float)
-    matrix = np.zeros((len(s), 6, 6), dtype=complex)
+    matrix = network_matrix(params.halves, freq)
 
-    # mirror, input taps, input capacitor, load
+    # mirror and load
     for node in (INP, INN):
-        _conductance(matrix, node, None, 1 / net["r_mirror"] + s * net["c_mirror"])
-        _conductance(matrix, node, None, 1 / net["r_tap"] + s * (net["c_r_tap"] / 2 + net["c_wire_in"]))
-    _conductance(matrix, INP, INN, s * net["c_in"])
+        _ground(matrix, node, 1 / net["r_mirror"] + s * net["c_mirror"])
     for node in (OUTP, OUTN):
-        _conductance(matrix, node, None, s * (net["c_load"] + net["c_wire_out"]))
-    for node in (VGP, VGN):
-        _conductance(matrix, node, None, s * net["c_wire_gate"])
-
-    # R_F crosses to the opposite output, C_F closes each half on its gate
-    for a, b in ((INP, OUTN), (INN, OUTP)):
-        _conductance(matrix, a, b, 1 / net["r_f"])
-        for node in (a, b):
-            _conductance(matrix, node, None, s * net["c_r_f"] / 2)
-    for a, b in ((INP, VGP), (INN, VGN)):
-        _conductance(matrix, a, b, 1 / net["r_1"])
-        for node in (a, b):
-            _conductance(matrix, node, None, s * net["c_r_1"] / 2)
-    for a, b in ((OUTN, VGP), (OUTP, VGN)):
-        _conductance(matrix, a, b, s * net["c_f"])
+        _ground(matrix, node, s * net["c_load"])
 
     # OTA pins: i = Y v for the differential voltages vg and vo
     y = ota_admittance(params, freq)
@@ -156,21 +166,29 @@ def nodal_matrix(params, freq):
 
 
 def _outputs(params, freq, injections):
-    """Differential output for each injection, a map of node to current.
+    """Differential output for each injection, an array of node currents.
 
     The nodal matrix is built and factored once for all injections.
     """
-    currents = np.zeros((len(freq), 6, len(injections)), dtype=complex)
-    for column, injection in enumerate(injections):
-        for node, current in injection.items():
-            currents[:, node, column] = current
+    currents = np.stack([np.broadcast_to(current, (len(freq), 6)) for current in injections], -1)
     voltages = np.linalg.solve(nodal_matrix(params, freq), currents)
-    return [voltages[:, OUTP, column] - voltages[:, OUTN, column] for column in range(len(injections))]
+    return voltages[:, OUTP, :] - voltages[:, OUTN, :]
+
+
+def _unit(node):
+    current = np.zeros(6)
+    current[node] = 1
+    return current
+
+
+def transfers(params, freq):
+    """Differential output per unit of current into each node."""
+    return _outputs(params, freq, [_unit(node) for node in range(6)])
 
 
 def transimpedance(params, freq):
     """Z(s): differential output over the mirror's differential current."""
-    return _outputs(params, freq, [{INP: 0.5, INN: -0.5}])[0]
+    return _outputs(params, freq, [(_unit(INP) - _unit(INN)) / 2])[:, 0]
 
 
 def corner_frequency(freq, z, reference=100e3):
@@ -185,30 +203,19 @@ def corner_frequency(freq, z, reference=100e3):
     return float(np.exp(np.log(freq[k - 1]) + share * (np.log(freq[k]) - np.log(freq[k - 1]))))
 
 
-def noise_gains(params, freq):
-    """Differential output per unit of each noise source.
+def ota_gains(params, freq):
+    """Differential output per unit of OTA input noise voltage and current.
 
-    Resistors carry a current source across them. The OTA has its input
-    voltage in series with the gates and its input current drawn from the
-    positive gate node into the OTA and returned to the negative one.
+    The voltage sits in series with the gates, so it drives the pins as a
+    gate voltage would. The current is drawn from the positive gate node
+    into the OTA and returned to the negative one.
     """
-    net = params.network
-    resistors = (("r_f", INP, OUTN), ("r_f", INN, OUTP), ("r_1", INP, VGP),
-                 ("r_1", INN, VGN), ("r_mirror", INP, None), ("r_mirror", INN, None),
-                 ("r_tap", INP, None), ("r_tap", INN, None))
-    injections = [{a: 1} if b is None else {a: 1, b: -1} for _, a, b in resistors]
-
-    # The series voltage drives the pins as a gate voltage would.
     y = ota_admittance(params, freq)
-    injections.append({VGP: -y["y11"], VGN: y["y11"], OUTP: -y["y21"], OUTN: y["y21"]})
-    injections.append({VGP: -1, VGN: 1})
-
-    outputs = _outputs(params, freq, injections)
-    gains = {}
-    for (name, _, _), output in zip(resistors, outputs):
-        gains.setdefault(name, []).append((output, net[name]))
-    gains["ota"] = (outputs[-2], outputs[-1])
-    return gains
+    voltage = np.zeros((len(freq), 6), dtype=complex)
+    voltage[:, VGP], voltage[:, VGN] = -y["y11"], y["y11"]
+    voltage[:, OUTP], voltage[:, OUTN] = -y["y21"], y["y21"]
+    outputs = _outputs(params, freq, [voltage, _unit(VGN) - _unit(VGP)])
+    return outputs[:, 0], outputs[:, 1]
 
 
 def ota_noise(params, freq):
@@ -222,15 +229,23 @@ def ota_noise(params, freq):
 
 
 def output_noise(params, freq):
-    """Differential output noise density and the share of each source."""
+    """Differential output noise density and the share of each source.
+
+    A passive network at one temperature makes a noise current at its
+    pins with the correlation 4 k T Re(Y), so each branch of the fitted
+    half circuits adds 4 k T h^T Re(Y_branch) h*. That covers the
+    resistors, the input taps and the switches alike.
+    """
     kt4 = 4 * BOLTZMANN * (params.temp + KELVIN)
-    gains = noise_gains(params, freq)
+    h = transfers(params, freq)
     shares = {}
-    for name in ("r_f", "r_1", "r_mirror", "r_tap"):
-        shares[name] = sum(np.abs(gain) ** 2 * kt4 / resistance for gain, resistance in gains[name])
+    for name in network.BRANCHES:
+        stamp = network_matrix(params.halves, freq, names=[name]).real
+        shares[name] = kt4 * np.real(np.einsum("fi,fij,fj->f", h, stamp, np.conj(h)))
+    shares["r_mirror"] = kt4 / params.network["r_mirror"] * (np.abs(h[:, INP]) ** 2 + np.abs(h[:, INN]) ** 2)
 
     # |He en + Hi in|^2 with the two sources correlated
-    voltage_gain, current_gain = gains["ota"]
+    voltage_gain, current_gain = ota_gains(params, freq)
     voltage, current, correlation = ota_noise(params, freq)
     shares["ota"] = (np.abs(voltage_gain * voltage) ** 2 + np.abs(current_gain * current) ** 2
                      + 2 * np.real(voltage_gain * np.conj(current_gain) * correlation))
@@ -252,14 +267,14 @@ def offset_sigma(params):
     I_F, so it acts as a current I_F dR / R across itself.
     """
     freq = np.array([0.0])
-    net = params.network
+    r_f, r_mirror = params.r_f, params.network["r_mirror"]
 
     # The taps end on the input common mode, so they carry no DC current.
-    vin_cm = (params.vocm / net["r_f"] + params.icm) / (1 / net["r_f"] + 1 / net["r_mirror"])
-    feedback_current = (params.vocm - vin_cm) / net["r_f"]
-    gains = noise_gains(params, freq)
-    ota_gain = abs(gains["ota"][0][0])
-    resistor_gains = [abs(gain[0]) for gain, _ in gains["r_f"]]
+    vin_cm = (params.vocm / r_f + params.icm) / (1 / r_f + 1 / r_mirror)
+    feedback_current = (params.vocm - vin_cm) / r_f
+    h = transfers(params, freq)[0]
+    ota_gain = abs(ota_gains(params, freq)[0][0])
+    resistor_gains = [abs(h[INP] - h[OUTN]), abs(h[INN] - h[OUTP])]
     variance = (ota_gain * params.vos_sigma) ** 2
-    variance += sum((gain * feedback_current * net["r_f_sigma"]) ** 2 for gain in resistor_gains)
+    variance += sum((gain * feedback_current * params.network["r_f_sigma"]) ** 2 for gain in resistor_gains)
     return float(np.sqrt(variance))

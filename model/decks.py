@@ -13,9 +13,6 @@ ROOT = HERE.parent
 MIRROR = ROOT / "bench" / "mirror.spice"
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
 
-# nets that are high in the wide mode (bw = 0)
-HIGH_NETS = {"hold", "vdd"}
-
 
 class DeckError(Exception):
     pass
@@ -105,69 +102,3 @@ def table(corner, name, columns):
         index = header.index(column)
         vectors[column] = data[:, index] + 1j * data[:, index + 1]
     return vectors
-
-
-def network_devices(netlist, cell="saddle_rauch"):
-    """Device lines of the network's subcircuit, by instance name."""
-    lines = Path(netlist).read_text().splitlines()
-    try:
-        start = next(i for i, line in enumerate(lines) if line.split()[:2] == [".subckt", cell])
-    except StopIteration:
-        raise DeckError(f"{netlist}: no subcircuit {cell}") from None
-    devices = {}
-    for line in lines[start + 1:]:
-        words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
-        if words[0] == ".ends":
-            return devices
-
-        # drop an inline comment, whose words would read as the model
-        comment = next((i for i, word in enumerate(words) if word.startswith("$")), len(words))
-        devices[words[0].lower()] = words[:comment]
-    raise DeckError(f"{netlist}: {cell} has no .ends")
-
-
-def _pins(words):
-    """Pin count of a device line: the words ahead of its model or value."""
-    if words[0].startswith("c"):
-        return 2
-    model = max(i for i, word in enumerate(words) if "=" not in word)
-    return model - 1
-
-
-def element_lines(devices):
-    """One driven copy of every device, with the lines that echo it.
-
-    A switch must be measured as it sits in the wide mode, off. Pins on a
-    net that is high there go to the corner's supply, every other pin to
-    ground. The driven pin sits at the output common mode, near its own
-    operating point, because an off junction at 0 V reads too large.
-    """
-    lines, control = ["v_high high 0 {vdd}"], []
-    for name, words in devices.items():
-        pins = _pins(words)
-        others = ["high" if net.lower() in HIGH_NETS else "0" for net in words[2:pins + 1]]
-        lines.append(f"v_{name} d_{name} 0 dc {{vocm_ref}} ac 1")
-        lines.append(" ".join([name, f"d_{name}", *others, *words[pins + 1:]]))
-        control += [f"let admittance = -i(v_{name})",
-                    "let conductance = real(admittance[0])",
-                    "let capacitance = imag(admittance[3]) / (2 * pi * frequency[3])",
-                    f'echo "g_{name} = $&conductance"',
-                    f'echo "c_{name} = $&capacitance"']
-    return lines, control
-
-
-def chain_lines(devices, prefix, count):
-    """count copies of the series chain of devices named prefix1, prefix2, ..."""
-    chain = [words for name, words in sorted(devices.items()) if re.fullmatch(prefix + r"\d+", name)]
-    if not chain:
-        raise DeckError(f"the network has no devices {prefix}1, {prefix}2, ...")
-    lines, control = [], []
-    for copy in range(1, count + 1):
-        lines.append(f"v_chain{copy} n{copy}_0 0 dc 1")
-        for index, words in enumerate(chain):
-            lines.append(f"{words[0]}_{copy} n{copy}_{index} n{copy}_{index + 1} 0 " + " ".join(words[4:]))
-        lines[-1] = lines[-1].replace(f"n{copy}_{len(chain)} ", "0 ", 1)
-        control += [f"let resistance = -1 / i(v_chain{copy})", f'echo "r_chain{copy} = $&resistance"']
-    return lines, control

@@ -3,8 +3,7 @@
 * supply and common-mode reference
 vvdd vdd 0 {vdd}
 
-* bandwidth select, static, 0 for the wide mode
-.param bw=0
+* bandwidth select, static
 vbw bwdrive 0 {bw * vdd}
 rbw bwdrive bw 1k
 vvocm vocm_src 0 {vocm_ref}

@@ -19,14 +19,30 @@ import fit  # noqa: E402
 FREQ = np.logspace(4, 9, 2001)
 
 # network of the channel at its nominal values, with no parasitics
-NETWORK = {
-    "r_f": 10e3, "c_r_f": 0.0, "r_1": 4e3, "c_r_1": 0.0, "c_f": 1.7e-12, "c_in": 0.63e-12,
-    "c_wire_out": 0.0, "c_wire_gate": 0.0, "c_wire_in": 0.0, "r_tap": 1e6, "c_r_tap": 0.0,
-    "r_mirror": 200e3, "c_mirror": 2e-12, "c_load": 2e-12, "r_f_sigma": 0.003,
-}
+NETWORK = {"r_f": 10e3, "r_1": 4e3, "c_f": 1.7e-12, "c_in": 0.63e-12, "c_wire_in": 0.0,
+           "r_tap": 1e6, "r_mirror": 200e3, "c_mirror": 2e-12, "c_load": 2e-12, "r_f_sigma": 0.003}
 
-# input loads of the wide mode, off switches and tap chains
-INPUT_LOADS = {"c_wire_in": 0.23e-12, "c_r_tap": 0.04e-12}
+# input wiring of the wide mode, off switches and tap chains
+INPUT_LOADS = {"c_wire_in": 0.25e-12}
+
+
+def branch(g=0.0, c=0.0, c_s=0.0, r_s=0.0):
+    return {"g": g, "c": c, "c_s": c_s, "r_s": r_s}
+
+
+def rauch_halves(net):
+    """Both half circuits of a Rauch network from its elements.
+
+    C_IN and each side's tap to the common midpoint lie across the inputs,
+    so the differential half sees twice the capacitance and the tap to
+    ground, and the common-mode half neither.
+    """
+    couplings = {"r_f": branch(1 / net["r_f"]), "r_1": branch(1 / net["r_1"]),
+                 "c_f": branch(c=net["c_f"]), "gate": branch(), "output": branch()}
+    return {
+        "differential": dict(couplings, input=branch(1 / net["r_tap"], net["c_wire_in"] + 2 * net["c_in"])),
+        "common": dict(couplings, input=branch(c=net["c_wire_in"])),
+    }
 
 
 def term(direct, residues=()):
@@ -35,9 +51,11 @@ def term(direct, residues=()):
 
 def raw_parameters(network=None, poles=(), y21=None, y22=1e3, y11=0.0):
     """An OTA that is a voltage source of gain A(s) = -Y21 / Y22."""
+    net = dict(NETWORK, **(network or {}))
+    fixed = {key: net[key] for key in channel.NETWORK_KEYS}
     return {
         "corner": "tt", "temp": 27.0, "vdd": 1.8, "vocm": 0.9, "icm": 0.0,
-        "network": dict(NETWORK, **(network or {})),
+        "network": dict(rauch_halves(net), **fixed),
         "ota": {
             "poles": [[p.real, p.imag] for p in poles],
             "y11": term(y11, [0j] * len(poles)),
@@ -55,16 +73,15 @@ def parameters(**kwargs):
 
 
 def input_load(s, net):
-    """Admittance from one input to ground: the mirror and the tap."""
-    return (1 / net["r_mirror"] + 1 / net["r_tap"]
-            + s * (net["c_mirror"] + net["c_wire_in"] + net["c_r_tap"] / 2))
+    """Admittance from one input to ground: the mirror, the wiring and the tap."""
+    return 1 / net["r_mirror"] + 1 / net["r_tap"] + s * (net["c_mirror"] + net["c_wire_in"])
 
 
 def textbook_rauch(freq, net):
     """Current-input Rauch transimpedance with an ideal OTA, per half circuit."""
     s = 2j * np.pi * freq
     input_admittance = 1 / net["r_mirror"] + 1 / net["r_tap"] + 1 / net["r_f"] + 1 / net["r_1"]
-    input_capacitance = net["c_mirror"] + net["c_wire_in"] + net["c_r_tap"] / 2 + 2 * net["c_in"]
+    input_capacitance = net["c_mirror"] + net["c_wire_in"] + 2 * net["c_in"]
     tau = net["c_f"] * net["r_1"] * net["r_f"]
     return net["r_f"] / (1 + s * tau * input_admittance + s ** 2 * tau * input_capacitance)
 
@@ -89,7 +106,7 @@ def test_ideal_ota_gives_the_textbook_rauch_response():
     print("model: ideal OTA against the textbook transimpedance")
     params = parameters(network=INPUT_LOADS)
     model = channel.transimpedance(params, FREQ)
-    expected = textbook_rauch(FREQ, params.network)
+    expected = textbook_rauch(FREQ, dict(NETWORK, **INPUT_LOADS))
     assert np.max(np.abs(model / expected - 1)) < 1e-4
     f0 = 1 / (2 * np.pi * np.sqrt(NETWORK["r_1"] * NETWORK["r_f"] * NETWORK["c_f"]
                                   * (NETWORK["c_mirror"] + 2 * NETWORK["c_in"])))
@@ -108,13 +125,14 @@ def test_single_pole_ota_moves_the_corner_as_the_half_circuit_does():
     s = 2j * np.pi * FREQ
     a = gain / (1 - s / pole)
     model = channel.transimpedance(params, FREQ)
-    expected = half_circuit(FREQ, params.network, a)
+    net = dict(NETWORK, **INPUT_LOADS)
+    expected = half_circuit(FREQ, net, a)
 
     # The OTA's 1 kS output conductance tells above 100 MHz.
     band = FREQ <= 100e6
     assert np.max(np.abs(model[band] / expected[band] - 1)) < 1e-4
 
-    ideal = channel.corner_frequency(FREQ, textbook_rauch(FREQ, params.network))
+    ideal = channel.corner_frequency(FREQ, textbook_rauch(FREQ, net))
     finite = channel.corner_frequency(FREQ, model)
     print(f"model: corner {ideal / 1e6:.3f} MHz ideal, {finite / 1e6:.3f} MHz at 50 MHz GBW")
     assert finite == pytest.approx(channel.corner_frequency(FREQ, expected), rel=1e-4)
@@ -144,7 +162,8 @@ def test_resistor_noise_alone_gives_the_textbook_low_frequency_density():
 
     # Densities are near 1e-16 V^2/Hz, under pytest's default absolute tolerance of 1e-12.
     assert density[0] ** 2 == pytest.approx(expected, rel=1e-3, abs=0)
-    assert shares["r_tap"][0] == pytest.approx(2 * kt4 * r_f ** 2 / r_tap, rel=1e-3, abs=0)
+    assert shares["input"][0] == pytest.approx(2 * kt4 * r_f ** 2 / r_tap, rel=1e-3, abs=0)
+    assert shares["r_f"][0] == pytest.approx(2 * kt4 * r_f, rel=1e-3, abs=0)
 
 
 def test_correlated_ota_noise_adds_as_one_source():
@@ -157,7 +176,7 @@ def test_correlated_ota_noise_adds_as_one_source():
     params.noise_density = np.array([5e-9, 5e-9])
     params.noise_current = np.abs(k) * params.noise_density
     params.noise_correlation = np.conj(k) * params.noise_density ** 2
-    voltage_gain, current_gain = channel.noise_gains(params, freq)["ota"]
+    voltage_gain, current_gain = channel.ota_gains(params, freq)
     _, shares = channel.output_noise(params, freq)
     expected = np.abs(voltage_gain + k * current_gain) ** 2 * 25e-18
     assert shares["ota"] == pytest.approx(expected, rel=1e-9, abs=0)
@@ -175,6 +194,7 @@ def test_offset_of_an_ideal_network_is_the_ota_offset_times_the_dc_noise_gain():
     ("model_params_no_poles.json", "lacks poles"),
     ("model_params_short_residues.json", "1 residues for 2 poles"),
     ("model_params_negative_r_f.json", "positive"),
+    ("model_params_no_gate_branch.json", "needs the branches"),
 ])
 def test_a_bad_parameter_file_fails(name, reason):
     print(f"model: reading {name}")
@@ -190,7 +210,7 @@ def test_a_missing_parameter_file_fails(tmp_path):
 def test_a_written_parameter_file_reads_back(tmp_path):
     path = tmp_path / "model_params.json"
     path.write_text(json.dumps(raw_parameters()))
-    assert channel.load(path).network["r_f"] == 10e3
+    assert channel.load(path).r_f == pytest.approx(10e3, rel=1e-12)
 
 
 def test_vector_fit_recovers_poles_and_zeros():
@@ -234,7 +254,8 @@ def test_budget_errors_grow_from_mid_scale():
 def test_budget_figures_of_a_textbook_channel():
     params = parameters()
     figures = budget.corner_figures(params)
-    z = textbook_rauch(np.array([100e3, budget.BAND_EDGE, budget.SAMPLE_RATE - budget.BAND_EDGE]), NETWORK)
+    edge = budget.BAND_EDGES["wide"]
+    z = textbook_rauch(np.array([100e3, edge, budget.SAMPLE_RATE - edge]), NETWORK)
     assert figures["droop_pct"] == pytest.approx((1 - abs(z[1] / z[0])) * 100, rel=1e-4)
     assert figures["alias_db"] == pytest.approx(20 * np.log10(abs(z[2] / z[0])), abs=1e-3)
     assert copy.deepcopy(figures)["sampled_noise_uvrms"] > 0
