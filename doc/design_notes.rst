@@ -333,9 +333,10 @@ coefficient. ``python3 doc/passive_spread.py`` applies these terms to the
 element sizes in ``saddle_rauch`` and to the mirror's fixed 200 kOhm and 2 pF,
 and computes f3db of the network with an ideal amplifier. C_X is the
 capacitance at the input node in differential mode (the mirror's 2 pF and
-twice the plate across the inputs). The transistor figures beside it are from
-the ``ac`` runs of ``make crossings`` and from the ``ac`` run at tt of
-``make ci``, both on the extracted OTA.
+twice the plate across the inputs). The table below is from the network
+before the narrow mode, and the transistor figures beside it are from the
+``ac`` runs of ``make crossings`` and from the ``ac`` run at tt of
+``make ci`` on that network, both on the extracted OTA.
 
 .. list-table::
    :header-rows: 1
@@ -428,6 +429,17 @@ networks), and takes the worse process at each end.
 No centring therefore holds both ends. The -3 dB misses at the passive
 extremes (ss_cold_rc_low, ff_cold and ff_hot_rc_high) are listed in
 ``signoff/pending`` with their figures and are not mended.
+
+With the narrow mode in place, the fixed C_IN plate is cut from 0.63 to 0.42
+pF, because the off input switches add about 0.4 pF a side, which the script
+does not count. The script's wide ends are now 6.44 and 12.51 MHz (a ratio
+of 1.944) and ``make crossings`` on this revision reads 6.86 and 13.54 MHz
+(1.974). In the narrow mode, with ideal switches and the narrow plates
+added, the script gives 1.73 to 3.28 MHz (1.890) and the crossings read
+1.762 to 3.277 MHz (1.859), which misses the top of the 1.75 to 3.25 MHz
+window at ss_cold_rc_low and ff_cold by less than 1 %. The narrow mode
+scales C_F and the input capacitance alike, so the same body and area spread
+of 1.857 bounds it, and its misses are listed in the same way.
 
 
 Layout of the OTA
@@ -726,16 +738,56 @@ response needs are dropped before the final residues are found.
 At tt the fit leaves 14 poles and reproduces all three admittances to better
 than 0.01 % up to 200 MHz (``make budget``). The OTA's DC gain is 75.3 dB at
 tt and 71.8 dB at ff_hot, and its lowest poles sit at 1.3 MHz and 2.7 MHz.
-The model's -3 dB frequency stays within 0.14 % of the transistors' at the
-three CI corners.
+
+The network at its ports
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The network is measured the same way, so that the model never reads one of
+its devices by name and runs unchanged once the network is drawn. Zero-volt
+ammeters sit at its six pins, and each pair (inputs, OTA inputs, outputs)
+is driven from the channel's side in antiphase and then in phase, six AC
+runs from 1 kHz to 2 GHz in each mode. Taking the output pair as outn,
+outp, each half circuit reads input, OTA input and opposite output, and the
+three antiphase runs give its differential admittance matrix by I = Y V,
+the three in-phase runs its common-mode one.
+
+Each matrix splits into six branches, minus an off-diagonal term for R_F,
+R_1 and C_F and a row sum for what each node sees to ground. Every branch
+is fitted from 1 kHz to 500 MHz as g + s c, linear in both, and takes a
+series capacitance and resistance where that halves the error. That series
+fit is made linear by multiplying through by (1 + s tau) and repeating it
+with weights of 1/|1 + s tau|, after Levy and Sanathanan and Koerner. The
+narrow C_F's series resistance is its switch, 24 Ohm at tt and 154 Ohm at
+ss_cold (``make budget``). Capacitance across a pair counts twice in the
+differential half and not at all in the common-mode one, which separates
+C_IN and C_G from the wiring, and the input taps join the differential
+half's input branch as its conductance.
+
+The model then stamps both half circuits into the six nodal equations, and
+takes the noise of the whole network as 4 k T Re(Y) of each branch, which
+counts R_F, R_1, the taps, the hold resistors and the switches in triode
+without naming them. The narrow mode's offset is 1 % above the wide mode's
+because its C_F plates bring their 1 MOhm holds onto the OTA inputs, which
+the fit reads as 1 uS at each gate.
+
+R_F's mismatch sigma comes from 50 copies of the network with the kit's
+mismatch in one deck, each with both inputs at 1 V and both outputs at
+ground, so that each input's current is its own R_F's alone. The 100
+resistors give a relative sigma of 0.36 % at tt (``make plots``). A first
+trial with 100 copies took 23 s, nearly all of it in ngspice's expansion of
+the kit's subcircuits, so the bench takes 50.
+
+In ``make budget`` on this revision the model's -3 dB frequency stays
+within 0.10 % of the transistors' in the wide mode and 0.003 % in the
+narrow mode at the three CI corners, and its noise to 500 MHz lies 1.3 to
+1.9 % above the channel's own ``.noise`` in both modes.
 
 The planted fault ``feedback_plate_doubled`` draws the second plate of each
-C_F at twice its length. The model reads the new plate from the netlist
-through its element bench, and its -3 dB frequency falls to 5.80 MHz at tt,
-4.61 MHz at ss_cold and 7.36 MHz at ff_hot, so the model's own window row
-fails at tt and ss_cold (``signoff sim`` of the model bench on a patched
-copy, three corners). The model still tracks the transistors there to
-0.06 %.
+C_F at twice its length. The model reads the larger plate through the
+six-port, and its -3 dB frequency falls to 4.59 MHz at ss_cold in the wide
+mode and 1.69 MHz in the narrow mode, so both model window rows fail there
+(``signoff sim`` of the model bench on a patched copy, ss_cold). The model
+still tracks the transistors there to 0.07 %.
 
 Model failures and fixes
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -769,6 +821,24 @@ Offsets read differently by hand
    decks under signoff, which starts ngspice with its own ``.spiceinit``
    (HSPICE compatibility among other settings). The decks are now only
    judged as signoff runs them.
+
+Branch fits judged against their own size
+   The first six-port fit split each node's ground into wiring and a branch
+   across the pair, each fitted on its own and judged against its own
+   size. Those branches missed by 19 to 170 % in the wide mode at tt,
+   because the tap midpoint and the held plates form internal nodes with a
+   1 MOhm time constant near 30 to 300 kHz, which two terminals cannot
+   follow. Their error was a few parts in a thousand of what the node sees
+   in all. Each half circuit is now fitted whole, each branch is judged
+   against the smaller total admittance of its nodes, and the worst
+   differential branch misses by about 1 % of that at 500 MHz.
+
+An ideal OTA made the transfer solve singular
+   Solving the transposed nodal matrix for the transfer from each node to
+   the output stopped on a singular matrix with the tests' OTA of 1e12 S,
+   and the OTA's gain taken from those transfers lost its digits to
+   cancellation at DC. The model again injects each source as currents and
+   solves the nodal matrix once for all of them.
 
 Model noise under the transistors
    With the OTA's input noise voltage alone, the model read 117.6 uVrms at

@@ -213,9 +213,8 @@ Review of the narrow mode
 
 The narrow mode and the drawing of the whole channel were reviewed from the
 whole plan, the netlists and the measured figures before either was built.
-Findings 1, 2 and 5 are covered here. Finding 3 is covered once the model
-measures the network at its ports in each mode (pending item
-``narrow_model``), and finding 4 once the whole channel is drawn.
+Findings 1, 2, 3 and 5 are covered here, and finding 4 once the whole
+channel is drawn.
 
 .. list-table::
    :header-rows: 1
@@ -260,11 +259,15 @@ measures the network at its ports in each mode (pending item
        deck grounds every pin but the driven one, so it cannot read a switch
        in the narrow mode or a drawn network.
      - serious
-     - The wide mode is read with every pin on ``hold`` or ``vdd`` at the
-       supply, so each switch is off as in the channel. The network at its
-       ports, in both modes, is not built yet.
-     - ``model_f3db`` in the wide mode at every corner, 0.09 to 0.11 %
-       (``make ci``); pending item ``narrow_model``
+     - The model bench measures the network as a six-port in the channel,
+       in each mode, by injection at its pins, and fits the branches of its
+       differential and common-mode half circuits. It reads no device by
+       name, and R_F's mismatch comes from copies of the whole network
+       measured at their ports.
+     - ``model_f3db`` and ``narrow_model_f3db`` at every corner, at most
+       0.10 % and 0.003 % (``make budget``); ``test_network.py`` fits a
+       six-port of known elements back; the ``feedback_plate_doubled``
+       fault reads 4.59 MHz in the model at ss_cold through the six-port
    * - 4
      - The drawn top is never checked or extracted, so a short or a swapped
        summing node between blocks would not be seen.
@@ -280,8 +283,8 @@ measures the network at its ports in each mode (pending item
      - ``startup`` drives bw from the supply through 1 kOhm, so bw ramps with
        it, and the narrow rows run both ramps.
      - ``narrow_startup`` row at every corner, both ramps: settled by the
-       end of each ramp (``make ci``); not yet run at the crossings (pending
-       item ``crossings_narrow``)
+       end of each ramp (``make ci``), and at all 14 crossings (``make
+       crossings``)
    * - 6
      - ``make ac``, the README's first command, stopped in a fresh clone
        because the bench targets did not draw the OTA whose extracted netlist
@@ -291,3 +294,12 @@ measures the network at its ports in each mode (pending item
        than its script, and ``.ci/run`` runs ``make ac`` in its clean clone
        before the tests.
      - ``.ci/run``
+   * - 7
+     - In a fresh clone, ``doc/crossings.py`` run before any crossing run
+       replaced the committed crossing page with 70 runs that were not run,
+       and exited 1.
+     - minor
+     - ``doc/crossings.py``, ``doc/adc_budget.py`` and ``doc/plots.py`` read
+       every run first and stop with their error, writing nothing, where one
+       is missing.
+     - ``test_crossings.py`` and ``test_generators.py``

@@ -1,6 +1,6 @@
 # saddle-sense datasheet
 
-saddle-sense is a current-input, second-order Rauch low-pass filter for the inductor-current telemetry channel of a multiphase buck controller. You drive it with the differential current of a sense-FET mirror, and it gives you a differential voltage for a 50 MS/s ADC. A full scale of ±50 uA in gives 1 Vpp differential out through a transimpedance of 10 kOhm, and the -3 dB frequency is 9.61 MHz at the typical corner (`make ci` on this revision, extracted OTA). It is built on SKY130 for a 1.8 V supply (1.62 to 1.98 V) over -40 to 125 C, and it has no trim. A static input, `bw`, selects a narrow mode with a corner near 2.4 MHz and the same transimpedance. This datasheet gives the wide mode (`bw` low), which is the specification's, and the README gives the narrow mode's figures.
+saddle-sense is a current-input, second-order Rauch low-pass filter for the inductor-current telemetry channel of a multiphase buck controller. You drive it with the differential current of a sense-FET mirror, and it gives you a differential voltage for a 50 MS/s ADC. A full scale of ±50 uA in gives 1 Vpp differential out through a transimpedance of 10 kOhm. It is built on SKY130 for a 1.8 V supply (1.62 to 1.98 V) over -40 to 125 C, and it has no trim. A static input, `bw`, selects the bandwidth. With `bw` low (the wide mode, which is the specification's) the -3 dB frequency is 9.61 MHz at the typical corner, and with `bw` high (the narrow mode, for averaged-current telemetry) it is 2.41 MHz with the same transimpedance (`make ci` on this revision, extracted OTA).
 
 ## How it works
 
@@ -10,7 +10,9 @@ Each half of the channel is a multiple-feedback section around a fully different
 
 with R_F = 10 kOhm. A current into inp raises outp. The mirror's own 2 pF on each input is part of C_IN, so the -3 dB frequency holds for a source close to 200 kOhm in parallel with 2 pF on each side.
 
-The OTA has three stages and active-feedback compensation. A high-Gm local-feedback stage senses the outputs and feeds the stage-1 outputs through an RC, and a class-AB stage drives the outputs. The loop is conditionally stable. In `make ci` on this revision (extracted OTA) its phase dips below -180 degrees near 5 MHz with at least 30.4 dB of loop gain at the three CI corners, and it recovers to a phase margin of 52.9 degrees or more, with a crossover of 79 to 113 MHz at tt. A common-mode feedback amplifier holds the output common mode at vocm, and a beta-multiplier bias starts with the supply.
+The narrow mode switches capacitance only. It adds 4.8 pF of C_F a side, 4.6 pF across the inputs and 0.2 pF across the OTA inputs through lvt NMOS switches at the summing nodes and the inputs, so C_F and the whole input capacitance both grow by 3.84 and the corner falls by the same factor while R_F, and with it the transimpedance, stays. While a capacitor is out, its plates are held at the inputs' common mode through 1 MOhm taps.
+
+The OTA has three stages and active-feedback compensation. A high-Gm local-feedback stage senses the outputs and feeds the stage-1 outputs through an RC, and a class-AB stage drives the outputs. The loop is conditionally stable. In `make ci` on this revision (extracted OTA) its phase dips below -180 degrees near 5 MHz in the wide mode with at least 30.4 dB of loop gain at the three CI corners, and it recovers to a phase margin of 52.9 degrees or more, with a crossover of 79 to 113 MHz at tt. A common-mode feedback amplifier holds the output common mode at vocm, and a beta-multiplier bias starts with the supply.
 
 ## Ports
 
@@ -23,7 +25,15 @@ The OTA has three stages and active-feedback compensation. A high-Gm local-feedb
 | vdd | supply | 1.62 to 1.98 V |
 | vss | ground | |
 
-The IP has no enable. `bw` drives two inverters inside the network and no other logic. It may change while the channel runs, and the channel settles within 0.66 us of a change at every CI corner (`mode` bench, `make ci` on this revision).
+The IP has no enable. `bw` drives two inverters inside the network and no other logic. Tie it to vdd or vss where the mode never changes. It may also change while the channel runs, and the outputs then settle to 10 mV as the table below gives. The `mode` bench changes `bw` through an inverter with 1 ns edges, both ways with no input and at full-scale DC input, and once each way inside the five-times overload, where settling counts from the release of the overload.
+
+| Change of `bw` at tt | Settling | Ring (peak to peak, last 1 us) |
+|---|---|---|
+| Either way, with no input or at full-scale input | 0.005 to 0.056 us | 0.001 mV or less |
+| Into the wide mode inside an overload, from its release | 0.21 us | 0.001 mV or less |
+| Into the narrow mode inside an overload, from its release | 0.51 us | 0.001 mV or less |
+
+The figures at tt are from `make mode` on this revision (extracted OTA). A change inside an overload settles as the recovery of the mode that it enters does. Over the three CI corners the longest settling is 0.66 us at ss_cold and the largest ring 0.024 mV at ff_hot (`make ci` on this revision).
 
 ## Operating conditions
 
@@ -42,140 +52,191 @@ You must drive vocm, because nothing inside the channel sets it. The loop is che
 
 ## Performance
 
-The figures below are from `make ci` on this revision. In that run every bench uses the OTA's extracted netlist, taken from its drawn layout, while the feedback network, the CMFB and the bias stay schematics with estimated wire loads. The Source column marks such a figure "extracted" and a figure from a run with every block on its schematic "schematic". Each row gives the figure at tt (tt, 1.8 V, 27 C) and the worst of the three CI corners, where ss_cold is ss, 1.62 V, -40 C with res and cap high, and ff_hot is ff, 1.98 V, 125 C with res and cap low. Where a bench prints a figure for the 2 pF ADC load and for no ADC load, the worse one is given. Every limit is the specification's, apart from the sampling ring row, which is the project's own. A stretch row is printed and gates nothing.
+The figures below are from `make ci` on this revision. In that run every bench uses the OTA's extracted netlist, taken from its drawn layout, while the feedback network, the CMFB and the bias stay schematics with estimated wire loads. The Source column marks such a figure "extracted" and a figure from a run with every block on its schematic "schematic". Each mode gives the figure at tt (tt, 1.8 V, 27 C) and the worst of the three CI corners, where ss_cold is ss, 1.62 V, -40 C with res and cap high, and ff_hot is ff, 1.98 V, 125 C with res and cap low. Where a bench prints a figure for the 2 pF ADC load and for no ADC load, the worse one is given.
 
-| Row | Limit | At tt | Worst corner | Status | Source |
-|---|---|---|---|---|---|
-| -3 dB frequency | 7 to 13 MHz | 9.61 MHz | 7.65 MHz (ss_cold), 12.18 MHz (ff_hot) | met | extracted |
-| Peaking | at most 1 dB | 0 dB | 0 dB | met | extracted |
-| Transimpedance at tt | 9.7 to 10.3 kOhm | 9.998 kOhm | held at tt alone | met | extracted |
-| Transimpedance, untrimmed | 8.0 to 12.5 kOhm | 9.998 kOhm | 9.09 kOhm (ff_hot), 10.99 kOhm (ss_cold) | met | extracted |
-| Loop gain at 10 MHz | at least 12 dB | 27.3 dB | 24.1 dB (ss_cold) | met | extracted |
-| Loop gain at 10 MHz, stretch | at least 16 dB | 27.3 dB | 24.1 dB (ss_cold) | met | extracted |
-| Phase margin | at least 45 deg | 61.3 deg | 52.9 deg (ff_hot) | met | extracted |
-| Gain at the phase dip | at least 10 dB | 31.1 dB | 30.4 dB (ff_hot) | met | extracted |
-| Gain margin above crossover | at least 10 dB | 12.7 dB | 12.2 dB (ss_cold) | met | extracted |
-| Local-loop phase margin | at least 45 deg | 180 deg | 160 deg (ss_cold) | met | extracted |
-| Common-mode phase margin | at least 45 deg | 92.6 deg | 56.6 deg (ss_cold) | met | extracted |
-| Recovery settling | at most 500 ns | 209 ns | 365 ns (ss_cold) | met | extracted |
-| Recovery ring | at most 2 mV | 0 mV | 0 mV | met | extracted |
-| Start-up settling | at most 10 us | 0 us | 0 us | met | extracted |
-| Offset sigma, 50 samples | at most 1.5 mV | 1.27 mV | held at tt alone | met | extracted |
-| Offset sigma, 50 samples, stretch | at most 0.8 mV | 1.27 mV | held at tt alone | missed | extracted |
-| Offset terms, root sum of squares, before the narrow mode | no limit | 1.09 mV | held at tt alone | | schematic |
-| THD at 1 Vpp, 1 MHz | at most -60 dBc | -106.6 dBc | -101.9 dBc (ss_cold) | met | extracted |
-| Output noise, 1 kHz to 20 MHz | at most 150 uVrms | 128 uVrms | held at tt alone | met | extracted |
-| Supply current | at most 3.0 mA | 1.86 mA | held at tt alone | met | extracted |
-| Model -3 dB error | at most 5 % | 0.10 % | 0.11 % (ff_hot) | met | model against extracted |
-| Model -3 dB frequency, the project's own row | 7 to 13 MHz | 9.60 MHz | 7.64 MHz (ss_cold) | met | model |
-| Model output noise, the project's own row | at most 150 uVrms | 128.2 uVrms | held at tt alone | met | model |
-| Sampling ring, the project's own row | at most 2 mV | 0.001 mV | 0.003 mV (ss_cold) | met | extracted |
-| Change of bw, settling, the project's own row | at most 2 us | 0.51 us | 0.66 us (ss_cold) | met | extracted |
-| Change of bw, ring, the project's own row | at most 2 mV | 0.001 mV | 0.024 mV (ff_hot) | met | extracted |
-| OTA phase margin, the drawn OTA's row | at least 45 deg | 61.3 deg | 52.9 deg (ff_hot) | met | extracted |
+The wide mode is held to the specification's limits. The narrow mode is held to rows of the project's own, in `signoff/saddle_sense.toml`, which run the same benches with `bw` high. They take the wide mode's limits, except the -3 dB window and the recovery time, which are four times the wide mode's as the corner is. A stretch row is printed and gates nothing, and a blank narrow cell is a row that the narrow mode does not have.
+
+| Row | Limit | Wide, tt | Wide, worst corner | Narrow, tt | Narrow, worst corner | Status | Source |
+|---|---|---|---|---|---|---|---|
+| -3 dB frequency | 7 to 13 MHz (narrow 1.75 to 3.25 MHz) | 9.61 MHz | 7.65 MHz (ss_cold), 12.18 MHz (ff_hot) | 2.41 MHz | 1.93 MHz (ss_cold), 3.01 MHz (ff_hot) | met | extracted |
+| Peaking | at most 1 dB | 0 dB | 0 dB | 0 dB | 0 dB | met | extracted |
+| Transimpedance at tt | 9.7 to 10.3 kOhm | 9.998 kOhm | held at tt alone | 9.995 kOhm | held at tt alone | met | extracted |
+| Transimpedance, untrimmed | 8.0 to 12.5 kOhm | 9.998 kOhm | 9.09 kOhm (ff_hot), 10.99 kOhm (ss_cold) | 9.995 kOhm | 9.09 kOhm (ff_hot), 10.98 kOhm (ss_cold) | met | extracted |
+| Loop gain at 10 MHz | at least 12 dB | 27.3 dB | 24.1 dB (ss_cold) | | | met | extracted |
+| Loop gain at 10 MHz, stretch | at least 16 dB | 27.3 dB | 24.1 dB (ss_cold) | | | met | extracted |
+| Phase margin | at least 45 deg | 61.3 deg | 52.9 deg (ff_hot) | 55.4 deg | 47.1 deg (ff_hot) | met | extracted |
+| Gain at the phase dip | at least 10 dB | 31.1 dB | 30.4 dB (ff_hot) | 22.2 dB | 19.2 dB (ff_hot) | met | extracted |
+| Gain margin above crossover | at least 10 dB | 12.7 dB | 12.2 dB (ss_cold) | 13.3 dB | 12.5 dB (ss_cold) | met | extracted |
+| Local-loop phase margin | at least 45 deg | 180 deg | 160 deg (ss_cold) | 180 deg | 180 deg | met | extracted |
+| Common-mode phase margin | at least 45 deg | 92.6 deg | 56.6 deg (ss_cold) | 66.1 deg | 49.8 deg (ss_cold) | met | extracted |
+| Recovery settling | at most 500 ns (narrow 2 us) | 209 ns | 365 ns (ss_cold) | 509 ns | 663 ns (ss_cold) | met | extracted |
+| Recovery ring | at most 2 mV | 0 mV | 0 mV | 0 mV | 0 mV | met | extracted |
+| Start-up settling, both ramps (narrow with `bw` tied high) | at most 10 us | 0 us | 0 us | 0 us | 0 us | met | extracted |
+| Offset sigma, 50 samples | at most 1.5 mV | 1.27 mV | held at tt alone | | | met | extracted |
+| Offset sigma, 50 samples, stretch | at most 0.8 mV | 1.27 mV | held at tt alone | | | missed | extracted |
+| Offset terms, root sum of squares, before the narrow mode | no limit | 1.09 mV | held at tt alone | | | | schematic |
+| THD at 1 Vpp, 1 MHz | at most -60 dBc | -106.6 dBc | -101.9 dBc (ss_cold) | -98.3 dBc | -76.3 dBc (ss_cold) | met | extracted |
+| Output noise, 1 kHz to 20 MHz | at most 150 uVrms | 128 uVrms | held at tt alone | 80 uVrms | held at tt alone | met | extracted |
+| Supply current | at most 3.0 mA | 1.86 mA | held at tt alone | 1.86 mA | held at tt alone | met | extracted |
+| Model -3 dB error | at most 5 % | 0.09 % | 0.10 % (ss_cold) | 0.000 % | 0.003 % (ss_cold) | met | model against extracted |
+| Model -3 dB frequency, the project's own row | 7 to 13 MHz (narrow 1.75 to 3.25 MHz) | 9.60 MHz | 7.64 MHz (ss_cold) | 2.41 MHz | 1.93 MHz (ss_cold) | met | model |
+| Model output noise, the project's own row | at most 150 uVrms | 128.2 uVrms | held at tt alone | 80.0 uVrms | held at tt alone | met | model |
+| Sampling ring, the project's own row | at most 2 mV | 0.001 mV | 0.003 mV (ss_cold) | 0.015 mV | 0.022 mV (ss_cold) | met | extracted |
+| Change of `bw`, settling, the project's own row | at most 2 us | 0.51 us | 0.66 us (ss_cold) | | | met | extracted |
+| Change of `bw`, ring, the project's own row | at most 2 mV | 0.001 mV | 0.024 mV (ff_hot) | | | met | extracted |
+| OTA phase margin, the drawn OTA's row | at least 45 deg | 61.3 deg | 52.9 deg (ff_hot) | | | met | extracted |
 
 Note the following about some of the rows.
 
 * The local loop never reaches unity gain at tt, and the `local` bench prints 180 degrees for such a loop.
-* A start-up of 0 us means that the outputs have settled by the time the supply ramp ends.
-* The noise and offset rows were run again by `make plots` on this revision (extracted OTA, tt), which gave 128.1 uVrms and a sigma of 1.27 mV over the same 50 samples. Over 500 samples (`make offset500`, extracted OTA) the sigma was 1.16 mV on the network before the narrow mode, and that run has not been repeated since.
-* The offset terms are from `make offset-terms` on the network before the narrow mode, which runs at tt on the schematic because the extracted OTA has no device names to probe. The stage-1 loads gave 0.77 mV, the input pair 0.73 mV, R_F 0.21 mV and all other devices 0.15 mV.
-* The change-of-bw rows come from the `mode` bench, which changes `bw` both ways with no input and at full-scale DC input, and once each way inside the five-times overload, where settling counts from the release. The longest settling is after an overload.
-* The sampling ring row switches the 2 pF ADC load at 50 MS/s and checks that the output repeats from period to period. At the end of each 10 ns track phase the output is still 12.7 to 25.1 mV from its unswitched value at full scale (`make ci` on this revision, extracted OTA). No limit covers it, and the ADC error budget below carries it.
-* The three model rows come from the `model` bench in the same run. The model's two rows of its own hold its -3 dB frequency and its output noise to the specification's limits for the channel.
+* A start-up of 0 us means that the outputs have settled by the time the supply ramp ends. With `bw` tied high, the narrow switches conduct only late in the ramp, after the bias and both loops run, so that row is a change of mode inside the ramp.
+* The narrow mode's phase dip is shallow (its phase stays above -180 degrees below crossover), so its gain at the dip is read at the phase minimum.
+* The noise and offset rows were run again by `make plots` on this revision (extracted OTA, tt), which gave 128.1 uVrms (80.0 uVrms narrow) and a sigma of 1.27 mV over the same 50 samples. Over 500 samples (`make offset500`, extracted OTA) the sigma was 1.16 mV on the network before the narrow mode, and that run has not been repeated since.
+* The offset terms are from `make offset-terms` on the network before the narrow mode, which runs at tt on the schematic because the extracted OTA has no device names to probe. The stage-1 loads gave 0.77 mV, the input pair 0.73 mV, R_F 0.21 mV and all other devices 0.15 mV. The DC path is the same in both modes, so the narrow mode has no offset row of its own.
+* The narrow THD is the thinnest of its rows. It falls to -61.7 dBc at ss_cold with +5 uA of common-mode input current (see Crossings).
+* The sampling ring row switches the 2 pF ADC load at 50 MS/s and checks that the output repeats from period to period. At the end of each 10 ns track phase the output is still 12.7 to 25.1 mV from its unswitched value at full scale in the wide mode and 3.6 to 19.8 mV in the narrow mode (`make budget` on this revision, extracted OTA). No limit covers it, and the ADC error budget below carries it.
+* The model rows come from the `model` bench in the same run. The model's rows of its own hold its -3 dB frequency and its output noise to the channel's limits in each mode.
 * The OTA phase margin row belongs to the drawn OTA's own configuration (`signoff run signoff/saddle_ota.toml` in `make ci`), which also requires zero DRC errors and an LVS match and ends in SIGNOFF PASS.
 
 ## Model of errors and noise
 
-The Python model under `model/` rebuilds the channel at each corner from parts measured at that corner, and it gives you the offset, noise and error budget that the transistor benches do not. The `model` bench (`model/bench.py`) runs its block benches through the corner's device models and the netlists that every other bench uses, so the OTA is its extracted netlist here too.
+The Python model under `model/` rebuilds the channel at each corner and in each mode from parts measured at that corner, and it gives you the offset, noise and error budget that the transistor benches do not. The `model` bench (`model/bench.py`) runs its block benches through the corner's device models and the netlists that every other bench uses, so the OTA is its extracted netlist here too. It reads no device of the network by name, so it runs unchanged on a drawn network.
 
-* The OTA's differential two-port is measured in the channel, at the channel's own operating point and loads. Currents are injected at the gates and at the outputs in turn, ammeters at the OTA's pins give Y11, Y21 and Y22, and one vector fit finds their common poles and each one's residues. Y12 is left out, because it stays under 0.1 % of the admittance of C_F up to 20 MHz.
-* Every device of the feedback network is simulated alone, for R_F, R_1 and their capacitance to the substrate, C_F and C_IN, and for the loads that the narrow mode's parts put on the network's pins in the wide mode: the off switches, the 1 MOhm input taps, and the narrow C_F in series with its plate node on each output. 200 copies of R_F with the kit's mismatch give its sigma.
+* The OTA's differential two-port is measured in the channel, at the channel's own operating point and loads. Currents are injected at the gates and at the outputs in turn, ammeters at the OTA's pins give Y11, Y21 and Y22, and one vector fit finds their common poles and each one's residues. Y12 is left out, because it stays under 0.1 % of the admittance of C_F up to 20 MHz. The OTA's bias is the same in both modes, so one measurement serves both.
+* The network is measured as a six-port in the channel, in each mode. Ammeters sit at its six pins (inp, inn, vgp, vgn, outp, outn), and each pair is driven in antiphase and then in phase from the channel's side, six AC runs from 1 kHz to 2 GHz. They give the network's differential and common-mode half circuits (input, OTA input, opposite output), and each of their six branches (R_F, R_1, C_F and what each node sees to ground) is fitted from 1 kHz to 500 MHz as a conductance with a capacitance, plus a series capacitance and resistance where that halves the error. The narrow C_F's series resistance is its switch. Capacitance across a pair counts twice in the differential half and not at all in the common-mode one, which separates C_IN and C_G from the wiring.
+* Fifty copies of the network with the kit's mismatch, each with both inputs at 1 V and both outputs at ground, give 100 feedback resistors at the ports and their sigma.
 * The OTA alone, with its CMFB and bias, has its gates at the channel's input common mode and a noiseless servo that nulls its output. Driven from four noiseless source impedances in turn (none, 2 kOhm, 8 kOhm, and 8 kOhm with 2 pF across it, in each gate line), it gives the OTA's input noise voltage, its input noise current and their correlation. Over 24 mismatch samples with fixed seeds (sample k uses seed k), it gives the OTA's input offset.
-* The whole channel's AC gives the transistors' -3 dB frequency, which the model must match within 5 %.
+* The whole channel's AC in each mode gives the transistors' -3 dB frequency, which the model must match within 5 %, and its `.noise` from 1 kHz to 500 MHz gives the transistors' sampled noise beside the model's.
 
-The model then solves the six nodal equations of the channel, with the mirror's 200 kOhm and 2 pF on each input and the 2 pF load on each output. The output offset adds the OTA's offset at the DC noise gain and the mismatch of the two R_F, which carry the feedback current. The output noise adds the OTA's correlated input noise voltage and current, each at its own gain to the output, and the thermal noise of R_F, R_1, the input taps and the mirror's resistors.
+The model then solves the six nodal equations of the channel, with the fitted half circuits, the mirror's 200 kOhm and 2 pF on each input and the 2 pF load on each output. The output offset adds the OTA's offset at the DC noise gain and the mismatch of the two R_F, which carry the feedback current. The output noise adds the OTA's correlated input noise voltage and current, each at its own gain to the output, the mirror's resistors, and the thermal noise of every branch of the network, 4 k T Re(Y), which covers R_F, R_1, the input taps and the switches.
 
-The tables below are written by `doc/adc_budget.py` from `make budget` on this revision (extracted OTA), which runs the `model` and `sampling` benches at the three CI corners.
+The tables below are written by `doc/adc_budget.py` from `make budget` on this revision (extracted OTA), which runs the `model` and `sampling` benches at the three CI corners. The wiring figures are each node's capacitance to ground at low frequency. In the narrow mode they include the plates' bottom-plate capacitance and the switches' junctions, and in the wide mode the output's includes the narrow C_F, which rides on the output above about 30 kHz.
 
 <!-- budget tables: generated by doc/adc_budget.py from `make budget` -->
+
+The network's fitted elements, in both modes:
+
+| Element | wide, tt | wide, ss_cold | wide, ff_hot | narrow, tt | narrow, ss_cold | narrow, ff_hot |
+|---|---|---|---|---|---|---|
+| R_F (kOhm) | 10.001 | 10.993 | 9.092 | 10.001 | 10.993 | 9.092 |
+| R_1 (kOhm) | 4.000 | 4.394 | 3.640 | 4.000 | 4.394 | 3.640 |
+| C_F (pF) | 1.706 | 1.921 | 1.503 | 6.528 | 7.332 | 5.766 |
+| C_F switch (Ohm) | 0 | 0 | 0 | 24 | 154 | 18 |
+| C_IN across the inputs (pF) | 0.430 | 0.486 | 0.378 | 5.082 | 5.709 | 4.490 |
+| C_G across the OTA inputs (pF) | 0.000 | 0.000 | 0.000 | 0.203 | 0.230 | 0.177 |
+| Wiring at each input (pF) | 0.406 | 0.432 | 0.375 | 1.927 | 1.804 | 1.911 |
+| Wiring at each OTA input (pF) | 0.121 | 0.128 | 0.113 | 0.568 | 0.537 | 0.562 |
+| Wiring at each output (pF) | 0.261 | 0.259 | 0.131 | 0.029 | 0.084 | 0.026 |
+
+The model in the wide mode:
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | -3 dB frequency, transistors (MHz) | 9.610 | 7.647 | 12.184 |
-| -3 dB frequency, model (MHz) | 9.601 | 7.641 | 12.171 |
-| Model -3 dB error (%) | 0.097 | 0.094 | 0.113 |
+| -3 dB frequency, model (MHz) | 9.602 | 7.640 | 12.174 |
+| Model -3 dB error (%) | 0.086 | 0.099 | 0.089 |
 | Output noise, 1 kHz to 20 MHz, model (uVrms) | 128.2 | 115.3 | 145.9 |
 | OTA input offset sigma, 24 samples (mV) | 1.14 | 1.27 | 1.03 |
 | OTA DC gain (dB) | 75.3 | 75.5 | 71.8 |
-
-The OTA's poles at tt lie at 1.32 MHz, 2.65 MHz, 6.52 MHz, 14 MHz, 44.9 MHz, 248 MHz, 428 MHz, 517 MHz, 657 MHz, 1234 MHz, 1699 MHz, 4975 MHz, 10529 MHz.
-
-| Figure | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| Droop at 5 MHz (%) | 7.52 | 13.27 | 3.60 |
-| Gain at 45 MHz (dB) | -22.3 | -25.9 | -18.6 |
-| Sampled noise, 1 kHz to 500 MHz (uVrms) | 342 | 284 | 421 |
-| Output offset sigma (mV) | 1.22 | 1.37 | 1.10 |
+| Droop at 5 MHz (%) | 7.54 | 13.29 | 3.60 |
+| Gain at 45 MHz (dB) | -22.3 | -25.8 | -18.5 |
+| Sampled noise, 1 kHz to 500 MHz, model (uVrms) | 342 | 284 | 421 |
+| Sampled noise, 1 kHz to 500 MHz, transistors (uVrms) | 337 | 279 | 416 |
+| Output offset sigma (mV) | 1.23 | 1.38 | 1.11 |
 | Error at the end of the track phase, full scale (mV) | 19.3 | 25.1 | 12.7 |
 
 | Error at a full-scale code (LSB) | 10 bit, tt | 10 bit, ss_cold | 10 bit, ff_hot | 12 bit, tt | 12 bit, ss_cold | 12 bit, ff_hot |
 |---|---|---|---|---|---|---|
-| Droop at 5 MHz | 38.5 | 67.9 | 18.4 | 154.0 | 271.6 | 73.7 |
-| Full-scale tone at 45 MHz, aliased | 39.3 | 26.0 | 60.4 | 157.2 | 104.3 | 241.7 |
+| Droop at the band edge | 38.5 | 68.0 | 18.4 | 154.3 | 272.1 | 73.8 |
+| Full-scale tone at the alias of the band edge | 39.3 | 26.1 | 60.5 | 157.5 | 104.5 | 242.0 |
 | End of the track phase | 19.7 | 25.6 | 13.0 | 79.0 | 102.6 | 52.1 |
-| Offset, 3 sigma | 3.8 | 4.2 | 3.4 | 15.0 | 16.9 | 13.5 |
+| Offset, 3 sigma | 3.8 | 4.2 | 3.4 | 15.1 | 16.9 | 13.6 |
 | Noise, rms | 0.4 | 0.3 | 0.4 | 1.4 | 1.2 | 1.7 |
-| Sum | 101.6 | 124.0 | 95.6 | 406.6 | 496.5 | 382.8 |
+| Sum | 101.8 | 124.2 | 95.8 | 407.3 | 497.3 | 383.3 |
+
+The model in the narrow mode:
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| -3 dB frequency, transistors (MHz) | 2.412 | 1.930 | 3.015 |
+| -3 dB frequency, model (MHz) | 2.412 | 1.930 | 3.015 |
+| Model -3 dB error (%) | 0.000 | 0.003 | 0.002 |
+| Output noise, 1 kHz to 20 MHz, model (uVrms) | 80.0 | 71.3 | 93.9 |
+| OTA input offset sigma, 24 samples (mV) | 1.14 | 1.27 | 1.03 |
+| OTA DC gain (dB) | 75.3 | 75.5 | 71.8 |
+| Droop at 1.25 MHz (%) | 5.90 | 11.12 | 2.95 |
+| Gain at 48.75 MHz (dB) | -45.0 | -48.2 | -41.6 |
+| Sampled noise, 1 kHz to 500 MHz, model (uVrms) | 281 | 241 | 341 |
+| Sampled noise, 1 kHz to 500 MHz, transistors (uVrms) | 277 | 236 | 336 |
+| Output offset sigma (mV) | 1.24 | 1.40 | 1.12 |
+| Error at the end of the track phase, full scale (mV) | 8.5 | 19.8 | 3.6 |
+
+| Error at a full-scale code (LSB) | 10 bit, tt | 10 bit, ss_cold | 10 bit, ff_hot | 12 bit, tt | 12 bit, ss_cold | 12 bit, ff_hot |
+|---|---|---|---|---|---|---|
+| Droop at the band edge | 30.2 | 56.9 | 15.1 | 120.8 | 227.8 | 60.4 |
+| Full-scale tone at the alias of the band edge | 2.9 | 2.0 | 4.3 | 11.5 | 8.0 | 17.0 |
+| End of the track phase | 8.7 | 20.2 | 3.7 | 34.8 | 80.9 | 14.9 |
+| Offset, 3 sigma | 3.8 | 4.3 | 3.4 | 15.2 | 17.2 | 13.8 |
+| Noise, rms | 0.3 | 0.2 | 0.3 | 1.2 | 1.0 | 1.4 |
+| Sum | 45.8 | 83.6 | 26.8 | 183.5 | 334.8 | 107.4 |
+
+The OTA's poles at tt lie at 1.32 MHz, 2.65 MHz, 6.52 MHz, 14 MHz, 44.9 MHz, 248 MHz, 428 MHz, 517 MHz, 657 MHz, 1234 MHz, 1699 MHz, 4975 MHz, 10529 MHz.
 
 <!-- end of the generated budget tables -->
 
-The OTA's input noise current is small (0.16 pA/sqrt(Hz) at 10 MHz at tt, `make budget`), but it is almost fully correlated with the noise voltage, in quadrature with it. Driven into the network's impedance at the gates, it raises the OTA's share of the output noise above 3 MHz. With it, the model's output noise at tt is 128.2 uVrms against 128.1 uVrms from the `noise` bench (`make ci` on this revision).
+The OTA's input noise current is small (0.16 pA/sqrt(Hz) at 10 MHz at tt, `make budget`), but it is almost fully correlated with the noise voltage, in quadrature with it. Driven into the network's impedance at the gates, it raises the OTA's share of the output noise above 3 MHz. With it, the model's output noise at tt is 128.2 uVrms against 128.1 uVrms from the `noise` bench in the wide mode, and 80.0 against 80.0 uVrms in the narrow mode (`make budget` and `make plots` on this revision).
 
 ## ADC error budget
 
-The budget is for a 50 MS/s converter of 10 or 12 bits over 1 Vpp differential (one LSB is 0.98 mV or 0.24 mV). The band is taken as DC to 5 MHz, a tenth of the sampling rate. Each error is given in LSB at a full-scale code, and the plot gives it against the code.
+The budget is for a 50 MS/s converter of 10 or 12 bits over 1 Vpp differential (one LSB is 0.98 mV or 0.24 mV). In the wide mode the band is taken as DC to 5 MHz, a tenth of the sampling rate, and in the narrow mode as DC to 1.25 MHz, four times lower as the corner is. Each error is given in LSB at a full-scale code, and the plot gives it against the code.
 
-* Droop is the gain lost at 5 MHz. It grows with the distance of the code from mid-scale.
-* Aliasing is the gain at 45 MHz, where a tone folds onto the 5 MHz band edge. The table gives the alias of a full-scale tone there.
-* The error at the end of the track phase is the `sampling` bench's figure at full scale, and it is taken to shrink in proportion towards mid-scale, where the sampling capacitor is reset to the output's own common mode.
+* Droop is the gain lost at the band edge. It grows with the distance of the code from mid-scale.
+* Aliasing is the gain at the sampling rate less the band edge (45 MHz wide, 48.75 MHz narrow), where a tone folds onto the band edge. The table gives the alias of a full-scale tone there.
+* The error at the end of the track phase is the `sampling` bench's figure at full scale in that mode, and it is taken to shrink in proportion towards mid-scale, where the sampling capacitor is reset to the output's own common mode.
 * Offset is three sigma of the model's output offset, the same at every code.
-* Noise is the rms of the whole output noise, 1 kHz to 500 MHz, because the converter folds every frequency into its first Nyquist zone.
+* Noise is the rms of the whole output noise, 1 kHz to 500 MHz, because the converter folds every frequency into its first Nyquist zone. The budget takes the model's figure, which lies within 2 % above the channel's own `.noise` in the same run.
 
-The sum adds the five terms as they stand. Droop and the track-phase error are gain errors that a system calibration of the gain removes, while offset is removed by a calibration of the zero.
+The sum adds the five terms as they stand. Droop and the track-phase error are gain errors that a system calibration of the gain removes, while offset is removed by a calibration of the zero. The narrow mode buys about 23 dB more rejection at the alias frequency, so its aliasing term falls from 39 to 3 LSB at 10 bits at tt.
 
 ![ADC error budget](adc_budget.png)
 
 ## Crossings
 
-Outside CI, `make crossings` runs the `ac`, `loop`, `recovery`, `startup` and `thd` benches once at each of 14 crossings of the specification's ranges. These are the passive extremes against the transistor corners, sf and fs at 1.62 V at both ends of the temperature range, and ss_cold with ±5 uA of common-mode input current and vocm at 0.85 and 0.95 V. The figures in this section are from `make crossings` on the extracted OTA, as recorded on the page "Crossing runs", on the network before the narrow mode, and the crossings have not been run again since. Every row holds at every crossing, except the -3 dB frequency at three passive extremes.
+Outside CI, `make crossings` runs the `ac`, `loop`, `recovery`, `startup` and `thd` benches in both modes once at each of 14 crossings of the specification's ranges. These are the passive extremes against the transistor corners, sf and fs at 1.62 V at both ends of the temperature range, and ss_cold with ±5 uA of common-mode input current and vocm at 0.85 and 0.95 V. The figures in this section are from `make crossings` on this revision (extracted OTA), as recorded on the page "Crossing runs". Every row holds at every crossing in both modes, except the -3 dB frequency at passive extremes.
 
-| Crossing | Process, supply, temperature | res and cap | -3 dB frequency |
-|---|---|---|---|
-| ss_cold_rc_low | ss, 1.62 V, -40 C | low | 13.54 MHz |
-| ff_cold | ff, 1.98 V, -40 C | low | 13.16 MHz |
-| ff_hot_rc_high | ff, 1.98 V, 125 C | high | 6.90 MHz |
+| Crossing | Process, supply, temperature | res and cap | Wide -3 dB frequency | Narrow -3 dB frequency |
+|---|---|---|---|---|
+| ss_cold_rc_low | ss, 1.62 V, -40 C | low | 13.54 MHz (missed) | 3.277 MHz (missed) |
+| ff_cold | ff, 1.98 V, -40 C | low | 13.14 MHz (missed) | 3.275 MHz (missed) |
+| ff_hot_rc_high | ff, 1.98 V, 125 C | high | 6.86 MHz (missed) | 1.762 MHz |
 
-The kit's passive spread puts the two ends of the feedback network 1.92 apart, against the 1.857 of the 7 to 13 MHz window, so no centring of the network holds both ends. The design notes give the calculation in "Passive spread and the -3 dB window". Over the crossings, you should therefore expect a -3 dB frequency from 6.90 to 13.54 MHz. The untrimmed transimpedance stays from 8.26 to 12.10 kOhm at the crossings, inside its row.
+The kit's passive spread puts the two ends of the wide network 1.94 apart and of the narrow network 1.89 apart, against the 1.857 of both windows, and the body resistance and the MIM area alone already spread 1.857, so no centring of the network holds both ends without peaking. The design notes give the calculation in "Passive spread and the -3 dB window", and `doc/passive_spread.py` prints it for both modes. Over the crossings, you should therefore expect a -3 dB frequency from 6.86 to 13.54 MHz in the wide mode and from 1.762 to 3.277 MHz in the narrow mode. The untrimmed transimpedance stays from 8.25 to 12.10 kOhm at the crossings in both modes, inside its row.
 
 The thinnest margins at the crossings are the following.
 
-| Figure | Crossing | Value | Limit |
-|---|---|---|---|
-| Phase margin | ff_hot_1v62 (ff, 1.62 V, 125 C, res and cap low), 2 pF ADC load | 53.0 deg | at least 45 deg |
-| Gain margin above crossover | ss_cold_vocm_0v95 (ss_cold with vocm at 0.95 V), no ADC load | 11.04 dB | at least 10 dB |
-| Recovery settling | ss_cold_icm_plus5u (ss_cold with +5 uA of common-mode input current) | 425 ns | at most 500 ns |
-| THD | fs_hot (fs, 1.62 V, 125 C) | -88.4 dBc | at most -60 dBc |
+| Figure | Mode | Crossing | Value | Limit |
+|---|---|---|---|---|
+| Phase margin, 2 pF ADC load | wide | ff_hot_1v62 (ff, 1.62 V, 125 C, res and cap low) | 51.1 deg | at least 45 deg |
+| Phase margin, 2 pF ADC load | narrow | ff_hot_1v62 | 45.4 deg | at least 45 deg |
+| Gain at the phase dip | narrow | ff_hot_1v62 | 18.2 dB | at least 10 dB |
+| Gain margin above crossover, no ADC load | wide | sf_cold (sf, 1.62 V, -40 C) | 11.97 dB | at least 10 dB |
+| Gain margin above crossover, no ADC load | narrow | sf_cold | 12.34 dB | at least 10 dB |
+| Recovery settling | wide | fs_hot (fs, 1.62 V, 125 C) | 428 ns | at most 500 ns |
+| Recovery settling | narrow | ss_hot (ss, 1.62 V, 125 C, res and cap high) | 738 ns | at most 2 us |
+| THD | wide | fs_hot | -88.5 dBc | at most -60 dBc |
+| THD | narrow | ss_cold_icm_plus5u (ss_cold with +5 uA of common-mode input current) | -61.7 dBc | at most -60 dBc |
+
+The narrow mode's phase margin at ff_hot_1v62 and its THD where the switches are weakest leave the least room. The THD falls with the switches' overdrive, so it reads -63.4 dBc at ss_cold with vocm at 0.95 V and -61.7 dBc with +5 uA of common-mode input current, against -76.3 dBc at ss_cold itself.
 
 ## Open items
 
 The channel's sign-off (`signoff run signoff/saddle_sense.toml`) ends in SIGNOFF OPEN, because every row that it misses is on the pending list (`signoff/pending`). The open items are these.
 
-* The three -3 dB misses at the passive extremes above are listed, not mended.
+* The -3 dB misses at the passive extremes above are listed, not mended.
 * The offset stretch row is missed. A resize of the input pair and the stage-1 loads reached 0.64 mV over 50 samples on the schematic, but it made recovery take 527 ns at ss_cold and cut the phase margin to 47.7 degrees at ff_hot, so the current sizes stand. The design notes record the attempt in "Offset over 500 samples".
 * One planted circuit fault, a swapped CMFB sense, is not caught by the transimpedance row on the extracted OTA. It latches both outputs at 1.69 V, where the differential loop still works and the transimpedance reads 9.86 kOhm at tt. The same fault fails the start-up row, which is kept as a second entry.
 * signoff starts ngspice with its model checks off, so a device in a model bin that the kit refuses would pass silently. A test finds the operating point of the channel at each CI corner and each crossing with the checks on in its place.
-* The model covers the wide mode alone, the crossings have not run with the narrow mode in place, and this datasheet has no narrow column yet.
+* The network, the CMFB and the bias are still schematics with estimated wire loads. Their drawn layouts, and the top that joins them, are not built yet.
 
 ## Plots
 
@@ -183,15 +244,15 @@ Each plot names its run at its foot. The first five are drawn by `make plots`, w
 
 ![Channel transimpedance](channel_response.png)
 
-The channel's transimpedance against frequency, from the `ac` bench, with the model's from the `model` bench over it.
+The channel's transimpedance against frequency in both modes, from the `ac` bench, with the model's from the `model` bench over each.
 
 ![Differential loop gain](loop_gain.png)
 
-The differential loop gain and phase with the 2 pF ADC load and without it, from the `loop` bench. You can see the phase dip below -180 degrees near 5 MHz and its recovery before crossover.
+The differential loop gain and phase in the wide mode with the 2 pF ADC load and without it, from the `loop` bench. You can see the phase dip below -180 degrees near 5 MHz and its recovery before crossover.
 
 ![Output noise density](noise_density.png)
 
-The differential output noise density from 1 kHz to 20 MHz, from the `noise` bench. It falls from 56 nV/sqrt(Hz) at 1 kHz to 23 nV/sqrt(Hz) in band and rises to 31 nV/sqrt(Hz) near 12 MHz, where R_1's noise is shaped up near the band edge. The dashed curve is the model's, from the `model` bench.
+The differential output noise density from 1 kHz to 20 MHz in both modes, from the `noise` bench, with the model's from the `model` bench over each. In the wide mode it falls from 56 nV/sqrt(Hz) at 1 kHz to 23 nV/sqrt(Hz) in band and rises to 31 nV/sqrt(Hz) near 12 MHz, where R_1's noise is shaped up near the band edge. The narrow mode shapes it up near 2 MHz instead and rolls it off above.
 
 ![Offset histogram](offset_histogram.png)
 
@@ -199,7 +260,7 @@ The differential output offset of the 50 mismatch samples of the `op` bench (`si
 
 ![Recovery](recovery.png)
 
-The outputs and their common mode through a 2 us overload of 250 uA and its release, from the `recovery` bench.
+The outputs and their common mode through a 2 us overload of 250 uA and its release in the wide mode, from the `recovery` bench.
 
 ![saddle_ota layout](layout.png)
 
