@@ -29,7 +29,7 @@ def _basis(s, real, upper):
     return np.array(columns).T
 
 
-def _solve(matrix, rhs):
+def solve(matrix, rhs):
     """Least squares in real arithmetic, with columns scaled to unit norm."""
     stacked = np.vstack([matrix.real, matrix.imag])
     target = np.concatenate([rhs.real, rhs.imag])
@@ -54,7 +54,7 @@ def _relocate(s, responses, weights, real, upper):
         row = np.hstack([row, -response[:, None] * basis])
         blocks.append(weight[:, None] * row)
         rhs.append(weight * response)
-    solution = _solve(np.vstack(blocks), np.concatenate(rhs))
+    solution = solve(np.vstack(blocks), np.concatenate(rhs))
     sigma = solution[count * (order + 2):]
 
     # zeros of sigma become the new poles
@@ -117,7 +117,7 @@ def _residues(s, responses, weights, real, upper):
     terms = []
     for response, weight in zip(responses, weights):
         own = np.hstack([basis, np.ones((len(s), 1)), s[:, None]])
-        coefficients = _solve(weight[:, None] * own, weight * response)
+        coefficients = solve(weight[:, None] * own, weight * response)
         terms.append(_expand(coefficients, real, upper))
     return np.concatenate([real, upper, np.conj(upper)]), terms
 

@@ -2,6 +2,8 @@
 
 import numpy as np
 
+import fit
+
 # half-circuit nodes: input, OTA gate and the opposite output
 INPUT, GATE, OUTPUT = range(3)
 
@@ -61,14 +63,8 @@ def half_blocks(freq, differential, common):
 
 
 def _solve(columns, target, weight):
-    """Weighted least squares in real arithmetic, columns scaled to unit norm."""
-    matrix = weight[:, None] * np.column_stack(columns)
-    rhs = weight * target
-    stacked = np.vstack([matrix.real, matrix.imag])
-    scale = np.linalg.norm(stacked, axis=0)
-    scale[scale == 0] = 1
-    solution, *_ = np.linalg.lstsq(stacked / scale, np.concatenate([rhs.real, rhs.imag]), rcond=None)
-    return solution / scale
+    """Weighted least squares over the given columns."""
+    return fit.solve(weight[:, None] * np.column_stack(columns), weight * target)
 
 
 def half_matrix(branches, freq, names=tuple(BRANCHES)):
