@@ -824,14 +824,17 @@ Offsets read differently by hand
 
 Branch fits judged against their own size
    The first six-port fit split each node's ground into wiring and a branch
-   across the pair, each fitted on its own and judged against its own
-   size. Those branches missed by 19 to 170 % in the wide mode at tt,
-   because the tap midpoint and the held plates form internal nodes with a
-   1 MOhm time constant near 30 to 300 kHz, which two terminals cannot
-   follow. Their error was a few parts in a thousand of what the node sees
-   in all. Each half circuit is now fitted whole, each branch is judged
-   against the smaller total admittance of its nodes, and the worst
-   differential branch misses by about 1 % of that at 500 MHz.
+   across the pair, each fitted on its own from 1 kHz to 200 MHz and judged
+   against its own size. In the wide mode at tt those branches missed by up
+   to 155 %, because the tap midpoint and the held plates form internal
+   nodes with a 1 MOhm time constant near 30 to 300 kHz, which two terminals
+   cannot follow. Their error was a few parts in a thousand of what the node
+   sees in all. Each half circuit is now fitted whole, and each branch is
+   judged against the smaller total admittance of its nodes. In ``make ci``
+   on this revision the worst differential branch misses by 0.6 to 3.6 % of
+   that over the three CI corners in both modes (the output branch, narrow
+   mode, ss_cold), and the common-mode half, which the differential output
+   never sees, by up to 10.9 %.
 
 An ideal OTA made the transfer solve singular
    Solving the transposed nodal matrix for the transfer from each node to
