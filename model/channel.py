@@ -203,8 +203,8 @@ def corner_frequency(freq, z, reference=100e3):
     return float(np.exp(np.log(freq[k - 1]) + share * (np.log(freq[k]) - np.log(freq[k - 1]))))
 
 
-def ota_gains(params, freq):
-    """Differential output per unit of OTA input noise voltage and current.
+def _ota_injections(params, freq):
+    """Node currents of a unit OTA input noise voltage and current.
 
     The voltage sits in series with the gates, so it drives the pins as a
     gate voltage would. The current is drawn from the positive gate node
@@ -214,8 +214,20 @@ def ota_gains(params, freq):
     voltage = np.zeros((len(freq), 6), dtype=complex)
     voltage[:, VGP], voltage[:, VGN] = -y["y11"], y["y11"]
     voltage[:, OUTP], voltage[:, OUTN] = -y["y21"], y["y21"]
-    outputs = _outputs(params, freq, [voltage, _unit(VGN) - _unit(VGP)])
+    return [voltage, _unit(VGN) - _unit(VGP)]
+
+
+def ota_gains(params, freq):
+    """Differential output per unit of OTA input noise voltage and current."""
+    outputs = _outputs(params, freq, _ota_injections(params, freq))
     return outputs[:, 0], outputs[:, 1]
+
+
+def _noise_gains(params, freq):
+    """Transfers from every node and the OTA's two gains, from one factorisation."""
+    injections = [_unit(node) for node in range(6)] + _ota_injections(params, freq)
+    outputs = _outputs(params, freq, injections)
+    return outputs[:, :6], outputs[:, 6], outputs[:, 7]
 
 
 def ota_noise(params, freq):
@@ -237,7 +249,7 @@ def output_noise(params, freq):
     resistors, the input taps and the switches alike.
     """
     kt4 = 4 * BOLTZMANN * (params.temp + KELVIN)
-    h = transfers(params, freq)
+    h, voltage_gain, current_gain = _noise_gains(params, freq)
     shares = {}
     for name in network.BRANCHES:
         stamp = network_matrix(params.halves, freq, names=[name]).real
@@ -245,7 +257,6 @@ def output_noise(params, freq):
     shares["r_mirror"] = kt4 / params.network["r_mirror"] * (np.abs(h[:, INP]) ** 2 + np.abs(h[:, INN]) ** 2)
 
     # |He en + Hi in|^2 with the two sources correlated
-    voltage_gain, current_gain = ota_gains(params, freq)
     voltage, current, correlation = ota_noise(params, freq)
     shares["ota"] = (np.abs(voltage_gain * voltage) ** 2 + np.abs(current_gain * current) ** 2
                      + 2 * np.real(voltage_gain * np.conj(current_gain) * correlation))
@@ -272,8 +283,9 @@ def offset_sigma(params):
     # The taps end on the input common mode, so they carry no DC current.
     vin_cm = (params.vocm / r_f + params.icm) / (1 / r_f + 1 / r_mirror)
     feedback_current = (params.vocm - vin_cm) / r_f
-    h = transfers(params, freq)[0]
-    ota_gain = abs(ota_gains(params, freq)[0][0])
+    transfer, voltage_gain, _ = _noise_gains(params, freq)
+    h = transfer[0]
+    ota_gain = abs(voltage_gain[0])
     resistor_gains = [abs(h[INP] - h[OUTN]), abs(h[INN] - h[OUTP])]
     variance = (ota_gain * params.vos_sigma) ** 2
     variance += sum((gain * feedback_current * params.network["r_f_sigma"]) ** 2 for gain in resistor_gains)
