@@ -9,15 +9,23 @@ BASE_PYTHON := $(shell command -v python3.11 || command -v python3)
 # The post scripts run as python3, so the project's environment comes first.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all test ci signoff pending plots budget offset500 offset-terms crossings crossing-runs narrow-review loop-sensitivity layout layout-picture tools $(BENCHES)
+.PHONY: all views wire-loads test ci signoff pending plots budget offset500 offset-terms crossings crossing-runs narrow-review loop-sensitivity layout layout-picture tools $(BENCHES)
 
 # klayout.db and the kit's Magic device generator draw the OTA and the network
 KLAYOUT_PYTHON := $(or $(PYTHON_EXE),/opt/eda/bin/python)
 OTA_GDS := build/layout/saddle_ota.gds
 RAUCH_GDS := build/layout/saddle_rauch.gds
-GDS := $(OTA_GDS) $(RAUCH_GDS)
+CMFB_GDS := build/layout/saddle_cmfb.gds
+BIAS_GDS := build/layout/saddle_bias.gds
+GDS := $(OTA_GDS) $(RAUCH_GDS) $(CMFB_GDS) $(BIAS_GDS)
+TOP_GDS := build/layout/saddle_sense.gds
+TOP_LEF := build/layout/saddle_sense.lef
+TOP_NETLIST := build/extracted/saddle_sense.spice
 
-all: test
+# every view of the top: its GDS, LEF and extracted netlist
+all: views
+
+views: $(TOP_GDS) $(TOP_LEF) $(TOP_NETLIST)
 
 # Stop early, with the package to install, where the machine lacks a tool.
 tools:
@@ -44,12 +52,18 @@ test: $(PYTHON)
 	$(PYTHON) -m pytest -v tests
 
 # whole sign-off of every configuration
+# The configurations run side by side, each in its own folder under
+# build/signoff, and each log is printed whole when its run ends.
+SIGNOFF_CONFIGS := $(basename $(notdir $(filter-out %.limits.toml,$(wildcard signoff/*.toml))))
+
 signoff: $(PYTHON) tools
-	@status=0; for config in signoff/*.toml; do \
-		case $$config in *.limits.toml) continue ;; esac; \
-		echo "make: signoff run $$config"; \
-		signoff run $$config || status=1; \
-	done; exit $$status
+	@$(MAKE) --no-print-directory -k -j $(words $(SIGNOFF_CONFIGS)) $(SIGNOFF_CONFIGS:%=signoff-run-%)
+
+signoff-run-%:
+	@mkdir -p build/logs
+	@echo "make: signoff run signoff/$*.toml started"
+	@status=0; signoff run signoff/$*.toml > build/logs/signoff-$*.log 2>&1 || status=$$?; \
+	echo "make: signoff run signoff/$*.toml"; cat build/logs/signoff-$*.log; exit $$status
 
 pending:
 	@echo "open items (signoff/pending):"
@@ -62,6 +76,10 @@ pending:
 layout: tools
 	$(KLAYOUT_PYTHON) layout/saddle_ota.py
 	$(KLAYOUT_PYTHON) layout/saddle_rauch.py
+	$(KLAYOUT_PYTHON) layout/saddle_cmfb.py
+	$(KLAYOUT_PYTHON) layout/saddle_bias.py
+	$(KLAYOUT_PYTHON) layout/saddle_sense.py
+	$(KLAYOUT_PYTHON) layout/lef.py $(TOP_GDS) $(TOP_LEF)
 
 $(OTA_GDS): layout/saddle_ota.py layout/primitives.py | tools
 	$(KLAYOUT_PYTHON) layout/saddle_ota.py
@@ -69,10 +87,33 @@ $(OTA_GDS): layout/saddle_ota.py layout/primitives.py | tools
 $(RAUCH_GDS): layout/saddle_rauch.py layout/primitives.py spice/saddle_rauch.spice | tools
 	$(KLAYOUT_PYTHON) layout/saddle_rauch.py
 
+$(CMFB_GDS): layout/saddle_cmfb.py layout/primitives.py spice/saddle_cmfb.spice | tools
+	$(KLAYOUT_PYTHON) layout/saddle_cmfb.py
+
+$(BIAS_GDS): layout/saddle_bias.py layout/primitives.py spice/saddle_bias.spice | tools
+	$(KLAYOUT_PYTHON) layout/saddle_bias.py
+
+$(TOP_GDS): layout/saddle_sense.py layout/primitives.py $(GDS) | tools
+	$(KLAYOUT_PYTHON) layout/saddle_sense.py
+
+$(TOP_LEF): layout/lef.py $(TOP_GDS) spice/saddle_sense.spice | tools
+	$(KLAYOUT_PYTHON) layout/lef.py $(TOP_GDS) $(TOP_LEF)
+
+$(TOP_NETLIST): $(TOP_GDS) $(PYTHON) | tools
+	signoff extract signoff/saddle_top.toml
+
+# wire loads of the routes between the blocks, for the benches that place
+# the blocks themselves, from the extractions of the top and of each block
+wire-loads: $(PYTHON) layout
+	signoff extract signoff/saddle_top.toml
+	signoff extract signoff/saddle_sense.toml
+	$(PYTHON) layout/wire_loads.py
+
 # pictures of the drawn blocks for the documents
 layout-picture: layout
 	klayout -zz -r doc/layout_picture.py -rd gds=build/layout/saddle_ota.gds -rd png=doc/layout.png
 	klayout -zz -r doc/layout_picture.py -rd gds=build/layout/saddle_rauch.gds -rd png=doc/layout_rauch.png -rd width=600
+	klayout -zz -r doc/layout_picture.py -rd gds=$(TOP_GDS) -rd png=doc/layout_top.png -rd width=900
 
 # The pending list is printed whatever the verdict.
 ci: test layout

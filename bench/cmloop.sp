@@ -26,6 +26,14 @@ xbias ibota ibcmfb vdd 0 saddle_bias
 cloadp outp 0 2p
 cloadn outn 0 2p
 
+* routes between the blocks, from the extraction of the drawn top
+.include $ROOT/bench/wire_loads.spice
+cwiregp vgp 0 {wire_vgp}
+cwiregn vgn 0 {wire_vgn}
+cwireop outp 0 {wire_outp}
+cwireon outn 0 {wire_outn}
+cwirecm vcmc_cmfb 0 {wire_vcmc}
+
 * probes at vcmc
 vprobe vcmc_ota vcmc_cmfb dc 0 ac 1
 iinj 0 vcmc_ota dc 0 ac 0

@@ -34,6 +34,14 @@ choln gn_ota 0 1
 cloadp outp 0 2p
 cloadn outn 0 2p
 
+* routes between the blocks, from the extraction of the drawn top
+.include $ROOT/bench/wire_loads.spice
+cwiregp gp_net 0 {wire_vgp}
+cwiregn gn_net 0 {wire_vgn}
+cwireop outp 0 {wire_outp}
+cwireon outn 0 {wire_outn}
+cwirecm vcmc 0 {wire_vcmc}
+
 * probes at the LFB inputs, differential
 vprobep sensep outp dc 0 ac 1
 vproben sensen outn dc 0 ac 1 180

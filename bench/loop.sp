@@ -27,6 +27,14 @@ xbias ibota ibcmfb vdd 0 saddle_bias
 cloadp outp 0 2p
 cloadn outn 0 2p
 
+* routes between the blocks, from the extraction of the drawn top
+.include $ROOT/bench/wire_loads.spice
+cwiregp gp_net 0 {wire_vgp}
+cwiregn gn_net 0 {wire_vgn}
+cwireop outp 0 {wire_outp}
+cwireon outn 0 {wire_outn}
+cwirecm vcmc 0 {wire_vcmc}
+
 * capacitance added at the outputs and the summing nodes, none by default,
 * for the drawn-capacitance budget
 .param c_out_added=0

@@ -7,7 +7,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from waveform import (WaveformError, channel_ring, channel_settling,
-                      input_settled_at, read_table)
+                      input_settled_at, lfb_steering_pct, read_table)
 
 CASES = [
     ("recovery_both.dat", "250 uA step"),
@@ -33,8 +33,9 @@ def measure(path, label):
         print(f"{label}: not settled by the end of the record", file=sys.stderr)
     ring = channel_ring(time, table["v(outp)"], table["v(outn)"], RING_SPAN)
 
+    steering = lfb_steering_pct(path.with_name(path.stem + "_lfb.dat"))
     print(f"{label}: released at {release * 1e6:.3f} us", file=sys.stderr)
-    return settle, ring
+    return steering, settle, ring
 
 
 def main():
@@ -44,7 +45,8 @@ def main():
     results = [measure(run / name, label) for name, label in CASES]
 
     # print only once every case has been read
-    for settle, ring in results:
+    for steering, settle, ring in results:
+        print(f"lfb_steer_pct = {steering:.4g}")
         print(f"settle_ns = {settle * 1e9:.1f}")
         print(f"ring_mv = {ring * 1e3:.3f}")
 

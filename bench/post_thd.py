@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from waveform import WaveformError, harmonic_distortion, peak_to_peak, read_table
+from waveform import WaveformError, harmonic_distortion, lfb_steering_pct, peak_to_peak, read_table
 
 FREQUENCY = 1e6
 PERIODS = 5
@@ -22,6 +22,7 @@ def main():
     table = read_table(run / "thd.dat", ["v(outp)", "v(outn)", "v(cleanout)"])
     time = table["time"]
     vod = table["v(outp)"] - table["v(outn)"]
+    steering = lfb_steering_pct(run / "thd_lfb.dat")
 
     # check the floor on the clean sine first
     floor_dbc, _ = harmonic_distortion(time, table["v(cleanout)"], FREQUENCY, PERIODS)
@@ -32,6 +33,7 @@ def main():
     # measure the channel over the same periods
     thd_dbc, _ = harmonic_distortion(time, vod, FREQUENCY, PERIODS)
     swing = peak_to_peak(time, vod, time[-1] - PERIODS / FREQUENCY)
+    print(f"lfb_steer_pct = {steering:.4g}")
     print(f"vod_pp_v = {swing:.4f}")
     print(f"thd_dbc = {thd_dbc:.2f}")
     if abs(swing - SWING_VPP) > SWING_TOLERANCE * SWING_VPP:

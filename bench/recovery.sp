@@ -6,10 +6,6 @@
 .param icm=0
 .param vocm_ref=0.9
 
-* LFB pair fully steered, 300 uA through the 200 Ohm degeneration of saddle_ota
-.param lfb_vfull=0.06
-.csparam lfb_vfull={lfb_vfull}
-
 * overload timing
 .param full=1
 .param overload={full * 250e-6 + (1 - full) * 2 * (vdd - 0.95) / 1e4}
@@ -35,6 +31,9 @@ rbw bwdrive bw 1k
 
 .save v(outp) v(outn) v(vocm) v(drive) v(xdut.xota.lsp) v(xdut.xota.lsn)
 
+* The LFB pair's sources inside the OTA give its tail steering. ngspice
+* writes no file where a probe is missing, which the post reads as a failure.
+
 .control
 set wr_singlescale
 set wr_vecnames
@@ -43,8 +42,7 @@ option numdgt=12
 * overload five times full scale
 tran 1n 6.1u
 wrdata recovery_both.dat v(outp) v(outn) v(vocm) v(drive)
-let lfb_steer_pct = 100 * vecmax(abs(v(xdut.xota.lsp) - v(xdut.xota.lsn))) / lfb_vfull
-echo "lfb_steer_pct = $&lfb_steer_pct"
+wrdata recovery_both_lfb.dat v(xdut.xota.lsp) v(xdut.xota.lsn)
 
 * clip one output only
 * With vocm at the top of its range, a differential half swing of
@@ -54,8 +52,7 @@ alterparam full=0
 reset
 tran 1n 6.1u
 wrdata recovery_one.dat v(outp) v(outn) v(vocm) v(drive)
-let lfb_steer_pct = 100 * vecmax(abs(v(xdut.xota.lsp) - v(xdut.xota.lsn))) / lfb_vfull
-echo "lfb_steer_pct = $&lfb_steer_pct"
+wrdata recovery_one_lfb.dat v(xdut.xota.lsp) v(xdut.xota.lsn)
 
 * release five times full scale over 5 us
 alterparam full=1
@@ -63,7 +60,6 @@ alterparam fall=5u
 reset
 tran 1n 11.1u
 wrdata recovery_ramp.dat v(outp) v(outn) v(vocm) v(drive)
-let lfb_steer_pct = 100 * vecmax(abs(v(xdut.xota.lsp) - v(xdut.xota.lsn))) / lfb_vfull
-echo "lfb_steer_pct = $&lfb_steer_pct"
+wrdata recovery_ramp_lfb.dat v(xdut.xota.lsp) v(xdut.xota.lsn)
 .endc
 .end

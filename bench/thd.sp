@@ -6,10 +6,6 @@
 .param icm=0
 .param vocm_ref=0.9
 
-* LFB pair fully steered, 300 uA through the 200 Ohm degeneration of saddle_ota
-.param lfb_vfull=0.06
-.csparam lfb_vfull={lfb_vfull}
-
 * drive, load and supply the channel
 vdrive drive 0 dc 0 ac 1 sin(0 1u 1meg)
 xmirror drive inp inn 0 saddle_mirror
@@ -50,9 +46,9 @@ alter @vdrive[sin] = [ 0 $&amplitude 1meg ]
 tran 0.5n 8u 2.5u 1n
 wrdata thd.dat v(outp) v(outn) v(cleanout)
 
-* report tail steering of the LFB pair
-let steer = vecmax(abs(v(xdut.xota.lsp) - v(xdut.xota.lsn)))
-let lfb_steer_pct = 100 * steer / lfb_vfull
-echo "lfb_steer_pct = $&lfb_steer_pct"
+* LFB pair inside the OTA, for its tail steering
+* ngspice writes no file where a probe is missing, which the post reads as
+* a failure.
+wrdata thd_lfb.dat v(xdut.xota.lsp) v(xdut.xota.lsn)
 .endc
 .end

@@ -46,6 +46,21 @@ def read_table(path, names):
     return table
 
 
+# The LFB pair is fully steered with 300 uA through the OTA's 200 Ohm
+# degeneration.
+LFB_FULL_V = 0.06
+LFB_PROBES = ["v(xdut.xota.lsp)", "v(xdut.xota.lsn)"]
+
+
+def lfb_steering_pct(path):
+    """Largest difference of the LFB pair's sources, in percent of full steering."""
+    path = Path(path)
+    if not path.is_file():
+        raise WaveformError(f"{path}: no such file, so the probes {' '.join(LFB_PROBES)} are missing")
+    table = read_table(path, LFB_PROBES)
+    return 100 * float(np.max(np.abs(table[LFB_PROBES[0]] - table[LFB_PROBES[1]]))) / LFB_FULL_V
+
+
 def window(time, value, start, stop):
     """Samples with start <= time <= stop."""
     inside = (time >= start) & (time <= stop)

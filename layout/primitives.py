@@ -85,6 +85,40 @@ def shapes_of(cell, name):
     return sorted((um(p.bbox()) for p in region(cell, name).merged().each()), key=lambda b: (b[0], b[1]))
 
 
+# schematics
+
+def read_schematic(path, cell):
+    """Devices of the subcircuit as name: (nodes, model, sizes)."""
+    devices = {}
+    inside = False
+    with open(path) as netlist:
+        for number, line in enumerate(netlist, 1):
+            line = line.split("$")[0].strip()
+            if not line or line.startswith("*"):
+                continue
+            words = line.split()
+            if words[0].lower() == ".subckt":
+                inside = words[1] == cell
+                continue
+            if words[0].lower() == ".ends":
+                inside = False
+                continue
+            if not inside:
+                continue
+            if not words[0].lower().startswith("x"):
+                sys.exit(f"layout: {os.path.relpath(path, ROOT)} line {number}: {words[0]} is not a kit device")
+            model = next((w for w in words if w.startswith("sky130_fd_pr__")), None)
+            if model is None:
+                sys.exit(f"layout: {os.path.relpath(path, ROOT)} line {number}: no kit model")
+            at = words.index(model)
+            sizes = dict(w.split("=", 1) for w in words[at + 1:] if "=" in w)
+            devices[words[0].lower()] = (words[1:at], model[len("sky130_fd_pr__"):],
+                                         {k: float(v) for k, v in sizes.items()})
+    if not devices:
+        sys.exit(f"layout: no {cell} in {os.path.relpath(path, ROOT)}")
+    return devices
+
+
 # magic device generator
 
 def mos_call(model, width, length, fingers):
@@ -332,3 +366,29 @@ def label(cell, net, name, b):
     x, y = (b[0] + b[2]) / 2, (b[1] + b[3]) / 2
     cell.shapes(ly.layer(*LABEL[name])).insert(db.Text(net, db.Trans(db.Vector(nm(x), nm(y)))))
     cell.shapes(ly.layer(*PIN[name])).insert(box(*b))
+
+
+# checks
+
+def shorts(nets):
+    """Stop where two nets' drawn shapes touch or come closer than a wire space."""
+    found = []
+    for layer_name in ("m1", "m2", "m3", "m4"):
+        regions = {}
+        for net, (pins, segments) in nets.items():
+            region = db.Region()
+            for name, b in list(pins) + list(segments):
+                if name == layer_name:
+                    region.insert(box(*b))
+            if not region.is_empty():
+                regions[net] = region.merged()
+        names = sorted(regions)
+        for i, a in enumerate(names):
+            grown = regions[a].sized(140 if layer_name in ("m1", "m2") else 300)
+            for b in names[i + 1:]:
+                hit = grown & regions[b]
+                if not hit.is_empty():
+                    near = hit.bbox()
+                    found.append(f"{layer_name} {a}/{b} near ({near.left / 1000:.2f}, {near.bottom / 1000:.2f})")
+    if found:
+        sys.exit("layout: nets too close:\n  " + "\n  ".join(found[:40]))

@@ -311,11 +311,27 @@ def build():
     for net, (refs, segments) in nets.items():
         connect(top, [pin(ref) for ref in refs], segments)
 
+    # side pins
+    # The outputs, their sense inputs and the rails reach both sides, where
+    # the top joins them, each side a mirror of the other.
+    left, right = top.dbbox().left, top.dbbox().right
+    side = {"outp": (-39.45, -59.0), "sensep": (-75.95, -100.0)}
+    sides = []
+    for net, (y, x) in side.items():
+        sides.append((net, [across(y, left, x + 0.3)], (left, y - 0.3, left + PIN_LENGTH / 2, y + 0.3)))
+        sides.append((mirrored(net), [across(y, -x - 0.3, right)], (right - PIN_LENGTH / 2, y - 0.3, right, y + 0.3)))
+    for net, rail in (("vdd", "rail_p"), ("vss", "rail_n2")):
+        _, (x0, y0, x1, y1) = rails[rail]
+        sides.append((net, [("m1", (left, y0, x0, y1)), ("m1", (x1, y0, right, y1))], None))
+    for net, segments, _ in sides:
+        connect(top, [(name, b) for name, b in nets[net][1]], segments)
+
     # port labels
     for net, (name, b) in (("vdd", rails["rail_p"]), ("vss", rails["rail_n2"])):
-        label(top, net, name, b)
-    for net in ("outp", "outn", "sensep", "sensen"):
-        label(top, net, *nets[net][1][-1 if net in ("outp", "outn") else 0])
+        label(top, net, name, (left, b[1], right, b[3]))
+    for net, segments, b in sides:
+        if b:
+            label(top, net, "m4", b)
     for net, x in edge_x.items():
         label(top, net, "m3", (x - 0.3, bottom, x + 0.3, bottom + PIN_LENGTH))
     return top, placed

@@ -5,8 +5,8 @@ import sys
 
 import klayout.db as db
 
-from primitives import (BUILD, ROOT, across, cap_call, cap_unit, connect, label, ly, mos_call, mos_unit, place,
-                        rect, res_call, res_unit, tap_rail, up)
+from primitives import (BUILD, ROOT, across, cap_call, cap_unit, connect, label, ly, mos_call, mos_unit,
+                        place, read_schematic, rect, res_call, res_unit, shorts, tap_rail, up)
 import primitives
 
 SCHEMATIC = os.path.join(ROOT, "spice", "saddle_rauch.spice")
@@ -53,38 +53,6 @@ PITCH = 1.3
 WIRE = 0.6
 
 
-def read_schematic(path):
-    """Devices of the subcircuit as name: (nodes, model, sizes)."""
-    devices = {}
-    inside = False
-    with open(path) as netlist:
-        for number, line in enumerate(netlist, 1):
-            line = line.split("$")[0].strip()
-            if not line or line.startswith("*"):
-                continue
-            words = line.split()
-            if words[0].lower() == ".subckt":
-                inside = words[1] == CELL
-                continue
-            if words[0].lower() == ".ends":
-                inside = False
-                continue
-            if not inside:
-                continue
-            if not words[0].lower().startswith("x"):
-                sys.exit(f"layout: {os.path.relpath(path, ROOT)} line {number}: {words[0]} is not a kit device")
-            model = next((w for w in words if w.startswith("sky130_fd_pr__")), None)
-            if model is None:
-                sys.exit(f"layout: {os.path.relpath(path, ROOT)} line {number}: no kit model")
-            at = words.index(model)
-            sizes = dict(w.split("=", 1) for w in words[at + 1:] if "=" in w)
-            devices[words[0].lower()] = (words[1:at], model[len("sky130_fd_pr__"):],
-                                         {k: float(v) for k, v in sizes.items()})
-    if not devices:
-        sys.exit(f"layout: no {CELL} in {os.path.relpath(path, ROOT)}")
-    return devices
-
-
 def other_side(name):
     """The n-side device of a p-side switch (xsip1 -> xsin1, xhgp -> xhgn)."""
     for a, b in (("ip", "in"), ("gp", "gn")):
@@ -100,7 +68,7 @@ def reach(x, start, lane, width=WIRE):
 
 
 def build():
-    schematic = read_schematic(SCHEMATIC)
+    schematic = read_schematic(SCHEMATIC, CELL)
     placed_names = set()
 
     def device(name):
@@ -537,30 +505,6 @@ def build():
     for net in RIGHT_PINS:
         label(top, net, "m4", (block_right - 1.0, lane_y[net] - WIRE / 2, block_right, lane_y[net] + WIRE / 2))
     return top
-
-
-def shorts(nets):
-    """Stop where two nets' drawn shapes touch or come closer than a wire space."""
-    found = []
-    for layer_name in ("m1", "m2", "m3", "m4"):
-        regions = {}
-        for net, (pins, segments) in nets.items():
-            region = db.Region()
-            for name, b in list(pins) + list(segments):
-                if name == layer_name:
-                    region.insert(primitives.box(*b))
-            if not region.is_empty():
-                regions[net] = region.merged()
-        names = sorted(regions)
-        for i, a in enumerate(names):
-            grown = regions[a].sized(140 if layer_name in ("m1", "m2") else 300)
-            for b in names[i + 1:]:
-                hit = grown & regions[b]
-                if not hit.is_empty():
-                    box = hit.bbox()
-                    found.append(f"{layer_name} {a}/{b} near ({box.left / 1000:.2f}, {box.bottom / 1000:.2f})")
-    if found:
-        sys.exit("layout: nets too close:\n  " + "\n  ".join(found[:40]))
 
 
 if __name__ == "__main__":

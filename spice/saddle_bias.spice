@@ -26,8 +26,4 @@ xm6 ibcmfb pbias vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 nf=1 ad=2.9 as=2.9 pd=
 xm7 start vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ weak keeper, under 1 uA
 xm8 start nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ overrides keeper once nbias is up
 xm9 pbias start vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls pbias down from the zero state
-
-* estimated wire loads
-cw1 pbias vss 5f
-cw2 nbias vss 3f
 .ends

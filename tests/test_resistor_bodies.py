@@ -61,11 +61,14 @@ def drawn_blocks():
         extra = config.get("spice", {}).get("include", [])
         for cell in dict.fromkeys(library.get("cells", []) + list(own)):
             entry = {**library, **own.get(cell, {})}
-            layout, schematic = (os.path.expandvars(entry.get(key, "").replace("{cell}", cell))
-                                 for key in ("layout", "schematic"))
+            # A schematic may be one file or a list, as for the assembled top.
+            layout = os.path.expandvars(entry.get("layout", "").replace("{cell}", cell))
+            schematic = entry.get("schematic", [])
+            schematics = [os.path.expandvars(name.replace("{cell}", cell))
+                          for name in ([schematic] if isinstance(schematic, str) else schematic)]
             # A cell with no layout yet is only noted by the sign-off, and has no bodies.
             if layout:
-                blocks.append((os.path.relpath(path, ROOT), cell, layout, [schematic] + extra))
+                blocks.append((os.path.relpath(path, ROOT), cell, layout, schematics + extra))
     return blocks
 
 

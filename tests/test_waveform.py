@@ -185,7 +185,8 @@ def test_missing_column_fails(tmp_path):
 
 # post scripts
 
-@pytest.mark.parametrize("script", ["post_thd.py", "post_recovery.py", "post_startup.py", "post_mode.py"])
+@pytest.mark.parametrize("script", ["post_thd.py", "post_recovery.py", "post_startup.py", "post_mode.py",
+                                    "post_step.py"])
 def test_post_fails_without_data(tmp_path, script):
     result = run_post(script, tmp_path)
     assert result.returncode != 0
@@ -198,9 +199,16 @@ def write_recovery_cases(directory, tau):
     drive = np.interp(time, [0, 1e-6, 1.01e-6, 3.01e-6, release, 6e-6],
                       [0, 0, 250e-6, 250e-6, 0, 0])
     outp, outn = channel(time, tau, 10e-9, start=release)
-    for name in ["recovery_both.dat", "recovery_one.dat", "recovery_ramp.dat"]:
-        write_table(directory / name, {"time": time, "v(outp)": outp, "v(outn)": outn,
-                                       "v(vocm)": np.full_like(time, 0.9), "v(drive)": drive})
+    for name in ["recovery_both", "recovery_one", "recovery_ramp"]:
+        write_table(directory / f"{name}.dat", {"time": time, "v(outp)": outp, "v(outn)": outn,
+                                                "v(vocm)": np.full_like(time, 0.9), "v(drive)": drive})
+        write_lfb(directory / f"{name}_lfb.dat", time, 0.03)
+
+
+def write_lfb(path, time, steer):
+    # one source of the pair moves by steer at mid-record
+    step = np.where(time > time[-1] / 2, steer, 0.0)
+    write_table(path, {"time": time, "v(xdut.xota.lsp)": 0.4 + step, "v(xdut.xota.lsn)": np.full_like(time, 0.4)})
 
 
 def test_post_recovery_reads_known_settling(tmp_path):
@@ -211,6 +219,27 @@ def test_post_recovery_reads_known_settling(tmp_path):
     settle = figures(result.stdout, "settle_ns")
     assert settle == pytest.approx([tau * math.log(50) * 1e9] * 3, rel=5e-3)
     assert figures(result.stdout, "ring_mv") == pytest.approx([0.0] * 3, abs=1e-3)
+    assert figures(result.stdout, "lfb_steer_pct") == pytest.approx([50.0] * 3)
+
+
+@pytest.mark.parametrize("script, probe", [("post_recovery.py", "recovery_ramp_lfb.dat"),
+                                           ("post_thd.py", "thd_lfb.dat")])
+def test_post_fails_where_the_lfb_probe_is_missing(tmp_path, script, probe):
+    write_recovery_cases(tmp_path, 40e-9)
+    write_thd_case(tmp_path)
+    (tmp_path / probe).unlink()
+    result = run_post(script, tmp_path)
+    print(f"{script} without {probe}: {result.stderr.strip().splitlines()[-1]}")
+    assert result.returncode != 0
+    assert "=" not in result.stdout
+    assert "xdut.xota.lsp" in result.stderr
+
+
+def test_lfb_probe_file_without_one_probe_fails(tmp_path):
+    time = uneven_time(1e-6, 1e-9)
+    write_table(tmp_path / "lfb.dat", {"time": time, "v(xdut.xota.lsp)": np.full_like(time, 0.4)})
+    with pytest.raises(WaveformError, match="no column"):
+        waveform.lfb_steering_pct(tmp_path / "lfb.dat")
 
 
 def test_post_recovery_fails_on_one_garbled_case(tmp_path):
@@ -221,18 +250,38 @@ def test_post_recovery_fails_on_one_garbled_case(tmp_path):
     assert "=" not in result.stdout
 
 
-def test_post_thd_reads_known_distortion(tmp_path):
+def test_post_step_reads_known_settling(tmp_path):
+    # a step that falls with 40 ns into its final value, with no ring
+    tau, edge = 40e-9, 1.01e-6
+    time = uneven_time(5e-6, 1e-9)
+    drive = np.interp(time, [0, 1e-6, edge, 5e-6], [0, 0, 50e-6, 50e-6])
+    outp, outn = channel(time, tau, 10e-9, start=edge)
+    write_table(tmp_path / "step.dat", {"time": time, "v(outp)": outp, "v(outn)": outn,
+                                        "v(vocm)": np.full_like(time, 0.9), "v(drive)": drive})
+    result = run_post("post_step.py", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures(result.stdout, "settle_ns") == pytest.approx([tau * math.log(50) * 1e9], rel=5e-3)
+    assert figures(result.stdout, "ring_mv") == pytest.approx([0.0], abs=1e-3)
+
+
+def write_thd_case(directory):
     frequency = 1e6
     time = 2.5e-6 + uneven_time(5.5e-6, 1e-9)
     phase = 2 * np.pi * frequency * time
     vod = 0.5 * np.sin(phase) + 5e-4 * np.sin(3 * phase)
-    write_table(tmp_path / "thd.dat", {"time": time, "v(outp)": 0.9 + vod / 2,
-                                       "v(outn)": 0.9 - vod / 2,
-                                       "v(cleanout)": 0.3 * np.sin(phase - 0.2)})
+    write_table(directory / "thd.dat", {"time": time, "v(outp)": 0.9 + vod / 2,
+                                        "v(outn)": 0.9 - vod / 2,
+                                        "v(cleanout)": 0.3 * np.sin(phase - 0.2)})
+    write_lfb(directory / "thd_lfb.dat", time, 0.006)
+
+
+def test_post_thd_reads_known_distortion(tmp_path):
+    write_thd_case(tmp_path)
     result = run_post("post_thd.py", tmp_path)
     assert result.returncode == 0, result.stderr
     assert figures(result.stdout, "thd_dbc") == pytest.approx([-60.0], abs=0.02)
     assert figures(result.stdout, "vod_pp_v") == pytest.approx([1.0], abs=2e-3)
+    assert figures(result.stdout, "lfb_steer_pct") == pytest.approx([10.0])
 
 
 # switched ADC load
