@@ -23,9 +23,10 @@ BENCHES = {
                  ("lfb_steer_pct", "settle_ns", "ring_mv")),
     "loop": (("2 pF ADC load", "no ADC load"),
              ("crossover_mhz", "lg10m_db", "pm_deg", "gm_dip_db", "gm_hi_db")),
+    "cmloop": (("2 pF ADC load", "no ADC load"), ("crossover_mhz", "pm_deg")),
     "ac": ((), ("z_kohm", "f3db_mhz", "peaking_db")),
 }
-TABLE_ORDER = ("ac", "loop", "recovery", "startup", "thd")
+TABLE_ORDER = ("ac", "loop", "cmloop", "recovery", "startup", "thd")
 
 # signoff runs a bench with narrow rows twice, once as in the specification
 # and once with bw high, and gives the second run its own folder.
@@ -223,7 +224,7 @@ def write_page(corners, rows, runs):
         "skewed processes at low supply, and ss_cold with common-mode input current and",
         "vocm moved. They are defined in ``crossings/saddle_sense.toml``, which takes the",
         "channel's cells, benches and rows whole. You run them with ``make crossings``,",
-        "which runs the ``ac``, ``loop``, ``recovery``, ``startup`` and ``thd`` benches",
+        "which runs the ``ac``, ``loop``, ``cmloop``, ``recovery``, ``startup`` and ``thd`` benches",
         "once at each crossing, three at a time, as",
         "",
         "::",
