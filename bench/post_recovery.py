@@ -1,13 +1,11 @@
 # Overload recovery figures
 
-import math
 import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from waveform import (WaveformError, channel_ring, channel_settling,
-                      input_settled_at, lfb_steering_pct, read_table)
+from waveform import WaveformError, lfb_steering_pct, release_response
 
 CASES = [
     ("recovery_both.dat", "250 uA step"),
@@ -18,23 +16,8 @@ RING_SPAN = 1e-6
 
 
 def measure(path, label):
-    print(f"{label}: reading {path}", file=sys.stderr)
-    table = read_table(path, ["v(outp)", "v(outn)", "v(vocm)", "v(drive)"])
-    time = table["time"]
-    release = input_settled_at(time, table["v(drive)"])
-    if time[-1] - release < 2 * RING_SPAN:
-        raise WaveformError(f"{path}: less than {2 * RING_SPAN:g} s after release")
-
-    # settle from the end of the release
-    settle = channel_settling(time, table["v(outp)"], table["v(outn)"],
-                              table["v(vocm)"], release)
-    if math.isinf(settle):
-        settle = time[-1] - release
-        print(f"{label}: not settled by the end of the record", file=sys.stderr)
-    ring = channel_ring(time, table["v(outp)"], table["v(outn)"], RING_SPAN)
-
+    settle, ring = release_response(path, label, RING_SPAN)
     steering = lfb_steering_pct(path.with_name(path.stem + "_lfb.dat"))
-    print(f"{label}: released at {release * 1e6:.3f} us", file=sys.stderr)
     return steering, settle, ring
 
 

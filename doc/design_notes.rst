@@ -1113,7 +1113,7 @@ block is built up in four bands:
 The schematic has lost its estimated wire loads (20 fF on each output, 10 fF
 on each summing node and on each switched plate), because the network's own
 wiring is now in its extracted netlist. The routes between the blocks come
-with the assembled top, so until then no bench carries them.
+with the assembled top (The whole channel drawn).
 
 The script shares its shapes, via stacks, device calls and pins with the
 OTA's, in ``layout/primitives.py``. Moving them there left the OTA's GDS
@@ -1319,3 +1319,189 @@ A small plate lost its wires
    The 3 um C_G plate took its wires at the offsets of the large plates,
    outside itself, and one reached the neighbouring C_IN plate. A plate
    under 14 um now takes both wires over itself.
+
+The whole channel drawn
+-----------------------
+
+The CMFB and the bias are drawn by scripts of their own over the shared
+primitives (``layout/saddle_cmfb.py`` and ``layout/saddle_bias.py``), each
+taking every device, size and net from its schematic and routing each
+terminal by its net name over fourth-metal lanes. A fault that edits a
+schematic therefore reaches the extracted block through ``make layout``. Both
+schematics have lost their estimated wire loads, and
+``signoff/saddle_cmfb.toml`` and ``signoff/saddle_bias.toml`` end in SIGNOFF
+PASS. ``layout/saddle_sense.py`` then places the four drawn blocks and joins
+them with straight wires into ``saddle_sense``, which
+``signoff/saddle_top.toml`` signs off on its own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 20 64
+
+   * - Block
+     - Size
+     - Arrangement
+   * - CMFB
+     - 61.1 by 72.8 um (4,444 um2)
+     - Each 216 um sense resistor cut into six strips of 36 um, the two
+       interdigitated in one row between vss dummies. The pair as B A A B
+       with 8 um single-finger units and a dummy at each end. C1 and C2 side
+       by side with their top plates on sense and nothing under them. Pins:
+       outn, outp, vcmc and ibias on the left edge at the top's lane pitch,
+       vocm, vdd and vss on the bottom edge.
+   * - Bias
+     - 147.9 by 26.3 um (3,890 um2)
+     - The resistor as one body on its side, the 1:4 NMOS row as dummy,
+       xm2a, xm2b, xm1, xm2c, xm2d, dummy, the start-up devices, then one
+       n-well with the keeper and the PMOS row dummy, xm5a, xm3, xm6, xm4,
+       xm5b, dummy. ibota and ibcmfb leave on the top edge, vdd and vss on
+       the bottom edge.
+   * - Top
+     - 475.9 by 285.5 um (135,863 um2)
+     - The network at the left, the OTA to its right above the lanes with
+       its inputs facing the network, the CMFB right of the OTA with its
+       left pins on the lanes, the bias below the OTA under the lanes, and
+       two supply buses under every block.
+
+The network's right-edge pins set the lanes of the top: vgp, vgn, outn and
+outp at 1.3 um pitch, with vcmc and ibcmfb above them. Each summing node's
+lane runs to a third-metal drop onto the OTA's input pin, and vgp's lane runs
+on as far as vgn's so that both carry the same wire. The output lanes run
+the whole width from the network to the CMFB, and in each gap beside the
+OTA a third-metal column takes the output up to the OTA's side pins (output
+and sense, joined there) and down to the top's bottom edge, where the output
+pins are. The OTA's rails run out to both of its sides, where third-metal
+columns join them to the buses. The blocks' own labels are dropped in the
+top, because the OTA's and the CMFB's ``ibias`` are different nets in the
+flat top, and the top labels its eight ports alone.
+
+The outline is set by the network's height and the row of three blocks, so
+the top holds 89,827 um2 of blocks in 135,863 um2. The space above the OTA
+and above the CMFB is empty.
+
+Wire loads of the routes
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The ``loop``, ``local`` and ``cmloop`` benches break a loop inside the
+channel, so they place the four extracted blocks themselves and carry the
+routes of the top as capacitance to ground. ``make wire-loads`` extracts the
+top and each block and writes ``bench/wire_loads.spice`` with
+``layout/wire_loads.py``: for each of the five nets, the top's total
+capacitance on the net less the blocks' totals on the ports that it joins.
+``test_wire_loads.py`` extracts the top again and fails where the include
+lies more than 10 % from it or the extraction is missing. On this revision:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20
+
+   * - Net
+     - Top
+     - Blocks
+     - Routes
+   * - vgp
+     - 239.3 fF
+     - 220.6 fF
+     - 18.8 fF
+   * - vgn
+     - 237.5 fF
+     - 212.6 fF
+     - 24.9 fF
+   * - outp
+     - 598.7 fF
+     - 549.3 fF
+     - 49.5 fF
+   * - outn
+     - 597.4 fF
+     - 547.3 fF
+     - 50.1 fF
+   * - vcmc
+     - 79.5 fF
+     - 55.9 fF
+     - 23.6 fF
+
+vgn's lane runs between vgp's and outn's, so it carries 6 fF more than vgp,
+most of it to outn. That coupling is in the top's extracted netlist, which
+the top's rows simulate, but the loop benches see it only as capacitance to
+ground. The outputs now carry 134 to 140 fF of drawn capacitance against the
+budget of 150 fF (The network drawn, drawn-capacitance budget), and the
+narrow phase margin at ff_hot reads 47.31 deg with the routes and every
+block drawn, against 47.8 deg with the network and the OTA alone drawn.
+
+The common-mode loop
+~~~~~~~~~~~~~~~~~~~~
+
+The common-mode loop had never been run at the crossings. With the CMFB
+drawn it was, and it missed in both modes, and it missed as well on the
+revision before the CMFB was drawn:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Common-mode phase margin, narrow mode
+     - ss_cold_rc_low
+     - ss_hot
+     - fs_hot
+   * - CMFB on its schematic (previous revision)
+     - 34.98 deg
+     - 42.48 deg
+     - 41.57 deg
+   * - CMFB drawn, as first drawn
+     - 30.75 deg
+     - 38.75 deg
+     - 38.03 deg
+   * - Attempt 1: cross-coupled devices 1.2 um, diodes 2.8 um
+     - 26.91 deg
+     - 33.94 deg
+     - 34.69 deg
+   * - Attempt 2: cross-coupled devices 1.7 um, diodes 2.3 um
+     - 35.65 deg
+     - 44.90 deg
+     - 41.72 deg
+   * - Attempt 3, as built: cross-coupled devices 1.8 um, diodes 2.2 um
+     - 39.58 deg
+     - 50.10 deg
+     - 44.39 deg
+
+The drawn CMFB lost about 4 deg, mostly to sense against vss (the bottom
+plates of C1 and C2 over the substrate, 1.4 deg), to sense against the
+mirror node inside the pair (1.15 deg), and to the joints of the resistor
+strips. Each pair of diode and cross-coupled devices keeps 4 um in all, so
+vcmc still sits at the gate voltage of the output stage's 4 um unit.
+
+Lowering the gain made the margin worse: the narrow loop's phase dips near
+10 MHz, and a lower gain moves the crossover into the dip. A higher gain
+takes the crossover above it. With the cross-coupled devices at 0.82 of the
+diodes, the loop crosses over at 28 to 37 MHz at tt with 77 to 93 deg, and
+the narrow margin at ss_cold is 61.5 deg, where it had been 45.8 deg with the
+CMFB first drawn. The margin still misses at two narrow crossings, which are
+listed in ``signoff/pending`` with these attempts.
+
+Layout failures and fixes
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+C1 and C2 with their top plates on sense failed LVS
+   The schematic gave the outputs first, and LVS takes a MIM's first
+   terminal as its top plate. The schematic now gives sense first, which
+   puts the bottom plates' substrate capacitance on the driven outputs.
+
+The first CMFB cost 8.6 deg at ss_cold
+   Eight strips a resistor, the mirror lane far from the pair and a lane for
+   each bar of the diodes gave 54.6 deg against 63.2 deg on the schematic.
+   Six strips, the mirror on the lowest lane and sense on the top lane, one
+   wire for both bars of a diode and the pair as B A A B with xm3 in the
+   middle recovered 1.85 deg for 11 % more area.
+
+The bias resistor did not fit the band
+   The 36 um body stands taller than the 34 um band under the lanes, and
+   splitting it would add the 255 Ohm of a head for each segment (9 % for
+   four). It is drawn as one body on its side.
+
+Narrow bias devices had no room for two bars
+   At 0.5 and 1 um wide, xm7's and xm9's drain and source bars overlapped. A
+   source on the body's net now goes down to the tap rail in first metal.
+
+The resistor-body test could not read the top's configuration
+   The top's schematic is a list of five files, and the test took it for a
+   single path. It now reads either form.

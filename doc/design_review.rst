@@ -307,14 +307,14 @@ channel is drawn.
        is missing.
      - ``test_crossings.py`` and ``test_generators.py``
 
-Review of the drawing of the network
-------------------------------------
+Review of the drawing of the network, the CMFB, the bias and the top
+--------------------------------------------------------------------
 
 The drawing of the network, the CMFB, the bias and the top was reviewed once
 more after the narrow mode was built, from the whole plan, the netlists, the
 configurations, the OTA's drawing script and the measured figures. Findings
-2 to 5 are covered here with the drawn network. Finding 1 and the LEF of the
-minor points come with the top.
+2 to 5 were covered with the drawn network, and finding 1, finding 4 for the
+CMFB and the bias, and the LEF of the minor points with the assembled top.
 
 .. list-table::
    :header-rows: 1
@@ -330,8 +330,21 @@ minor points come with the top.
        leaves themselves and the routes between blocks exist only in the
        top.
      - serious
-     - Comes with the assembled top and its wire-load include.
-     - not built yet
+     - ``signoff/saddle_top.toml`` signs off the assembled top with DRC,
+       LVS, extraction, the locked ``ac`` row and the project's own port
+       rows (narrow -3 dB frequency and peaking, and a full-scale step that
+       settles without ring in both modes, from the new ``step`` bench). The
+       loop benches take the routes' capacitance on vgp, vgn, outp, outn and
+       vcmc from ``bench/wire_loads.spice``, which ``make wire-loads``
+       generates from the top's extraction. ``thd`` and ``recovery`` run
+       only where the OTA is its own subcircuit, and write the LFB probes to
+       a file of their own, whose absence fails the post script.
+     - SIGNOFF PASS of ``saddle_top`` (``make ci``): 9.72 MHz at tt, 7.80
+       to 12.22 MHz, narrow 1.92 to 3.00 MHz, steps settled in 67 ns and
+       395 ns at worst; ``test_wire_loads.py`` (include within 10 % of a
+       fresh extraction, and fails without it); ``test_waveform.py`` (a
+       missing LFB probe fails ``post_thd.py`` and ``post_recovery.py``);
+       the fault ``ota_inputs_crossed`` caught by LVS
    * - 2
      - The narrow phase margin has no room for the drawn network: 2.1 deg at
        ff_hot, and about 0.5 deg lost per 100 fF on a node.
@@ -362,9 +375,13 @@ minor points come with the top.
        drawing script itself (``feedback_segments_crossed``) is caught by
        LVS.
      - ``feedback_plate_doubled`` (model corner 4.70 MHz at ss_cold) and
-       ``narrow_switch_on_hold`` (narrow corner 3.38 to 5.16 MHz) caught on
+       ``narrow_switch_on_hold`` (narrow corner 3.38 to 5.17 MHz) caught on
        the extracted network (``make ci``); ``feedback_segments_crossed`` by
-       LVS in ``signoff/saddle_rauch.toml``
+       LVS in ``signoff/saddle_rauch.toml``. The CMFB's and the bias's
+       scripts also take every size and net from their schematics, and
+       ``cmfb_swapped_sense`` (35.5 kOhm at tt), ``cmfb_swapped_sense_startup``
+       and ``startup_gate_on_nbias`` (20 us) are caught on the extracted
+       blocks with ``build = "make layout"``
    * - 5
      - The gain margin above crossover reads 0.5 dB high.
      - serious
@@ -390,3 +407,14 @@ minor points come with the top.
      - A test compares each extracted resistor's width and length with the
        schematic's, chain by chain.
      - ``test_resistor_bodies.py`` on every drawn block
+   * - 8
+     - Minor: the top's LEF gives the gate areas of ``bw`` and ``vocm`` for
+       the integrator's antenna check.
+     - minor
+     - ``make`` writes ``build/layout/saddle_sense.lef`` with
+       ``layout/lef.py``: pins on their labelled metal, obstructions over
+       every shape of li1 and the first four metals, and ANTENNAGATEAREA of
+       1.8 um2 on ``bw`` (the two inverters' gates) and 16 um2 on ``vocm``
+       (the CMFB pair's gate), taken from the schematics.
+     - the ``lef`` check of ``signoff/saddle_top.toml`` (size, pins, cover);
+       ``test_lef.py``

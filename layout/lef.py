@@ -6,6 +6,8 @@ import re
 import sys
 from collections import defaultdict
 
+from netlists import NetlistError, relative, statements
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SPICE = os.path.join(ROOT, "spice")
 
@@ -28,34 +30,11 @@ MOS = re.compile(r"sky130_fd_pr__\w*[np]fet\w*$")
 NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?$")
 
 
-class AbstractError(Exception):
+class AbstractError(NetlistError):
     pass
 
 
-def relative(path):
-    path = os.path.abspath(path)
-    return os.path.relpath(path, ROOT) if path.startswith(ROOT + os.sep) else path
-
-
 # read the schematics
-def statements(path):
-    """Logical lines of a SPICE file with continuations joined and comments cut."""
-    logical = []
-    with open(path) as handle:
-        for line, raw in enumerate(handle.read().splitlines(), 1):
-            text = re.split(r"\s[$;]", raw, maxsplit=1)[0].strip()
-            if not text or text.startswith("*"):
-                continue
-            where = f"{relative(path)}:{line}"
-            if text.startswith("+"):
-                if not logical:
-                    raise AbstractError(f"{where}: continuation with no line before it")
-                logical[-1] = (logical[-1][0], logical[-1][1] + " " + text[1:])
-            else:
-                logical.append((where, text))
-    return logical
-
-
 def read_subckt(name, folder, cache):
     """Ports and element lines of one subcircuit, from FOLDER/NAME.spice."""
     if name in cache:
@@ -280,7 +259,7 @@ def main():
 
     try:
         cell, text, summary, obstructions, (width, height) = abstract(options.gds, options.spice)
-    except AbstractError as error:
+    except NetlistError as error:
         sys.exit(f"lef: {error}")
     except OSError as error:
         sys.exit(f"lef: {error}")

@@ -43,9 +43,12 @@ TRUNKS = {"left": ("inp", "outn", "vgp", "fap", "iap", "gap"),
           "right": ("inn", "outp", "vgn", "fan", "ian", "gan")}
 # bus lanes between the switches and the resistors, from the bottom
 # Nets that only the switch row reaches come first, and nets that only the
-# resistors and capacitors reach come last, so that few wires cross.
+# resistors and capacitors reach come last, so that few wires cross. Each
+# summing node's lane lies next to the output that it feeds back from, and
+# the two outputs lie apart, so that the lanes add no positive feedback and
+# little capacitance across the outputs, here and in the top.
 BUS = ("vss", "vdd", "bw", "hold", "on", "gap", "gan", "iap", "ian", "icm", "fap", "fan",
-       "inp", "inn", "vgp", "vgn", "outn", "outp")
+       "inp", "inn", "outn", "vgp", "vgn", "outp")
 LEFT_PINS = ("vss", "vdd", "inp", "inn", "bw")
 RIGHT_PINS = ("vgp", "vgn", "outp", "outn")
 

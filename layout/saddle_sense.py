@@ -13,6 +13,9 @@ BLOCKS = ("saddle_rauch", "saddle_ota", "saddle_cmfb", "saddle_bias")
 METALS = {68: "m1", 69: "m2", 70: "m3", 71: "m4"}
 
 PITCH = 1.3
+# Lanes narrower than the blocks' 0.6 um keep the long runs' capacitance
+# down. They carry no more than the CMFB's bias current.
+LANE_WIDTH = 0.4
 GAP = 10.0
 PIN_LENGTH = 2.0
 # supply buses under every block, and the bottom edge where the outputs and
@@ -112,9 +115,7 @@ def build():
     cmfb_x = right_column["outn"] + 2.5 - cmfb.left
     cmfb_y = lane["outn"] - centre(pins["saddle_cmfb"]["outn"])[1]
     put("saddle_cmfb", cmfb_x, cmfb_y)
-    for net, own in (("outp", "outp"), ("vcmc", "vcmc"), ("ibcmfb", "ibias")):
-        if abs(centre(pin("saddle_cmfb", own))[1] - lane[net]) > 0.01:
-            sys.exit(f"layout: the CMFB's {own} pin is off its lane")
+    cmfb_pin = {"outn": "outn", "outp": "outp", "vcmc": "vcmc", "ibcmfb": "ibias"}
 
     # bias under the lanes, its ibota pin below the OTA's ibias pin
     bias = box["saddle_bias"]
@@ -134,7 +135,23 @@ def build():
         entry[1].extend(segments)
 
     def lane_from(net, x0, x1):
-        return across(lane[net], x0, x1)
+        return across(lane[net], x0, x1, LANE_WIDTH)
+
+    # The CMFB's left pins lie at the network's pitch, so the lanes above
+    # the summing nodes' step down onto them once those lanes have ended,
+    # each further right than the one below it.
+    jog = {"outp": 6.0, "vcmc": 4.0, "ibcmfb": 2.0}
+
+    def to_cmfb(net, x0):
+        p = pin("saddle_cmfb", cmfb_pin[net])
+        y = centre(p)[1]
+        if abs(y - lane[net]) < 0.01:
+            return [lane_from(net, x0, cmfb_edge + 1.0)]
+        x = ota_right - jog[net]
+        if y > lane[net] or x - 0.3 < x0:
+            sys.exit(f"layout: the {net} lane cannot step onto the CMFB's pin")
+        return [lane_from(net, x0, x + 0.3), up(x, y - 0.3, lane[net] + 0.3),
+                across(y, x - 0.3, cmfb_edge + 1.0, LANE_WIDTH)]
 
     def drop_to(block, net, y, name=None):
         """A third-metal wire from a block's bottom or top pin to a height."""
@@ -165,14 +182,14 @@ def build():
             else:
                 stubs.append(across(centre(ota_pin)[1], b[0], column + 0.3))
         top_y = max(centre(p)[1] for p in own[1:3]) + 0.3
-        wire(net, own, lane_from(net, network_right - 1.0, cmfb_edge + 1.0), up(column, BOTTOM, top_y), *stubs)
+        wire(net, own, *to_cmfb(net, network_right - 1.0), up(column, BOTTOM, top_y), *stubs)
 
     # common-mode control and the CMFB's bias
     x = centre(pin("saddle_ota", "vcmc"))[0]
     wire("vcmc", [pin("saddle_ota", "vcmc"), pin("saddle_cmfb", "vcmc")],
-         lane_from("vcmc", x - 0.3, cmfb_edge + 1.0), up(x, lane["vcmc"] - 0.3, pin("saddle_ota", "vcmc")[1][3]))
+         *to_cmfb("vcmc", x - 0.3), up(x, lane["vcmc"] - 0.3, pin("saddle_ota", "vcmc")[1][3]))
     x = drop_to("saddle_bias", "ibcmfb", lane["ibcmfb"] + 0.3)
-    wire("ibcmfb", [pin("saddle_cmfb", "ibias")], lane_from("ibcmfb", x - 0.3, cmfb_edge + 1.0))
+    wire("ibcmfb", [pin("saddle_cmfb", "ibias")], *to_cmfb("ibcmfb", x - 0.3))
     bias_pin, ota_pin = pin("saddle_bias", "ibota"), pin("saddle_ota", "ibias")
     wire("ibota", [bias_pin, ota_pin], up(centre(ota_pin)[0], bias_pin[1][1], ota_pin[1][3]))
 

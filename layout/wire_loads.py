@@ -6,6 +6,8 @@ import re
 import sys
 from collections import defaultdict
 
+from netlists import NetlistError, relative, statements
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 TOP = "saddle_sense"
 NETS = ("vgp", "vgn", "outp", "outn", "vcmc")
@@ -29,13 +31,8 @@ SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1
 PARAM = re.compile(r"\.param\s+wire_(\w+)\s*=\s*(\S+)$", re.IGNORECASE)
 
 
-class WireLoadError(Exception):
+class WireLoadError(NetlistError):
     pass
-
-
-def relative(path):
-    path = os.path.abspath(path)
-    return os.path.relpath(path, ROOT) if path.startswith(ROOT + os.sep) else path
 
 
 def number(text, where):
@@ -43,26 +40,6 @@ def number(text, where):
     if not match:
         raise WireLoadError(f"{where}: '{text}' is no number")
     return float(match[1]) * SCALE.get(match[2] or "", 1.0)
-
-
-def statements(path):
-    """Logical lines of a SPICE file with continuations joined and comments cut."""
-    if not os.path.exists(path):
-        raise WireLoadError(f"{relative(path)} is missing")
-    logical = []
-    with open(path) as handle:
-        for line, raw in enumerate(handle.read().splitlines(), 1):
-            text = re.split(r"\s[$;]", raw, maxsplit=1)[0].strip()
-            if not text or text.startswith("*"):
-                continue
-            where = f"{relative(path)}:{line}"
-            if text.startswith("+"):
-                if not logical:
-                    raise WireLoadError(f"{where}: continuation with no line before it")
-                logical[-1] = (logical[-1][0], logical[-1][1] + " " + text[1:])
-            else:
-                logical.append((where, text))
-    return logical
 
 
 # read the netlists
@@ -231,7 +208,7 @@ def main():
         else:
             write_include(options.include, loads, options.extracted, options.top.lower())
             print(f"wire_loads: wrote {relative(options.include)}")
-    except WireLoadError as error:
+    except NetlistError as error:
         sys.exit(f"wire_loads: {error}")
 
 

@@ -7,10 +7,11 @@ import re
 import shutil
 import subprocess
 import tempfile
-import tomllib
 from collections import Counter, defaultdict
 
 import pytest
+
+from configs import drawn_cells
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CASES = os.path.join(ROOT, "tests", "cases")
@@ -33,42 +34,13 @@ class Garbled(Exception):
 
 
 # read the configurations
-def read_toml(path):
-    with open(path, "rb") as handle:
-        return tomllib.load(handle)
-
-
-def kind_of(path):
-    config = read_toml(path)
-    if "kind" in config:
-        return config["kind"]
-    included = config.get("include", [])
-    for name in [included] if isinstance(included, str) else included:
-        kind = kind_of(os.path.join(ROOT, name))
-        if kind:
-            return kind
-    return None
-
-
 def drawn_blocks():
     blocks = []
     for path in sorted(glob.glob(os.path.join(ROOT, "signoff", "*.toml"))):
-        if path.endswith(".limits.toml") or kind_of(path) != "analog":
+        if path.endswith(".limits.toml"):
             continue
-        config = read_toml(path)
-        library = config.get("library", {})
-        own = {cell["name"]: cell for cell in config.get("cell", [])}
-        extra = config.get("spice", {}).get("include", [])
-        for cell in dict.fromkeys(library.get("cells", []) + list(own)):
-            entry = {**library, **own.get(cell, {})}
-            # A schematic may be one file or a list, as for the assembled top.
-            layout = os.path.expandvars(entry.get("layout", "").replace("{cell}", cell))
-            schematic = entry.get("schematic", [])
-            schematics = [os.path.expandvars(name.replace("{cell}", cell))
-                          for name in ([schematic] if isinstance(schematic, str) else schematic)]
-            # A cell with no layout yet is only noted by the sign-off, and has no bodies.
-            if layout:
-                blocks.append((os.path.relpath(path, ROOT), cell, layout, schematics + extra))
+        for cell, (layout, schematics) in drawn_cells(path).items():
+            blocks.append((os.path.relpath(path, ROOT), cell, layout, schematics))
     return blocks
 
 

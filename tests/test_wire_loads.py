@@ -7,9 +7,10 @@ import shutil
 import subprocess
 import sys
 import tempfile
-import tomllib
 
 import pytest
+
+from configs import drawn_cells
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CASES = os.path.join(ROOT, "tests", "cases")
@@ -114,39 +115,6 @@ def test_broken_input_fails(tmp_path, replace, leave_out, message):
 
 
 # check the committed include against the assembled top
-def read_toml(path):
-    with open(path, "rb") as handle:
-        return tomllib.load(handle)
-
-
-def kind_of(path):
-    config = read_toml(path)
-    if "kind" in config:
-        return config["kind"]
-    included = config.get("include", [])
-    for name in [included] if isinstance(included, str) else included:
-        kind = kind_of(os.path.join(ROOT, name))
-        if kind:
-            return kind
-    return None
-
-
-def drawn_cells(path):
-    """Cells with a layout in an analog configuration, as cell: layout."""
-    if kind_of(path) != "analog":
-        return {}
-    config = read_toml(path)
-    library = config.get("library", {})
-    own = {cell["name"]: cell for cell in config.get("cell", [])}
-    cells = {}
-    for cell in dict.fromkeys(library.get("cells", []) + list(own)):
-        entry = {**library, **own.get(cell, {})}
-        layout = os.path.expandvars(entry.get("layout", "").replace("{cell}", cell))
-        if layout:
-            cells[cell] = layout
-    return cells
-
-
 @functools.cache
 def draw_layouts():
     print("wire loads: make layout")
@@ -169,7 +137,7 @@ def test_committed_include_matches_the_top_extraction():
         config = next((path for path in configs if cell in drawn_cells(path)), None)
         assert config, f"no analog configuration in signoff/ gives {cell} a layout"
         plan.setdefault(config, []).append(cell)
-        layouts[cell] = drawn_cells(config)[cell]
+        layouts[cell] = drawn_cells(config)[cell][0]
 
     # draw the layouts where missing
     if not all(os.path.exists(os.path.join(ROOT, layout)) for layout in layouts.values()):

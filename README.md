@@ -19,11 +19,22 @@ saddle-sense is a current-input, second-order Rauch low-pass filter for the indu
                                               ^---------- outp, outn --------+
 ```
 
-The OTA is a fully differential three-stage amplifier with active-feedback compensation. A high-Gm local-feedback (LFB) stage senses the outputs through a 500 MHz coupling network and feeds the stage-1 outputs through an RC, stage 2 carries a pole-zero doublet and an in-band lag network, and a class-AB stage drives the outputs. The loop is conditionally stable: its phase dips below -180 degrees near 5 MHz with more than 30 dB of loop gain, and recovers to 60 to 70 degrees of phase margin at tt (52 degrees at worst over the corners) at a 77 to 109 MHz crossover, with the OTA and the network extracted. The design is described in `doc/design_notes.rst`.
+The OTA is a fully differential three-stage amplifier with active-feedback compensation. A high-Gm local-feedback (LFB) stage senses the outputs through a 500 MHz coupling network and feeds the stage-1 outputs through an RC, stage 2 carries a pole-zero doublet and an in-band lag network, and a class-AB stage drives the outputs. The loop is conditionally stable: its phase dips below -180 degrees near 5 MHz with more than 30 dB of loop gain, and recovers to 60 to 69 degrees of phase margin at tt (51 degrees at worst over the corners) at a 75 to 106 MHz crossover, with every block extracted. The design is described in `doc/design_notes.rst`.
 
 In the narrow mode the network switches in 4.6 pF of C_F a side, 4.8 pF across the inputs and about 0.06 pF across the OTA inputs, through transmission gates of lvt devices driven by two inverters from `bw`. The PMOS of each gate carries the switch where the common mode sits high at ss, 1.62 V, -40 C and an lvt NMOS is below threshold. Each narrow C_F is switched at the summing node alone, with its other plate on the output, because a transmission gate at the output distorted the narrow mode at ss, 1.62 V, -40 C. While a capacitor is out, its plates are held at the inputs' common mode, the midpoint of two 1 MOhm taps.
 
-The OTA and the network are drawn by klayout.db scripts (`layout/saddle_ota.py` and `layout/saddle_rauch.py`, `make layout`) over the kit's Magic device generator, with their shapes, via stacks, device calls and pins in `layout/primitives.py`. The OTA is 231.4 um by 162.2 um (37,536 um2), with its input pair in common centroid (ABBA with dummies), both halves mirrored about one axis, and vgp, vgn, vcmc and ibias on its bottom edge. The network is 159.9 um by 274.9 um (43,957 um2). Its script takes every device, size and net from `spice/saddle_rauch.spice`. R_F and R_1 of both sides are interdigitated in one row between dummies, and the C_F plates of both sides, fixed and narrow, lie on a common-centroid array with their top plates on the summing side and no metal under them. Both pass DRC in the kit's KLayout deck and in Magic's full rules and LVS in netgen, and `signoff/saddle_ota.toml` and `signoff/saddle_rauch.toml` end in SIGNOFF PASS.
+Every block is drawn by a klayout.db script of its own (`layout/saddle_rauch.py`, `layout/saddle_ota.py`, `layout/saddle_cmfb.py` and `layout/saddle_bias.py`) over the kit's Magic device generator, with their shapes, via stacks, device calls, pins and schematic reader in `layout/primitives.py`. Each script but the OTA's takes every device, size and net from the block's schematic. `layout/saddle_sense.py` places the four blocks and joins them with straight wires into the top cell `saddle_sense`, 475.9 um by 285.5 um (135,863 um2), with the network at the left, the OTA to its right with its inputs facing it, the CMFB beyond the OTA and the bias under the OTA.
+
+| Block | Size | Matching |
+|---|---|---|
+| Network | 159.9 by 274.9 um (43,957 um2) | R_F and R_1 of both sides interdigitated in one row between dummies, the C_F plates of both sides, fixed and narrow, on a common-centroid array with their top plates on the summing side and no metal under them |
+| OTA | 231.4 by 162.2 um (37,536 um2) | input pair in common centroid (ABBA with dummies), both halves mirrored about one axis, vgp, vgn, vcmc and ibias on its bottom edge, outputs, sense inputs and rails on both sides |
+| CMFB | 61.1 by 72.8 um (4,444 um2) | sense resistors interdigitated in six strips each between dummies, the pair as BAAB with dummies |
+| Bias | 147.9 by 26.3 um (3,890 um2) | the 1:4 pair as one common-centroid row with its resistor beside it, the PMOS mirrors in one row with dummies |
+
+Each block passes DRC in the kit's KLayout deck and in Magic's full rules and LVS in netgen in a configuration of its own, and so does the whole top in `signoff/saddle_top.toml`, which also checks its LEF. All six configurations end in SIGNOFF PASS. `make` builds the top's GDS, its LEF (`build/layout/saddle_sense.lef`, with the gate areas of `bw` and `vocm`) and its extracted netlist (`build/extracted/saddle_sense.spice`). The datasheet gives the pins and the views.
+
+![saddle_sense layout](doc/layout_top.png)
 
 ![saddle_ota layout](doc/layout.png)
 
@@ -31,32 +42,34 @@ The OTA and the network are drawn by klayout.db scripts (`layout/saddle_ota.py` 
 
 ## Results
 
-Three runs give the figures below. The schematic column is from `make ci` at commit fd6e771, before the narrow mode, with every block on its schematic and estimated wire loads. The extracted column is from `make ci` on this revision, where every bench runs the extracted netlists of the OTA and the network (`signoff/saddle_sense.toml` gives `saddle_ota` and `saddle_rauch` their layouts), while the CMFB and the bias stay schematics with estimated wire loads, with `bw` low. The narrow column is from the same run with `bw` high, on the rows of the narrow mode. The two model columns are from `make budget` on this revision, where the Python model under `model/` rebuilds the channel in each mode from the extracted OTA's fitted two-port, its offset and noise, and the extracted network measured as a six-port in the channel and fitted at each corner. A blank cell in a model column is a figure that the model does not give, and one in the narrow column a row that the narrow mode does not have. Each cell gives the figure at tt, then the worst of tt, ss_cold and ff_hot. Where a bench prints a figure for the 2 pF ADC load and for no ADC load, the worse one is given.
+Four runs give the figures below. The schematic column is from `make ci` at commit fd6e771, before the narrow mode, with every block on its schematic and estimated wire loads. The extracted column is from `make ci` on this revision, where every bench of the channel runs the extracted netlists of all four blocks (`signoff/saddle_sense.toml` gives each its layout), and the benches that break a loop inside the channel add the routes of the assembled top as wire loads, with `bw` low. The narrow column is from the same run with `bw` high, on the rows of the narrow mode. The top column is from the same run of `signoff/saddle_top.toml`, which simulates the whole assembled top, extracted flat, at its ports. The two model columns are from `make budget` on this revision, where the Python model under `model/` rebuilds the channel in each mode from the extracted OTA's fitted two-port, its offset and noise, and the extracted network measured as a six-port in the channel and fitted at each corner. A blank cell in a model or top column is a figure that it does not give, and one in the narrow column a row that the narrow mode does not have. Each cell gives the figure at tt, then the worst of tt, ss_cold and ff_hot. Where a bench prints a figure for the 2 pF ADC load and for no ADC load, the worse one is given.
 
-| Row | Limit | Schematic | Extracted OTA and network | Narrow mode, extracted | Model | Narrow mode, model |
-|---|---|---|---|---|---|---|
-| -3 dB frequency | 7 to 13 MHz (narrow 1.75 to 3.25 MHz) | 9.57 MHz; 7.63 (ss_cold) to 12.11 MHz (ff_hot) | 9.68 MHz; 7.77 (ss_cold) to 12.15 MHz (ff_hot) | 2.41 MHz; 1.92 (ss_cold) to 2.99 MHz (ff_hot) | 9.67 MHz; 7.76 (ss_cold) to 12.14 MHz (ff_hot) | 2.41 MHz; 1.92 (ss_cold) to 2.99 MHz (ff_hot) |
-| Peaking | at most 1 dB | 0 dB; 0 dB | 0 dB; 0 dB | 0 dB; 0 dB | | |
-| Transimpedance at tt | 9.7 to 10.3 kOhm | 9.998 kOhm | 9.998 kOhm | 9.995 kOhm | 9.999 kOhm | 9.996 kOhm |
-| Transimpedance, untrimmed | 8.0 to 12.5 kOhm | 9.998 kOhm; 9.09 (ff_hot) to 10.99 kOhm (ss_cold) | 9.998 kOhm; 9.09 (ff_hot) to 10.99 kOhm (ss_cold) | 9.995 kOhm; 9.09 (ff_hot) to 10.98 kOhm (ss_cold) | 9.999 kOhm; 9.09 (ff_hot) to 10.99 kOhm (ss_cold) | 9.996 kOhm; 9.09 (ff_hot) to 10.98 kOhm (ss_cold) |
-| Loop gain at 10 MHz | at least 12 dB (stretch 16 dB) | 28.6 dB; 25.3 dB (ss_cold) | 27.2 dB; 23.9 dB (ss_cold) | | | |
-| Phase margin | at least 45 deg | 64.1 deg; 55.7 deg (ff_hot) | 60.4 deg; 51.8 deg (ff_hot) | 56.0 deg; 47.8 deg (ff_hot) | | |
-| Gain at the phase dip | at least 10 dB | 33.8 dB; 33.8 dB (tt) | 30.3 dB; 29.6 dB (ff_hot) | 22.5 dB; 19.5 dB (ff_hot) | | |
-| Gain margin above crossover | at least 10 dB | 11.5 dB; 10.8 dB (ss_cold), Tian's formula | 12.8 dB; 12.3 dB (ss_cold) | 12.0 dB; 12.0 dB (tt) | | |
-| Local-loop phase margin | at least 45 deg | 180 deg (never reaches unity); 145 deg (ss_cold) | 180 deg; 180 deg (never reaches unity) | 180 deg; 180 deg (never reaches unity) | | |
-| Common-mode phase margin | at least 45 deg | 89.9 deg; 61.5 deg (ss_cold) | 92.3 deg; 56.6 deg (ss_cold) | 68.0 deg; 50.5 deg (ss_cold) | | |
-| Recovery settling | at most 500 ns (narrow 2 us) | 194 ns; 344 ns (ss_cold) | 209 ns; 363 ns (ss_cold) | 508 ns; 662 ns (ss_cold) | | |
-| Recovery ring | at most 2 mV | 0 mV; 0 mV | 0.005 mV; 0.009 mV (ff_hot) | 0 mV; 0 mV | | |
-| Start-up settling, both ramps (narrow with `bw` tied high) | at most 10 us | 0 us; 0 us | 0 us; 0 us | 0 us; 0 us | | |
-| Offset sigma, 50 samples at tt | at most 1.5 mV (stretch 0.8 mV) | 0.92 mV | 1.14 mV | | 1.22 mV (24 OTA samples and 100 R_F at the network's ports) | 1.24 mV |
-| THD at 1 Vpp, 1 MHz | at most -60 dBc | -107.3 dBc; -102.8 dBc (ss_cold) | -106.6 dBc; -101.9 dBc (ss_cold) | -97.8 dBc; -97.8 dBc (tt) | | |
-| Output noise, 1 kHz to 20 MHz, at tt | at most 150 uVrms | 124 uVrms | 129 uVrms | 79 uVrms | 129 uVrms | 79 uVrms |
-| Supply current at tt | at most 3.0 mA | 1.87 mA | 1.86 mA | 1.86 mA | | |
-| Sampling ring, the project's own row | at most 2 mV | 0 mV; 0.002 mV (ss_cold) | 0.001 mV; 0.004 mV (ss_cold) | 0.017 mV; 0.020 mV (ss_cold) | | |
-| Change of `bw`, settling and ring, the project's own rows | at most 2 us and 2 mV | | 0.51 us and 0.082 mV; 0.66 us (ss_cold) and 0.082 mV (tt) | | | |
-| OTA phase margin, `signoff/saddle_ota.toml` | at least 45 deg | | 62.0 deg; 53.6 deg (ff_hot), OTA alone extracted | | | |
-| Network -3 dB frequency, `signoff/saddle_rauch.toml` | 7 to 13 MHz | | 9.61 MHz; 7.72 (ss_cold) to 12.06 MHz (ff_hot), network alone extracted | | | |
-| Model -3 dB error (narrow, the project's own row) | at most 5 % | | | | 0.08 %; 0.08 % (ss_cold) | 0.007 %; 0.019 % (ss_cold) |
+| Row | Limit | Schematic | All blocks extracted | Narrow mode, extracted | Whole top extracted (wide; narrow) | Model | Narrow mode, model |
+|---|---|---|---|---|---|---|---|
+| -3 dB frequency | 7 to 13 MHz (narrow 1.75 to 3.25 MHz) | 9.57 MHz; 7.63 (ss_cold) to 12.11 MHz (ff_hot) | 9.68 MHz; 7.77 (ss_cold) to 12.15 MHz (ff_hot) | 2.41 MHz; 1.92 (ss_cold) to 2.99 MHz (ff_hot) | 9.72 MHz; 7.80 (ss_cold) to 12.22 MHz (ff_hot); 2.41 MHz; 1.92 (ss_cold) to 3.00 MHz (ff_hot) | 9.67 MHz; 7.76 (ss_cold) to 12.14 MHz (ff_hot) | 2.41 MHz; 1.92 (ss_cold) to 2.99 MHz (ff_hot) |
+| Peaking | at most 1 dB | 0 dB; 0 dB | 0 dB; 0 dB | 0 dB; 0 dB | narrow 0 dB; 0 dB | | |
+| Transimpedance at tt | 9.7 to 10.3 kOhm | 9.998 kOhm | 9.998 kOhm | 9.995 kOhm | | 9.999 kOhm | 9.996 kOhm |
+| Transimpedance, untrimmed | 8.0 to 12.5 kOhm | 9.998 kOhm; 9.09 (ff_hot) to 10.99 kOhm (ss_cold) | 9.998 kOhm; 9.09 (ff_hot) to 10.99 kOhm (ss_cold) | 9.995 kOhm; 9.09 (ff_hot) to 10.98 kOhm (ss_cold) | | 9.999 kOhm; 9.09 (ff_hot) to 10.99 kOhm (ss_cold) | 9.996 kOhm; 9.09 (ff_hot) to 10.98 kOhm (ss_cold) |
+| Loop gain at 10 MHz | at least 12 dB (stretch 16 dB) | 28.6 dB; 25.3 dB (ss_cold) | 27.1 dB; 23.8 dB (ss_cold) | | | | |
+| Phase margin | at least 45 deg | 64.1 deg; 55.7 deg (ff_hot) | 59.8 deg; 51.1 deg (ff_hot) | 55.6 deg; 47.3 deg (ff_hot) | | | |
+| Gain at the phase dip | at least 10 dB | 33.8 dB; 33.8 dB (tt) | 29.9 dB; 29.0 dB (ff_hot) | 22.4 dB; 19.4 dB (ff_hot) | | | |
+| Gain margin above crossover | at least 10 dB | 11.5 dB; 10.8 dB (ss_cold), Tian's formula | 13.2 dB; 12.6 dB (ss_cold) | 12.3 dB; 12.3 dB (tt) | | | |
+| Local-loop phase margin | at least 45 deg | 180 deg (never reaches unity); 145 deg (ss_cold) | 180 deg; 180 deg (never reaches unity) | 180 deg; 180 deg (never reaches unity) | | | |
+| Common-mode phase margin | at least 45 deg | 89.9 deg; 61.5 deg (ss_cold) | 77.3 deg; 77.3 deg (tt) | 84.7 deg; 61.5 deg (ss_cold) | | | |
+| Recovery settling | at most 500 ns (narrow 2 us) | 194 ns; 344 ns (ss_cold) | 202 ns; 360 ns (ss_cold) | 508 ns; 662 ns (ss_cold) | | | |
+| Recovery ring | at most 2 mV | 0 mV; 0 mV | 0.007 mV; 0.009 mV (ff_hot) | 0 mV; 0 mV | | | |
+| Full-scale step settling and ring, the project's own rows | at most 500 ns (narrow 2 us) and 2 mV | | | | 51 ns; 67 ns (ss_cold); 334 ns; 395 ns (ss_cold); ring 0.004 mV at most | | |
+| Start-up settling, both ramps (narrow with `bw` tied high) | at most 10 us | 0 us; 0 us | 0 us; 0 us | 0 us; 0 us | | | |
+| Offset sigma, 50 samples at tt | at most 1.5 mV (stretch 0.8 mV) | 0.92 mV | 1.14 mV | | | 1.22 mV (24 OTA samples and 100 R_F at the network's ports) | 1.24 mV |
+| THD at 1 Vpp, 1 MHz | at most -60 dBc | -107.3 dBc; -102.8 dBc (ss_cold) | -106.6 dBc; -101.9 dBc (ss_cold) | -97.8 dBc; -94.0 dBc (ss_cold) | | | |
+| Output noise, 1 kHz to 20 MHz, at tt | at most 150 uVrms | 124 uVrms | 129 uVrms | 79 uVrms | | 129 uVrms | 79 uVrms |
+| Supply current at tt | at most 3.0 mA | 1.87 mA | 1.86 mA | 1.86 mA | | | |
+| Sampling ring, the project's own row | at most 2 mV | 0 mV; 0.002 mV (ss_cold) | 0 mV; 0.003 mV (ss_cold) | 0.016 mV; 0.020 mV (ss_cold) | | | |
+| Change of `bw`, settling and ring, the project's own rows | at most 2 us and 2 mV | | 0.51 us and 0.082 mV; 0.66 us (ss_cold) and 0.082 mV (tt) | | | | |
+| OTA phase margin, `signoff/saddle_ota.toml` | at least 45 deg | | 61.6 deg; 53.0 deg (ff_hot), OTA alone extracted | | | | |
+| Network -3 dB frequency, `signoff/saddle_rauch.toml` | 7 to 13 MHz | | 9.61 MHz; 7.72 (ss_cold) to 12.06 MHz (ff_hot), network alone extracted | | | | |
+| CMFB common-mode phase margin, `signoff/saddle_cmfb.toml` | at least 45 deg | | 75.5 deg; 75.5 deg (tt), CMFB alone extracted | | | | |
+| Bias start-up, `signoff/saddle_bias.toml` | at most 10 us | | 0 us; 0 us, bias alone extracted | | | | |
 
 The narrow mode switches capacitance only, so its transimpedance is the wide mode's, and its corner is four times lower. Its rows are the project's own, in `signoff/saddle_sense.toml`, and run the same benches with `bw` high (`at = {bw = 1}`). The offset and the loop gain at 10 MHz have no narrow row, because the DC path is the same in both modes and the narrow band ends near 2.4 MHz. The change-of-`bw` rows come from the `mode` bench, which changes `bw` both ways with no input and at full-scale DC input, and once each way inside the five-times overload, where settling counts from the release. The narrow model's rows are the project's own too, and the model bench prints both modes in one run.
 
@@ -68,7 +81,7 @@ The channel has no logic beyond the two inverters that drive the narrow mode's s
 
 ## Running it
 
-You need the machine's `ngspice` (45), Magic, Netgen, KLayout with its Python module (`$PYTHON_EXE`), the SKY130 kit under `$PDK_ROOT`, Python 3 with `venv` (Debian's python3-venv), GNU make, and `signoff`, the project's sign-off command. `make tools` checks for each of them and names what is missing, and every target below runs it first. `signoff` is a tool that this project needs but does not contain. Only a run that ends in SIGNOFF PASS is signed off. The channel, the drawn OTA and the drawn network each end in SIGNOFF PASS today.
+You need the machine's `ngspice` (45), Magic, Netgen, KLayout with its Python module (`$PYTHON_EXE`), the SKY130 kit under `$PDK_ROOT`, Python 3 with `venv` (Debian's python3-venv), GNU make, and `signoff`, the project's sign-off command. `make tools` checks for each of them and names what is missing, and every target below runs it first. `signoff` is a tool that this project needs but does not contain. Only a run that ends in SIGNOFF PASS is signed off. The channel, the four drawn blocks and the assembled top each end in SIGNOFF PASS today.
 
 On a fresh machine, run the channel's `ac` bench at the typical corner, which prints its figures:
 
@@ -82,7 +95,7 @@ and run the tests, which is the command that CI calls:
 make ci
 ```
 
-`make ci` builds a Python environment in `.venv` from `requirements.txt`, runs the measurement tests with pytest, draws the OTA and the network with `make layout`, runs `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. Any other bench runs at tt with `make BENCH` (for example `make loop`, `make mode` or `make model`), in both modes where the bench has narrow rows, and draws the OTA and the network first where a GDS is missing or older than its sources. `make plots` redraws the plots in `doc/`. `make budget` runs the `model` and `sampling` benches at the three CI corners and rewrites the model and budget tables of the datasheet and `doc/adc_budget.png`.
+`make ci` builds a Python environment in `.venv` from `requirements.txt`, runs the measurement tests with pytest, draws the four blocks, the top and its LEF with `make layout`, runs `signoff run` on every configuration in `signoff/` side by side, and prints `signoff/pending`. Any other bench runs at tt with `make BENCH` (for example `make loop`, `make mode` or `make model`), in both modes where the bench has narrow rows, and draws the blocks first where a GDS is missing or older than its sources. `make wire-loads` extracts the top and the blocks again and rewrites `bench/wire_loads.spice`, the routes' capacitance that the `loop`, `local` and `cmloop` benches add, which you must run and commit after a change to any drawing. `make plots` redraws the plots in `doc/`. `make budget` runs the `model` and `sampling` benches at the three CI corners and rewrites the model and budget tables of the datasheet and `doc/adc_budget.png`.
 
 `make crossings` runs the `ac`, `loop`, `recovery`, `startup` and `thd` benches once at each crossing outside CI (the corners of `crossings/saddle_sense.toml`) in both modes, three runs at a time with the two modes of each run side by side, and rewrites `doc/crossings.rst` with every figure and signoff's verdict for each row. It took about 22 minutes on 8 cores on this revision, with the OTA and the network extracted, and it fails if any run fails or prints a figure short in either mode. A missed row does not make it fail, because the -3 dB frequency is known to miss at passive extremes in both modes. `make narrow-review` runs the narrow mode's `thd`, `ac` and `mode` with +5 uA of common-mode input current and vocm at 0.95 V together at ss_cold, then its `loop` at three crossings and its `thd` at two, and fails on a missed row of the narrow mode. `make loop-sensitivity` reruns the narrow loop at ff_hot with 100 fF added at each output or each summing node, for the drawn-capacitance budget in the design notes.
 
@@ -106,8 +119,8 @@ The IP has no enable. `bw` is static and may change while the channel runs, whic
 | `spice/` | one block a file (`saddle_rauch`, `saddle_ota`, `saddle_cmfb`, `saddle_bias`) and the top `saddle_sense` |
 | `bench/` | one ngspice deck a bench, the mirror model, and the measurement code the post scripts use |
 | `model/` | the Python model of the channel (`channel.py`), the network's six-port and its fit (`network.py`), the OTA's rational fit (`fit.py`), the ADC error budget (`budget.py`) and the `model` bench (`bench.py`) with its block-bench decks |
-| `layout/` | `saddle_ota.py` and `saddle_rauch.py`, the klayout.db scripts that draw the OTA and the network into `build/layout/`, and `primitives.py`, the shapes, vias, device calls and pins that both use |
-| `signoff/` | the configurations of the channel, the drawn OTA and the drawn network, the limits copied from the lock, and `pending` |
+| `layout/` | the klayout.db scripts that draw each block and the top into `build/layout/`, `primitives.py` with the shapes, vias, device calls, pins and schematic reader that they share, `lef.py`, which writes the top's LEF, and `wire_loads.py`, which writes the routes' wire loads |
+| `signoff/` | the configurations of the channel, each drawn block and the assembled top, the limits copied from the lock, and `pending` |
 | `crossings/` | the configuration of the crossings outside CI, which `make crossings` runs |
 | `tests/` | pytest tests, `cases/` for inputs the project writes, `faults/` for the planted faults |
 | `doc/` | the datasheet, design notes, the design review table, the ADC error budget script, the crossing table and the passive-spread calculation with their scripts, and the plots and layout picture with the scripts that draw them |

@@ -1,6 +1,6 @@
 # saddle-sense datasheet
 
-saddle-sense is a current-input, second-order Rauch low-pass filter for the inductor-current telemetry channel of a multiphase buck controller. You drive it with the differential current of a sense-FET mirror, and it gives you a differential voltage for a 50 MS/s ADC. A full scale of ±50 uA in gives 1 Vpp differential out through a transimpedance of 10 kOhm. It is built on SKY130 for a 1.8 V supply (1.62 to 1.98 V) over -40 to 125 C, and it has no trim. A static input, `bw`, selects the bandwidth. With `bw` low (the wide mode, which is the specification's) the -3 dB frequency is 9.68 MHz at the typical corner, and with `bw` high (the narrow mode, for averaged-current telemetry) it is 2.41 MHz with the same transimpedance (`make ci` on this revision, OTA and network extracted).
+saddle-sense is a current-input, second-order Rauch low-pass filter for the inductor-current telemetry channel of a multiphase buck controller. You drive it with the differential current of a sense-FET mirror, and it gives you a differential voltage for a 50 MS/s ADC. A full scale of ±50 uA in gives 1 Vpp differential out through a transimpedance of 10 kOhm. It is built on SKY130 for a 1.8 V supply (1.62 to 1.98 V) over -40 to 125 C, and it has no trim. A static input, `bw`, selects the bandwidth. With `bw` low (the wide mode, which is the specification's) the -3 dB frequency is 9.68 MHz at the typical corner, and with `bw` high (the narrow mode, for averaged-current telemetry) it is 2.41 MHz with the same transimpedance (`make ci` on this revision, every block extracted).
 
 ## How it works
 
@@ -12,7 +12,7 @@ with R_F = 10 kOhm. A current into inp raises outp. The mirror's own 2 pF on eac
 
 The narrow mode switches capacitance only. It adds 4.6 pF of C_F a side, 4.8 pF across the inputs and about 0.06 pF across the OTA inputs through transmission gates of lvt devices at the summing nodes and the inputs, so C_F and the whole input capacitance both grow by about 3.8 and the corner falls by the same factor while R_F, and with it the transimpedance, stays. While a capacitor is out, its plates are held at the inputs' common mode through 1 MOhm taps.
 
-The OTA has three stages and active-feedback compensation. A high-Gm local-feedback stage senses the outputs and feeds the stage-1 outputs through an RC, and a class-AB stage drives the outputs. The loop is conditionally stable. In `make ci` on this revision (OTA and network extracted) its phase dips below -180 degrees near 5 MHz in the wide mode with at least 29.6 dB of loop gain at the three CI corners, and it recovers to a phase margin of 51.8 degrees or more, with a crossover of 77 to 109 MHz at tt. A common-mode feedback amplifier holds the output common mode at vocm, and a beta-multiplier bias starts with the supply.
+The OTA has three stages and active-feedback compensation. A high-Gm local-feedback stage senses the outputs and feeds the stage-1 outputs through an RC, and a class-AB stage drives the outputs. The loop is conditionally stable. In `make ci` on this revision (every block extracted) its phase dips below -180 degrees near 5 MHz in the wide mode with at least 29.0 dB of loop gain at the three CI corners, and it recovers to a phase margin of 51.1 degrees or more, with a crossover of 75 to 106 MHz at tt. A common-mode feedback amplifier holds the output common mode at vocm, and a beta-multiplier bias starts with the supply.
 
 ## Ports
 
@@ -34,7 +34,40 @@ The IP has no enable. `bw` drives two inverters inside the network and no other 
 | Into the wide mode inside an overload, from its release | 0.16 us | 0.016 mV |
 | Into the narrow mode inside an overload, from its release | 0.51 us | 0.001 mV or less |
 
-The figures at tt are from `make ci` on this revision (OTA and network extracted). A change inside an overload settles as the recovery of the mode that it enters does. Over the three CI corners the longest settling is 0.66 us at ss_cold and the largest ring 0.082 mV at tt.
+The figures at tt are from `make ci` on this revision (every block extracted). A change inside an overload settles as the recovery of the mode that it enters does. Over the three CI corners the longest settling is 0.66 us at ss_cold and the largest ring 0.082 mV at tt.
+
+## Layout and views
+
+The channel is drawn as one cell, `saddle_sense`, 475.9 um by 285.5 um (135,863 um2), from four drawn blocks joined by straight wires. Every view is built from source by `make`, which draws the blocks and the top and writes the LEF and the extracted netlist.
+
+| View | File | Made by |
+|---|---|---|
+| Layout | `build/layout/saddle_sense.gds` | `layout/saddle_sense.py` over the four blocks' scripts |
+| Abstract | `build/layout/saddle_sense.lef` | `layout/lef.py` |
+| Extracted netlist | `build/extracted/saddle_sense.spice` | `signoff extract signoff/saddle_top.toml` (Magic, capacitance only) |
+| Schematic | `spice/saddle_sense.spice` with the four blocks' files | by hand |
+
+| Block | Size | Area |
+|---|---|---|
+| Network (`saddle_rauch`) | 159.9 by 274.9 um | 43,957 um2 |
+| OTA (`saddle_ota`) | 231.4 by 162.2 um | 37,536 um2 |
+| CMFB (`saddle_cmfb`) | 61.1 by 72.8 um | 4,444 um2 |
+| Bias (`saddle_bias`) | 147.9 by 26.3 um | 3,890 um2 |
+
+The pins lie on the cell's left and bottom edges. Positions are the pin's centre from the cell's lower-left corner, as in the LEF.
+
+| Pin | Edge | Layer | Position | Gate area (ANTENNAGATEAREA) |
+|---|---|---|---|---|
+| vdd | left | met4, 2 um wide | y = 2.5 um | |
+| vss | left | met4, 2 um wide | y = 6.0 um | |
+| bw | left | met4 | y = 34.575 um | 1.8 um2 |
+| inp | left | met4 | y = 47.575 um | |
+| inn | left | met4 | y = 48.875 um | |
+| outp | bottom | met3 | x = 165.9 um | |
+| outn | bottom | met3 | x = 412.3 um | |
+| vocm | bottom | met3 | x = 475.6 um | 16 um2 |
+
+The LEF declares the cell CLASS BLOCK with SYMMETRY X Y and obstructs every shape of li1 and met1 to met4, so you can route over the cell on met5 only. The gate areas are those of the inverters that `bw` drives and of the CMFB pair's gate on `vocm`, for your antenna check, which the sign-off here does not run. The supply pins are the left ends of two buses that run under the whole cell.
 
 ## Operating conditions
 
@@ -53,52 +86,57 @@ You must drive vocm, because nothing inside the channel sets it. The loop is che
 
 ## Performance
 
-The figures below are from `make ci` on this revision. In that run every bench uses the extracted netlists of the OTA and the feedback network, taken from their drawn layouts, while the CMFB and the bias stay schematics with estimated wire loads. The Source column marks such a figure "extracted" and a figure from a run with every block on its schematic "schematic". Each mode gives the figure at tt (tt, 1.8 V, 27 C) and the worst of the three CI corners, where ss_cold is ss, 1.62 V, -40 C with res and cap high, and ff_hot is ff, 1.98 V, 125 C with res and cap low. Where a bench prints a figure for the 2 pF ADC load and for no ADC load, the worse one is given.
+The figures below are from `make ci` on this revision. In that run every bench of the channel uses the extracted netlists of the four blocks, taken from their drawn layouts, and the benches that break a loop inside the channel (`loop`, `local`, `cmloop`) add the routes of the assembled top as wire loads. The rows marked "extracted top" run the whole assembled top, extracted flat, at its ports. The Source column marks such a figure "extracted" and a figure from a run with every block on its schematic "schematic". Each mode gives the figure at tt (tt, 1.8 V, 27 C) and the worst of the three CI corners, where ss_cold is ss, 1.62 V, -40 C with res and cap high, and ff_hot is ff, 1.98 V, 125 C with res and cap low. Where a bench prints a figure for the 2 pF ADC load and for no ADC load, the worse one is given.
 
 The wide mode is held to the specification's limits. The narrow mode is held to rows of the project's own, in `signoff/saddle_sense.toml`, which run the same benches with `bw` high. They take the wide mode's limits, except the -3 dB window and the recovery time, which are four times the wide mode's as the corner is. A stretch row is printed and gates nothing, and a blank narrow cell is a row that the narrow mode does not have.
 
 | Row | Limit | Wide, tt | Wide, worst corner | Narrow, tt | Narrow, worst corner | Status | Source |
 |---|---|---|---|---|---|---|---|
 | -3 dB frequency | 7 to 13 MHz (narrow 1.75 to 3.25 MHz) | 9.68 MHz | 7.77 MHz (ss_cold), 12.15 MHz (ff_hot) | 2.41 MHz | 1.92 MHz (ss_cold), 2.99 MHz (ff_hot) | met | extracted |
+| -3 dB frequency, whole top extracted | 7 to 13 MHz (narrow 1.75 to 3.25 MHz) | 9.72 MHz | 7.80 MHz (ss_cold), 12.22 MHz (ff_hot) | 2.41 MHz | 1.92 MHz (ss_cold), 3.00 MHz (ff_hot) | met | extracted top |
 | Peaking | at most 1 dB | 0 dB | 0 dB | 0 dB | 0 dB | met | extracted |
 | Transimpedance at tt | 9.7 to 10.3 kOhm | 9.998 kOhm | held at tt alone | 9.995 kOhm | held at tt alone | met | extracted |
 | Transimpedance, untrimmed | 8.0 to 12.5 kOhm | 9.998 kOhm | 9.09 kOhm (ff_hot), 10.99 kOhm (ss_cold) | 9.995 kOhm | 9.09 kOhm (ff_hot), 10.98 kOhm (ss_cold) | met | extracted |
-| Loop gain at 10 MHz | at least 12 dB | 27.2 dB | 23.9 dB (ss_cold) | | | met | extracted |
-| Loop gain at 10 MHz, stretch | at least 16 dB | 27.2 dB | 23.9 dB (ss_cold) | | | met | extracted |
-| Phase margin | at least 45 deg | 60.4 deg | 51.8 deg (ff_hot) | 56.0 deg | 47.8 deg (ff_hot) | met | extracted |
-| Gain at the phase dip | at least 10 dB | 30.3 dB | 29.6 dB (ff_hot) | 22.5 dB | 19.5 dB (ff_hot) | met | extracted |
-| Gain margin above crossover | at least 10 dB | 12.8 dB | 12.3 dB (ss_cold) | 12.0 dB | 12.0 dB (tt) | met | extracted |
+| Loop gain at 10 MHz | at least 12 dB | 27.1 dB | 23.8 dB (ss_cold) | | | met | extracted |
+| Loop gain at 10 MHz, stretch | at least 16 dB | 27.1 dB | 23.8 dB (ss_cold) | | | met | extracted |
+| Phase margin | at least 45 deg | 59.8 deg | 51.1 deg (ff_hot) | 55.6 deg | 47.3 deg (ff_hot) | met | extracted |
+| Gain at the phase dip | at least 10 dB | 29.9 dB | 29.0 dB (ff_hot) | 22.4 dB | 19.4 dB (ff_hot) | met | extracted |
+| Gain margin above crossover | at least 10 dB | 13.2 dB | 12.6 dB (ss_cold) | 12.3 dB | 12.3 dB (tt) | met | extracted |
 | Local-loop phase margin | at least 45 deg | 180 deg | 180 deg | 180 deg | 180 deg | met | extracted |
-| Common-mode phase margin | at least 45 deg | 92.3 deg | 56.6 deg (ss_cold) | 68.0 deg | 50.5 deg (ss_cold) | met | extracted |
-| Recovery settling | at most 500 ns (narrow 2 us) | 209 ns | 363 ns (ss_cold) | 508 ns | 662 ns (ss_cold) | met | extracted |
-| Recovery ring | at most 2 mV | 0.005 mV | 0.009 mV (ff_hot) | 0 mV | 0 mV | met | extracted |
+| Common-mode phase margin | at least 45 deg | 77.3 deg | 77.3 deg (tt) | 84.7 deg | 61.5 deg (ss_cold) | met | extracted |
+| Recovery settling | at most 500 ns (narrow 2 us) | 202 ns | 360 ns (ss_cold) | 508 ns | 662 ns (ss_cold) | met | extracted |
+| Recovery ring | at most 2 mV | 0.007 mV | 0.009 mV (ff_hot) | 0 mV | 0 mV | met | extracted |
+| Full-scale step, settling to 10 mV, the project's own row | at most 500 ns (narrow 2 us) | 51 ns | 67 ns (ss_cold) | 334 ns | 395 ns (ss_cold) | met | extracted top |
+| Full-scale step, ring, the project's own row | at most 2 mV | 0.004 mV | 0.004 mV | 0 mV | 0 mV | met | extracted top |
 | Start-up settling, both ramps (narrow with `bw` tied high) | at most 10 us | 0 us | 0 us | 0 us | 0 us | met | extracted |
 | Offset sigma, 50 samples | at most 1.5 mV | 1.14 mV | held at tt alone | | | met | extracted |
 | Offset sigma, 50 samples, stretch | at most 0.8 mV | 1.14 mV | held at tt alone | | | missed | extracted |
 | Offset terms, root sum of squares, before the narrow mode | no limit | 1.09 mV | held at tt alone | | | | schematic |
-| THD at 1 Vpp, 1 MHz | at most -60 dBc | -106.6 dBc | -101.9 dBc (ss_cold) | -97.8 dBc | -97.8 dBc (tt) | met | extracted |
+| THD at 1 Vpp, 1 MHz | at most -60 dBc | -106.6 dBc | -101.9 dBc (ss_cold) | -97.8 dBc | -94.0 dBc (ss_cold) | met | extracted |
 | Output noise, 1 kHz to 20 MHz | at most 150 uVrms | 129 uVrms | held at tt alone | 79 uVrms | held at tt alone | met | extracted |
 | Supply current | at most 3.0 mA | 1.86 mA | held at tt alone | 1.86 mA | held at tt alone | met | extracted |
-| Model -3 dB error | at most 5 % | 0.08 % | 0.08 % (ss_cold) | 0.007 % | 0.019 % (ss_cold) | met | model against extracted |
+| Model -3 dB error | at most 5 % | 0.09 % | 0.10 % (ff_hot) | 0.008 % | 0.019 % (ss_cold) | met | model against extracted |
 | Model -3 dB frequency, the project's own row | 7 to 13 MHz (narrow 1.75 to 3.25 MHz) | 9.67 MHz | 7.76 MHz (ss_cold) | 2.41 MHz | 1.92 MHz (ss_cold) | met | model |
 | Model output noise, the project's own row | at most 150 uVrms | 129.5 uVrms | held at tt alone | 78.8 uVrms | held at tt alone | met | model |
-| Sampling ring, the project's own row | at most 2 mV | 0.001 mV | 0.004 mV (ss_cold) | 0.017 mV | 0.020 mV (ss_cold) | met | extracted |
+| Sampling ring, the project's own row | at most 2 mV | 0 mV | 0.003 mV (ss_cold) | 0.016 mV | 0.020 mV (ss_cold) | met | extracted |
 | Change of `bw`, settling, the project's own row | at most 2 us | 0.51 us | 0.66 us (ss_cold) | | | met | extracted |
 | Change of `bw`, ring, the project's own row | at most 2 mV | 0.082 mV | 0.082 mV (tt) | | | met | extracted |
-| OTA phase margin, the drawn OTA's row | at least 45 deg | 62.0 deg | 53.6 deg (ff_hot) | | | met | extracted OTA |
+| OTA phase margin, the drawn OTA's row | at least 45 deg | 61.6 deg | 53.0 deg (ff_hot) | | | met | extracted OTA |
 | Network -3 dB frequency, the drawn network's row | 7 to 13 MHz | 9.61 MHz | 7.72 MHz (ss_cold), 12.06 MHz (ff_hot) | | | met | extracted network |
+| Common-mode phase margin, the drawn CMFB's row | at least 45 deg | 75.5 deg | 75.5 deg (tt) | | | met | extracted CMFB |
+| Start-up settling, the drawn bias's row | at most 10 us | 0 us | 0 us | | | met | extracted bias |
 
 Note the following about some of the rows.
 
 * The local loop never reaches unity gain at tt, and the `local` bench prints 180 degrees for such a loop.
 * A start-up of 0 us means that the outputs have settled by the time the supply ramp ends. With `bw` tied high, the narrow switches conduct only late in the ramp, after the bias and both loops run, so that row is a change of mode inside the ramp.
 * The narrow mode's phase dip is shallow (its phase stays above -180 degrees below crossover), so its gain at the dip is read at the phase minimum.
-* The noise and offset rows were run again by `make plots` on this revision (OTA and network extracted, tt), which gave 129.4 uVrms (78.7 uVrms narrow) and a sigma of 1.14 mV over the same 50 samples. Over 500 samples (`make offset500`, extracted OTA) the sigma was 1.16 mV on the network before the narrow mode, and that run has not been repeated since.
+* The noise and offset rows were run again by `make plots` on this revision (every block extracted, tt), which gave 129.4 uVrms (78.7 uVrms narrow) and a sigma of 1.14 mV over the same 50 samples. Over 500 samples (`make offset500`, extracted OTA) the sigma was 1.16 mV on the network before the narrow mode, and that run has not been repeated since.
 * The offset terms are from `make offset-terms` on the network before the narrow mode, which runs at tt on the schematic because the extracted OTA has no device names to probe. The stage-1 loads gave 0.77 mV, the input pair 0.73 mV, R_F 0.21 mV and all other devices 0.15 mV. The DC path is the same in both modes, so the narrow mode has no offset row of its own.
 * The narrow mode's thinnest row is its phase margin, 47.8 degrees at ff_hot and 45.4 degrees at ff, 1.62 V, 125 C (`make narrow-review`). Its THD holds -84.3 dBc at ss_cold with +5 uA of common-mode input current and vocm at 0.95 V together, where the switches are weakest, because every switch at an input or a summing node is a transmission gate.
-* The sampling ring row switches the 2 pF ADC load at 50 MS/s and checks that the output repeats from period to period. At the end of each 10 ns track phase the output is still 14.2 to 25.6 mV from its unswitched value at full scale in the wide mode and 4.7 to 17.4 mV in the narrow mode (`make budget` on this revision, OTA and network extracted). No limit covers it, and the ADC error budget below carries it.
+* The sampling ring row switches the 2 pF ADC load at 50 MS/s and checks that the output repeats from period to period. At the end of each 10 ns track phase the output is still 14.5 to 25.7 mV from its unswitched value at full scale in the wide mode and 4.6 to 17.5 mV in the narrow mode (`make budget` on this revision, every block extracted). No limit covers it, and the ADC error budget below carries it.
 * The model rows come from the `model` bench in the same run. The model's rows of its own hold its -3 dB frequency and its output noise to the channel's limits in each mode.
-* The OTA phase margin row belongs to the drawn OTA's own configuration (`signoff run signoff/saddle_ota.toml` in `make ci`), with the rest of the channel on its schematics, and the network's -3 dB row to the drawn network's (`signoff/saddle_rauch.toml`), with the OTA on its schematic. Each also requires zero DRC errors and an LVS match, and each ends in SIGNOFF PASS.
+* The last four rows belong to the configurations of the drawn blocks, each run by `make ci` with that block extracted and the rest of the channel on its schematics: the OTA's phase margin (`signoff/saddle_ota.toml`), the network's -3 dB frequency (`signoff/saddle_rauch.toml`), the CMFB's common-mode phase margin (`signoff/saddle_cmfb.toml`) and the bias's start-up (`signoff/saddle_bias.toml`). The rows marked "extracted top" belong to `signoff/saddle_top.toml`, which runs the `ac` and `step` benches on the whole top extracted flat. Each configuration also requires zero DRC errors and an LVS match, and each ends in SIGNOFF PASS. The OTA's phase margin fell from 53.6 to 53.0 degrees at ff_hot when its outputs gained their side pins.
 
 ## Model of errors and noise
 
@@ -112,7 +150,7 @@ The Python model under `model/` rebuilds the channel at each corner and in each 
 
 The model then solves the six nodal equations of the channel, with the fitted half circuits, the mirror's 200 kOhm and 2 pF on each input and the 2 pF load on each output. The output offset adds the OTA's offset at the DC noise gain and the mismatch of the two R_F, which carry the feedback current. The output noise adds the OTA's correlated input noise voltage and current, each at its own gain to the output, the mirror's resistors, and the thermal noise of every branch of the network, 4 k T Re(Y), which covers R_F, R_1, the input taps and the switches.
 
-The tables below are written by `doc/adc_budget.py` from `make budget` on this revision (OTA and network extracted), which runs the `model` and `sampling` benches at the three CI corners. The wiring figures are each node's capacitance to ground at low frequency. In the narrow mode they include the plates' bottom-plate capacitance and the switches' junctions, and in the wide mode the output's includes the narrow C_F, which rides on the output above about 30 kHz.
+The tables below are written by `doc/adc_budget.py` from `make budget` on this revision (every block extracted), which runs the `model` and `sampling` benches at the three CI corners. The wiring figures are each node's capacitance to ground at low frequency. In the narrow mode they include the plates' bottom-plate capacitance and the switches' junctions, and in the wide mode the output's includes the narrow C_F, which rides on the output above about 30 kHz.
 
 <!-- budget tables: generated by doc/adc_budget.py from `make budget` -->
 
@@ -123,66 +161,66 @@ The network's fitted elements, in both modes:
 | R_F (kOhm) | 10.001 | 10.993 | 9.092 | 10.001 | 10.993 | 9.092 |
 | R_1 (kOhm) | 3.997 | 4.395 | 3.631 | 3.997 | 4.395 | 3.631 |
 | C_F (pF) | 1.695 | 1.895 | 1.506 | 6.513 | 7.280 | 5.786 |
-| C_F switch (Ohm) | 0 | 0 | 0 | 40 | 244 | 30 |
+| C_F switch (Ohm) | 0 | 0 | 0 | 40 | 252 | 30 |
 | C_IN across the inputs (pF) | 0.563 | 0.629 | 0.501 | 5.674 | 6.339 | 5.045 |
 | C_G across the OTA inputs (pF) | 0.024 | 0.024 | 0.024 | 0.060 | 0.062 | 0.057 |
-| Wiring at each input (pF) | 0.155 | 0.162 | 0.148 | 0.796 | 0.617 | 0.823 |
-| Wiring at each OTA input (pF) | 0.095 | 0.099 | 0.092 | 0.459 | 0.417 | 0.461 |
-| Wiring at each output (pF) | 0.196 | 0.201 | 0.191 | 0.101 | 0.160 | 0.097 |
+| Wiring at each input (pF) | 0.155 | 0.162 | 0.148 | 0.796 | 0.619 | 0.823 |
+| Wiring at each OTA input (pF) | 0.095 | 0.099 | 0.092 | 0.459 | 0.416 | 0.461 |
+| Wiring at each output (pF) | 0.196 | 0.201 | 0.191 | 0.101 | 0.162 | 0.097 |
 
 The model in the wide mode:
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| -3 dB frequency, transistors (MHz) | 9.675 | 7.768 | 12.149 |
-| -3 dB frequency, model (MHz) | 9.668 | 7.762 | 12.140 |
-| Model -3 dB error (%) | 0.077 | 0.082 | 0.082 |
-| Output noise, 1 kHz to 20 MHz, model (uVrms) | 129.5 | 117.0 | 146.6 |
+| -3 dB frequency, transistors (MHz) | 9.677 | 7.769 | 12.152 |
+| -3 dB frequency, model (MHz) | 9.669 | 7.762 | 12.141 |
+| Model -3 dB error (%) | 0.089 | 0.091 | 0.098 |
+| Output noise, 1 kHz to 20 MHz, model (uVrms) | 129.5 | 117.0 | 146.7 |
 | OTA input offset sigma, 24 samples (mV) | 1.14 | 1.27 | 1.03 |
 | OTA DC gain (dB) | 75.3 | 75.5 | 71.8 |
 | Droop at 5 MHz (%) | 7.35 | 12.74 | 3.64 |
-| Gain at 45 MHz (dB) | -22.2 | -25.7 | -18.5 |
+| Gain at 45 MHz (dB) | -22.2 | -25.7 | -18.4 |
 | Sampled noise, 1 kHz to 500 MHz, model (uVrms) | 342 | 284 | 421 |
-| Sampled noise, 1 kHz to 500 MHz, transistors (uVrms) | 337 | 280 | 416 |
-| Output offset sigma (mV) | 1.22 | 1.38 | 1.10 |
-| Error at the end of the track phase, full scale (mV) | 20.3 | 25.6 | 14.2 |
+| Sampled noise, 1 kHz to 500 MHz, transistors (uVrms) | 337 | 279 | 415 |
+| Output offset sigma (mV) | 1.22 | 1.37 | 1.10 |
+| Error at the end of the track phase, full scale (mV) | 20.5 | 25.7 | 14.5 |
 
 | Error at a full-scale code (LSB) | 10 bit, tt | 10 bit, ss_cold | 10 bit, ff_hot | 12 bit, tt | 12 bit, ss_cold | 12 bit, ff_hot |
 |---|---|---|---|---|---|---|
-| Droop at the band edge | 37.6 | 65.2 | 18.6 | 150.4 | 260.8 | 74.5 |
-| Full-scale tone at the alias of the band edge | 39.8 | 26.4 | 61.1 | 159.5 | 105.7 | 244.7 |
-| End of the track phase | 20.8 | 26.2 | 14.5 | 83.2 | 104.9 | 58.0 |
+| Droop at the band edge | 37.6 | 65.2 | 18.6 | 150.4 | 260.9 | 74.5 |
+| Full-scale tone at the alias of the band edge | 39.8 | 26.4 | 61.2 | 159.5 | 105.7 | 244.9 |
+| End of the track phase | 20.9 | 26.3 | 14.8 | 83.8 | 105.1 | 59.2 |
 | Offset, 3 sigma | 3.8 | 4.2 | 3.4 | 15.0 | 16.9 | 13.6 |
 | Noise, rms | 0.4 | 0.3 | 0.4 | 1.4 | 1.2 | 1.7 |
-| Sum | 102.3 | 122.3 | 98.1 | 409.5 | 489.6 | 392.5 |
+| Sum | 102.5 | 122.4 | 98.4 | 410.1 | 489.7 | 393.9 |
 
 The model in the narrow mode:
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | -3 dB frequency, transistors (MHz) | 2.407 | 1.920 | 2.993 |
-| -3 dB frequency, model (MHz) | 2.407 | 1.920 | 2.993 |
-| Model -3 dB error (%) | 0.007 | 0.019 | 0.002 |
+| -3 dB frequency, model (MHz) | 2.407 | 1.919 | 2.993 |
+| Model -3 dB error (%) | 0.008 | 0.019 | 0.003 |
 | Output noise, 1 kHz to 20 MHz, model (uVrms) | 78.8 | 70.1 | 92.4 |
 | OTA input offset sigma, 24 samples (mV) | 1.14 | 1.27 | 1.03 |
 | OTA DC gain (dB) | 75.3 | 75.5 | 71.8 |
-| Droop at 1.25 MHz (%) | 5.88 | 11.16 | 3.06 |
+| Droop at 1.25 MHz (%) | 5.88 | 11.17 | 3.06 |
 | Gain at 48.75 MHz (dB) | -45.2 | -47.3 | -41.8 |
 | Sampled noise, 1 kHz to 500 MHz, model (uVrms) | 278 | 243 | 336 |
-| Sampled noise, 1 kHz to 500 MHz, transistors (uVrms) | 274 | 238 | 331 |
+| Sampled noise, 1 kHz to 500 MHz, transistors (uVrms) | 273 | 238 | 330 |
 | Output offset sigma (mV) | 1.24 | 1.39 | 1.12 |
-| Error at the end of the track phase, full scale (mV) | 6.7 | 17.4 | 4.7 |
+| Error at the end of the track phase, full scale (mV) | 6.8 | 17.5 | 4.6 |
 
 | Error at a full-scale code (LSB) | 10 bit, tt | 10 bit, ss_cold | 10 bit, ff_hot | 12 bit, tt | 12 bit, ss_cold | 12 bit, ff_hot |
 |---|---|---|---|---|---|---|
-| Droop at the band edge | 30.1 | 57.1 | 15.7 | 120.4 | 228.5 | 62.7 |
-| Full-scale tone at the alias of the band edge | 2.8 | 2.2 | 4.2 | 11.3 | 8.8 | 16.6 |
-| End of the track phase | 6.9 | 17.8 | 4.8 | 27.5 | 71.2 | 19.2 |
+| Droop at the band edge | 30.1 | 57.2 | 15.7 | 120.4 | 228.8 | 62.7 |
+| Full-scale tone at the alias of the band edge | 2.8 | 2.2 | 4.2 | 11.3 | 8.9 | 16.6 |
+| End of the track phase | 7.0 | 17.9 | 4.7 | 28.1 | 71.8 | 18.7 |
 | Offset, 3 sigma | 3.8 | 4.3 | 3.4 | 15.2 | 17.1 | 13.7 |
 | Noise, rms | 0.3 | 0.2 | 0.3 | 1.1 | 1.0 | 1.4 |
-| Sum | 43.9 | 81.6 | 28.4 | 175.5 | 326.6 | 113.7 |
+| Sum | 44.0 | 81.8 | 28.3 | 176.0 | 327.5 | 113.2 |
 
-The OTA's poles at tt lie at 1.32 MHz, 2.65 MHz, 5.86 MHz, 6.52 MHz, 10.7 MHz (a pair, Q 2.20), 138 MHz, 322 MHz (a pair, Q 0.50), 597 MHz (a pair, Q 0.50), 1270 MHz, 2560 MHz, 10397 MHz.
+The OTA's poles at tt lie at 1.32 MHz, 2.65 MHz, 5.57 MHz, 6.52 MHz, 11.1 MHz (a pair, Q 2.27), 29.8 MHz, 328 MHz (a pair, Q 0.51), 599 MHz (a pair, Q 0.50), 1265 MHz, 2217 MHz, 8906 MHz.
 
 <!-- end of the generated budget tables -->
 
@@ -241,7 +279,7 @@ The channel's sign-off (`signoff run signoff/saddle_sense.toml`) ends in SIGNOFF
 
 ## Plots
 
-Each plot names its run at its foot. The first five are drawn by `make plots`, which runs the benches at tt with the OTA and the network extracted and then `doc/plots.py`.
+Each plot names its run at its foot. The first five are drawn by `make plots`, which runs the benches at tt with every block extracted and then `doc/plots.py`.
 
 ![Channel transimpedance](channel_response.png)
 
@@ -257,11 +295,15 @@ The differential output noise density from 1 kHz to 20 MHz in both modes, from t
 
 ![Offset histogram](offset_histogram.png)
 
-The differential output offset of the 50 mismatch samples of the `op` bench (`signoff sim signoff/saddle_sense.toml op --corner tt --samples 50`). The samples lie from -4.29 to 3.30 mV with a mean of 0.13 mV.
+The differential output offset of the 50 mismatch samples of the `op` bench (`signoff sim signoff/saddle_sense.toml op --corner tt --samples 50`). The samples lie from -2.42 to 2.13 mV with a mean of -0.18 mV.
 
 ![Recovery](recovery.png)
 
 The outputs and their common mode through a 2 us overload of 250 uA and its release in the wide mode, from the `recovery` bench.
+
+![saddle_sense layout](layout_top.png)
+
+The assembled top, 475.9 um by 285.5 um, with the network at the left, the OTA above the lanes at the middle, the CMFB at the right and the bias under the OTA, as pictured by `make layout-picture` from the layout that `make layout` writes.
 
 ![saddle_ota layout](layout.png)
 
