@@ -116,7 +116,7 @@ layout-picture: layout
 	klayout -zz -r doc/layout_picture.py -rd gds=$(TOP_GDS) -rd png=doc/layout_top.png -rd width=900
 
 # The pending list is printed whatever the verdict.
-ci: test layout
+ci: test $(TOP_GDS) $(TOP_LEF)
 	@status=0; $(MAKE) --no-print-directory signoff || status=1; \
 	$(MAKE) --no-print-directory pending; exit $$status
 

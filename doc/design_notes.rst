@@ -1363,8 +1363,10 @@ them with straight wires into ``saddle_sense``, which
        left pins on the lanes, the bias below the OTA under the lanes, and
        two supply buses under every block.
 
-The network's right-edge pins set the lanes of the top: vgp, vgn, outn and
-outp at 1.3 um pitch, with vcmc and ibcmfb above them. Each summing node's
+The network's right-edge pins set the lanes of the top: outn, vgp, vgn and
+outp at 1.3 um pitch, with vcmc and ibcmfb above them. Past the end of the
+summing nodes' lanes, outp, vcmc and ibcmfb step down onto the CMFB's left
+pins, which lie at the same pitch above outn. Each summing node's
 lane runs to a third-metal drop onto the OTA's input pin, and vgp's lane runs
 on as far as vgn's so that both carry the same wire. The output lanes run
 the whole width from the network to the CMFB, and in each gap beside the
@@ -1400,33 +1402,63 @@ lies more than 10 % from it or the extraction is missing. On this revision:
      - Blocks
      - Routes
    * - vgp
-     - 239.3 fF
-     - 220.6 fF
-     - 18.8 fF
+     - 242.6 fF
+     - 221.0 fF
+     - 21.6 fF
    * - vgn
-     - 237.5 fF
-     - 212.6 fF
-     - 24.9 fF
+     - 234.4 fF
+     - 212.8 fF
+     - 21.6 fF
    * - outp
-     - 598.7 fF
+     - 591.9 fF
      - 549.3 fF
-     - 49.5 fF
+     - 42.6 fF
    * - outn
-     - 597.4 fF
-     - 547.3 fF
-     - 50.1 fF
+     - 590.2 fF
+     - 552.3 fF
+     - 37.9 fF
    * - vcmc
-     - 79.5 fF
+     - 77.0 fF
      - 55.9 fF
-     - 23.6 fF
+     - 21.1 fF
 
-vgn's lane runs between vgp's and outn's, so it carries 6 fF more than vgp,
-most of it to outn. That coupling is in the top's extracted netlist, which
-the top's rows simulate, but the loop benches see it only as capacitance to
-ground. The outputs now carry 134 to 140 fF of drawn capacitance against the
-budget of 150 fF (The network drawn, drawn-capacitance budget), and the
-narrow phase margin at ff_hot reads 47.31 deg with the routes and every
-block drawn, against 47.8 deg with the network and the OTA alone drawn.
+The outputs now carry 130 to 140 fF of drawn capacitance against the budget
+of 150 fF (The network drawn, drawn-capacitance budget). The lanes are 0.4 um
+wide, under the blocks' 0.6 um, because they carry signal only.
+
+The first top kept the network's lane order (vgp, vgn, outn, outp), so vgn's
+lane ran beside outn's for 146 um and the two outputs' lanes side by side for
+250 um. The flat top then read 17.4 fF from vgn to outn against 1.1 fF from
+vgp to outp, a coupling from a summing node to the output of its own sign,
+and 38.9 fF across the outputs. The loop benches see neither, because they
+carry each route as capacitance to ground. The network's lanes now run outn,
+vgp, vgn, outp, so that each summing node lies beside the output that it
+feeds back from, and the top's upper lanes step down onto the CMFB's pins
+past the end of the summing nodes' lanes. The couplings now read 0.8 and 1.1
+fF, and 18.4 fF across the outputs. The network's corner fell from 9.61 to
+9.56 MHz at tt, because each summing node gained about 19 fF towards its
+feedback output.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Top
+     - Narrow PM, ff_hot_1v62
+     - Narrow PM, ff_hot
+   * - Network's lane order, 0.6 um lanes (``make crossings``)
+     - 44.83 deg
+     - 47.31 deg
+   * - Lanes reordered, 0.6 um
+     - 44.96 deg
+     - 47.43 deg
+   * - Lanes reordered, 0.4 um, as built
+     - 45.00 deg
+     - 47.46 deg
+
+The narrow loop at ff_hot_1v62 has no margin left over its row. Each step
+was measured with ``signoff sim crossings/saddle_sense.toml loop --corner
+ff_hot_1v62,ff_hot --at bw=1``.
 
 The common-mode loop
 ~~~~~~~~~~~~~~~~~~~~

@@ -275,9 +275,12 @@ channel is drawn.
      - The drawn top is never checked or extracted, so a short or a swapped
        summing node between blocks would not be seen.
      - serious
-     - The assembled top gets its own drawn configuration once the whole
-       channel is drawn.
-     - not built yet
+     - The assembled top has its own configuration,
+       ``signoff/saddle_top.toml``: DRC, LVS and extraction of the whole
+       channel, and its rows on the extracted top.
+     - SIGNOFF PASS of ``saddle_top`` (``make ci``); the fault
+       ``ota_inputs_crossed`` (the summing nodes crossed between the network
+       and the OTA) caught by LVS
    * - 5
      - With bw tied high the switches conduct only late in the supply ramp,
        after the bias and both loops run, so about 20 pF joins with its
@@ -339,9 +342,9 @@ CMFB and the bias, and the LEF of the minor points with the assembled top.
        generates from the top's extraction. ``thd`` and ``recovery`` run
        only where the OTA is its own subcircuit, and write the LFB probes to
        a file of their own, whose absence fails the post script.
-     - SIGNOFF PASS of ``saddle_top`` (``make ci``): 9.72 MHz at tt, 7.80
-       to 12.22 MHz, narrow 1.92 to 3.00 MHz, steps settled in 67 ns and
-       395 ns at worst; ``test_wire_loads.py`` (include within 10 % of a
+     - SIGNOFF PASS of ``saddle_top`` (``make ci``): 9.56 MHz at tt, 7.68
+       to 11.99 MHz, narrow 1.92 to 2.98 MHz, steps settled in 69 ns and
+       392 ns at worst; ``test_wire_loads.py`` (include within 10 % of a
        fresh extraction, and fails without it); ``test_waveform.py`` (a
        missing LFB probe fails ``post_thd.py`` and ``post_recovery.py``);
        the fault ``ota_inputs_crossed`` caught by LVS
@@ -357,7 +360,10 @@ CMFB and the bias, and the LEF of the minor points with the assembled top.
        notes, The network drawn).
      - extracted 84 to 90 fF at the outputs and 17 fF at the summing nodes;
        ``narrow_phase_margin`` 47.8 deg at ff_hot (``make ci``); ``make
-       narrow-review`` at ff_hot_1v62: 45.4 deg
+       narrow-review`` at ff_hot_1v62: 45.4 deg. With every block drawn and
+       the top's routes (up to 42.6 fF an output, 21.6 fF a summing node):
+       47.5 deg at ff_hot (``make ci``) and 45.0 deg at ff_hot_1v62 (``make
+       crossings``)
    * - 3
      - The switches lose their overdrive where both common-mode limits meet.
      - serious
@@ -375,7 +381,7 @@ CMFB and the bias, and the LEF of the minor points with the assembled top.
        drawing script itself (``feedback_segments_crossed``) is caught by
        LVS.
      - ``feedback_plate_doubled`` (model corner 4.70 MHz at ss_cold) and
-       ``narrow_switch_on_hold`` (narrow corner 3.38 to 5.17 MHz) caught on
+       ``narrow_switch_on_hold`` (narrow corner 3.38 to 5.16 MHz) caught on
        the extracted network (``make ci``); ``feedback_segments_crossed`` by
        LVS in ``signoff/saddle_rauch.toml``. The CMFB's and the bias's
        scripts also take every size and net from their schematics, and

@@ -274,8 +274,9 @@ def test_wrong_length_fails():
 # check the drawn blocks
 @functools.cache
 def draw_layouts():
-    print("resistor bodies: make layout")
-    subprocess.run(["make", "layout"], cwd=ROOT, check=True, timeout=900)
+    # Make draws only what is missing or older than its sources.
+    print("resistor bodies: make build/layout/saddle_sense.gds")
+    subprocess.run(["make", "build/layout/saddle_sense.gds"], cwd=ROOT, check=True)
 
 
 BLOCKS = drawn_blocks()

@@ -117,8 +117,9 @@ def test_broken_input_fails(tmp_path, replace, leave_out, message):
 # check the committed include against the assembled top
 @functools.cache
 def draw_layouts():
-    print("wire loads: make layout")
-    subprocess.run(["make", "layout"], cwd=ROOT, check=True)
+    # Make draws only what is missing or older than its sources.
+    print("wire loads: make build/layout/saddle_sense.gds")
+    subprocess.run(["make", "build/layout/saddle_sense.gds"], cwd=ROOT, check=True)
 
 
 def test_committed_include_matches_the_top_extraction():
@@ -139,9 +140,8 @@ def test_committed_include_matches_the_top_extraction():
         plan.setdefault(config, []).append(cell)
         layouts[cell] = drawn_cells(config)[cell][0]
 
-    # draw the layouts where missing
-    if not all(os.path.exists(os.path.join(ROOT, layout)) for layout in layouts.values()):
-        draw_layouts()
+    # draw the layouts where missing or out of date
+    draw_layouts()
     for cell, layout in layouts.items():
         assert os.path.exists(os.path.join(ROOT, layout)), f"{cell}: make layout did not draw {layout}"
 

@@ -46,34 +46,34 @@ Four runs give the figures below. The schematic column is from `make ci` at comm
 
 | Row | Limit | Schematic | All blocks extracted | Narrow mode, extracted | Whole top extracted (wide; narrow) | Model | Narrow mode, model |
 |---|---|---|---|---|---|---|---|
-| -3 dB frequency | 7 to 13 MHz (narrow 1.75 to 3.25 MHz) | 9.57 MHz; 7.63 (ss_cold) to 12.11 MHz (ff_hot) | 9.68 MHz; 7.77 (ss_cold) to 12.15 MHz (ff_hot) | 2.41 MHz; 1.92 (ss_cold) to 2.99 MHz (ff_hot) | 9.72 MHz; 7.80 (ss_cold) to 12.22 MHz (ff_hot); 2.41 MHz; 1.92 (ss_cold) to 3.00 MHz (ff_hot) | 9.67 MHz; 7.76 (ss_cold) to 12.14 MHz (ff_hot) | 2.41 MHz; 1.92 (ss_cold) to 2.99 MHz (ff_hot) |
+| -3 dB frequency | 7 to 13 MHz (narrow 1.75 to 3.25 MHz) | 9.57 MHz; 7.63 (ss_cold) to 12.11 MHz (ff_hot) | 9.62 MHz; 7.73 (ss_cold) to 12.08 MHz (ff_hot) | 2.40 MHz; 1.92 (ss_cold) to 2.99 MHz (ff_hot) | 9.56 MHz; 7.68 (ss_cold) to 11.99 MHz (ff_hot); 2.40 MHz; 1.92 (ss_cold) to 2.98 MHz (ff_hot) | 9.61 MHz; 7.72 (ss_cold) to 12.06 MHz (ff_hot) | 2.40 MHz; 1.92 (ss_cold) to 2.99 MHz (ff_hot) |
 | Peaking | at most 1 dB | 0 dB; 0 dB | 0 dB; 0 dB | 0 dB; 0 dB | narrow 0 dB; 0 dB | | |
 | Transimpedance at tt | 9.7 to 10.3 kOhm | 9.998 kOhm | 9.998 kOhm | 9.995 kOhm | | 9.999 kOhm | 9.996 kOhm |
 | Transimpedance, untrimmed | 8.0 to 12.5 kOhm | 9.998 kOhm; 9.09 (ff_hot) to 10.99 kOhm (ss_cold) | 9.998 kOhm; 9.09 (ff_hot) to 10.99 kOhm (ss_cold) | 9.995 kOhm; 9.09 (ff_hot) to 10.98 kOhm (ss_cold) | | 9.999 kOhm; 9.09 (ff_hot) to 10.99 kOhm (ss_cold) | 9.996 kOhm; 9.09 (ff_hot) to 10.98 kOhm (ss_cold) |
 | Loop gain at 10 MHz | at least 12 dB (stretch 16 dB) | 28.6 dB; 25.3 dB (ss_cold) | 27.1 dB; 23.8 dB (ss_cold) | | | | |
-| Phase margin | at least 45 deg | 64.1 deg; 55.7 deg (ff_hot) | 59.8 deg; 51.1 deg (ff_hot) | 55.6 deg; 47.3 deg (ff_hot) | | | |
-| Gain at the phase dip | at least 10 dB | 33.8 dB; 33.8 dB (tt) | 29.9 dB; 29.0 dB (ff_hot) | 22.4 dB; 19.4 dB (ff_hot) | | | |
-| Gain margin above crossover | at least 10 dB | 11.5 dB; 10.8 dB (ss_cold), Tian's formula | 13.2 dB; 12.6 dB (ss_cold) | 12.3 dB; 12.3 dB (tt) | | | |
+| Phase margin | at least 45 deg | 64.1 deg; 55.7 deg (ff_hot) | 60.0 deg; 51.3 deg (ff_hot) | 55.7 deg; 47.5 deg (ff_hot) | | | |
+| Gain at the phase dip | at least 10 dB | 33.8 dB; 33.8 dB (tt) | 30.1 dB; 29.3 dB (ff_hot) | 22.4 dB; 19.4 dB (ff_hot) | | | |
+| Gain margin above crossover | at least 10 dB | 11.5 dB; 10.8 dB (ss_cold), Tian's formula | 13.0 dB; 12.5 dB (ss_cold) | 12.2 dB; 12.2 dB (tt) | | | |
 | Local-loop phase margin | at least 45 deg | 180 deg (never reaches unity); 145 deg (ss_cold) | 180 deg; 180 deg (never reaches unity) | 180 deg; 180 deg (never reaches unity) | | | |
-| Common-mode phase margin | at least 45 deg | 89.9 deg; 61.5 deg (ss_cold) | 77.3 deg; 77.3 deg (tt) | 84.7 deg; 61.5 deg (ss_cold) | | | |
-| Recovery settling | at most 500 ns (narrow 2 us) | 194 ns; 344 ns (ss_cold) | 202 ns; 360 ns (ss_cold) | 508 ns; 662 ns (ss_cold) | | | |
+| Common-mode phase margin | at least 45 deg | 89.9 deg; 61.5 deg (ss_cold) | 77.5 deg; 77.5 deg (tt) | 84.9 deg; 61.7 deg (ss_cold) | | | |
+| Recovery settling | at most 500 ns (narrow 2 us) | 194 ns; 344 ns (ss_cold) | 202 ns; 361 ns (ss_cold) | 509 ns; 662 ns (ss_cold) | | | |
 | Recovery ring | at most 2 mV | 0 mV; 0 mV | 0.007 mV; 0.009 mV (ff_hot) | 0 mV; 0 mV | | | |
-| Full-scale step settling and ring, the project's own rows | at most 500 ns (narrow 2 us) and 2 mV | | | | 51 ns; 67 ns (ss_cold); 334 ns; 395 ns (ss_cold); ring 0.004 mV at most | | |
+| Full-scale step settling and ring, the project's own rows | at most 500 ns (narrow 2 us) and 2 mV | | | | 53 ns; 69 ns (ss_cold); 333 ns; 392 ns (ss_cold); ring 0.004 mV at most | | |
 | Start-up settling, both ramps (narrow with `bw` tied high) | at most 10 us | 0 us; 0 us | 0 us; 0 us | 0 us; 0 us | | | |
 | Offset sigma, 50 samples at tt | at most 1.5 mV (stretch 0.8 mV) | 0.92 mV | 1.14 mV | | | 1.22 mV (24 OTA samples and 100 R_F at the network's ports) | 1.24 mV |
-| THD at 1 Vpp, 1 MHz | at most -60 dBc | -107.3 dBc; -102.8 dBc (ss_cold) | -106.6 dBc; -101.9 dBc (ss_cold) | -97.8 dBc; -94.0 dBc (ss_cold) | | | |
+| THD at 1 Vpp, 1 MHz | at most -60 dBc | -107.3 dBc; -102.8 dBc (ss_cold) | -106.6 dBc; -101.9 dBc (ss_cold) | -97.8 dBc; -93.7 dBc (ss_cold) | | | |
 | Output noise, 1 kHz to 20 MHz, at tt | at most 150 uVrms | 124 uVrms | 129 uVrms | 79 uVrms | | 129 uVrms | 79 uVrms |
 | Supply current at tt | at most 3.0 mA | 1.87 mA | 1.86 mA | 1.86 mA | | | |
-| Sampling ring, the project's own row | at most 2 mV | 0 mV; 0.002 mV (ss_cold) | 0 mV; 0.003 mV (ss_cold) | 0.016 mV; 0.020 mV (ss_cold) | | | |
+| Sampling ring, the project's own row | at most 2 mV | 0 mV; 0.002 mV (ss_cold) | 0 mV; 0.003 mV (ss_cold) | 0.016 mV; 0.019 mV (ss_cold) | | | |
 | Change of `bw`, settling and ring, the project's own rows | at most 2 us and 2 mV | | 0.51 us and 0.082 mV; 0.66 us (ss_cold) and 0.082 mV (tt) | | | | |
-| OTA phase margin, `signoff/saddle_ota.toml` | at least 45 deg | | 61.6 deg; 53.0 deg (ff_hot), OTA alone extracted | | | | |
-| Network -3 dB frequency, `signoff/saddle_rauch.toml` | 7 to 13 MHz | | 9.61 MHz; 7.72 (ss_cold) to 12.06 MHz (ff_hot), network alone extracted | | | | |
-| CMFB common-mode phase margin, `signoff/saddle_cmfb.toml` | at least 45 deg | | 75.5 deg; 75.5 deg (tt), CMFB alone extracted | | | | |
+| OTA phase margin, `signoff/saddle_ota.toml` | at least 45 deg | | 61.6 deg; 53.1 deg (ff_hot), OTA alone extracted | | | | |
+| Network -3 dB frequency, `signoff/saddle_rauch.toml` | 7 to 13 MHz | | 9.56 MHz; 7.68 (ss_cold) to 11.98 MHz (ff_hot), network alone extracted | | | | |
+| CMFB common-mode phase margin, `signoff/saddle_cmfb.toml` | at least 45 deg | | 75.8 deg; 75.8 deg (tt), CMFB alone extracted | | | | |
 | Bias start-up, `signoff/saddle_bias.toml` | at most 10 us | | 0 us; 0 us, bias alone extracted | | | | |
 
 The narrow mode switches capacitance only, so its transimpedance is the wide mode's, and its corner is four times lower. Its rows are the project's own, in `signoff/saddle_sense.toml`, and run the same benches with `bw` high (`at = {bw = 1}`). The offset and the loop gain at 10 MHz have no narrow row, because the DC path is the same in both modes and the narrow band ends near 2.4 MHz. The change-of-`bw` rows come from the `mode` bench, which changes `bw` both ways with no input and at full-scale DC input, and once each way inside the five-times overload, where settling counts from the release. The narrow model's rows are the project's own too, and the model bench prints both modes in one run.
 
-The sampling-ring row is the project's own: the `sampling` bench switches the 2 pF ADC load at 50 MS/s and checks that the response repeats from period to period. At the end of each 10 ns track phase the output is still 14.2 to 25.6 mV from its unswitched value at full scale in the wide mode, with the OTA and the network extracted. No limit covers it, and the ADC error budget in the datasheet carries it. The offset stretch limit of 0.8 mV is missed: 1.14 mV over the 50 samples of CI with the OTA and the network extracted, and 1.16 mV over 500 samples (`make offset500`) on the network before the narrow mode, against 0.92 and 1.08 mV on the schematic. `make offset-terms` splits the offset into the terms of each device, and the design notes record the first attempt at the stretch limit. At the crossings outside CI (`make crossings` on this revision, OTA and network extracted, both modes) every row held except the wide -3 dB frequency at passive extremes: 13.47 MHz at ss, 1.62 V, -40 C and 13.08 MHz at ff, 1.98 V, -40 C with res and cap low, and 6.99 MHz at ff, 1.98 V, 125 C with res and cap high. The narrow corner stayed inside its window at every crossing, from 1.774 to 3.248 MHz. The kit's passive spread is wider than either window, so no centring of the network holds both ends, as the design notes show. The thinnest margins at the crossings were a phase margin of 50.0 degrees in the wide mode and 45.4 degrees in the narrow mode (both at ff, 1.62 V, 125 C), a wide recovery of 422 ns (ss_cold with +5 uA of common-mode input current) and a narrow THD of -81.6 dBc (the same crossing). `make narrow-review` runs the narrow mode where its switches are weakest and its load heaviest, with both common-mode limits together first, and its figures are in the design review. Every unmet row and every part not built yet is listed in `signoff/pending`.
+The sampling-ring row is the project's own: the `sampling` bench switches the 2 pF ADC load at 50 MS/s and checks that the response repeats from period to period. At the end of each 10 ns track phase the output is still 14.0 to 25.5 mV from its unswitched value at full scale in the wide mode, with every block extracted. No limit covers it, and the ADC error budget in the datasheet carries it. The offset stretch limit of 0.8 mV is missed: 1.14 mV over the 50 samples of CI with every block extracted, and 1.16 mV over 500 samples (`make offset500`) on the network before the narrow mode, against 0.92 and 1.08 mV on the schematic. `make offset-terms` splits the offset into the terms of each device, and the design notes record the first attempt at the stretch limit. At the crossings outside CI (`make crossings` on this revision, every block extracted, both modes) every row held except two. The wide -3 dB frequency misses at two passive extremes: 13.38 MHz at ss, 1.62 V, -40 C with res and cap low, and 6.95 MHz at ff, 1.98 V, 125 C with res and cap high. The kit's passive spread is wider than either window, so no centring of the network holds both ends, as the design notes show. The narrow corner stayed inside its window at every crossing, from 1.772 to 3.244 MHz. The narrow mode's common-mode phase margin misses at two crossings, 39.7 degrees at ss, 1.62 V, -40 C with res and cap low and 44.5 degrees at fs, 1.62 V, 125 C. The common-mode loop was first run at the crossings once the CMFB was drawn, and it missed there on the CMFB's schematic as well. The thinnest margins that held were a phase margin of 49.5 degrees in the wide mode and 45.0 degrees in the narrow mode (both at ff, 1.62 V, 125 C), a wide recovery of 411 ns (ss_cold with +5 uA of common-mode input current) and a narrow THD of -80.0 dBc (the same crossing). `make narrow-review` runs the narrow mode where its switches are weakest and its load heaviest, with both common-mode limits together first, and its figures are in the design review. Every unmet row is listed in `signoff/pending`.
 
 The datasheet, `doc/datasheet.md`, gives every figure of both modes with its source (model, schematic or extracted) and its run, the model's figures, the crossings and the error budget of a 50 MS/s converter at 10 and 12 bits in each mode.
 
@@ -95,9 +95,9 @@ and run the tests, which is the command that CI calls:
 make ci
 ```
 
-`make ci` builds a Python environment in `.venv` from `requirements.txt`, runs the measurement tests with pytest, draws the four blocks, the top and its LEF with `make layout`, runs `signoff run` on every configuration in `signoff/` side by side, and prints `signoff/pending`. Any other bench runs at tt with `make BENCH` (for example `make loop`, `make mode` or `make model`), in both modes where the bench has narrow rows, and draws the blocks first where a GDS is missing or older than its sources. `make wire-loads` extracts the top and the blocks again and rewrites `bench/wire_loads.spice`, the routes' capacitance that the `loop`, `local` and `cmloop` benches add, which you must run and commit after a change to any drawing. `make plots` redraws the plots in `doc/`. `make budget` runs the `model` and `sampling` benches at the three CI corners and rewrites the model and budget tables of the datasheet and `doc/adc_budget.png`.
+`make ci` builds a Python environment in `.venv` from `requirements.txt`, runs the measurement tests with pytest, draws the four blocks, the top and its LEF where they are missing or older than their sources, runs `signoff run` on every configuration in `signoff/` side by side, and prints `signoff/pending`. Any other bench runs at tt with `make BENCH` (for example `make loop`, `make mode` or `make model`), in both modes where the bench has narrow rows, and draws the blocks first where a GDS is missing or older than its sources. `make wire-loads` extracts the top and the blocks again and rewrites `bench/wire_loads.spice`, the routes' capacitance that the `loop`, `local` and `cmloop` benches add, which you must run and commit after a change to any drawing. `make plots` redraws the plots in `doc/`. `make budget` runs the `model` and `sampling` benches at the three CI corners and rewrites the model and budget tables of the datasheet and `doc/adc_budget.png`.
 
-`make crossings` runs the `ac`, `loop`, `recovery`, `startup` and `thd` benches once at each crossing outside CI (the corners of `crossings/saddle_sense.toml`) in both modes, three runs at a time with the two modes of each run side by side, and rewrites `doc/crossings.rst` with every figure and signoff's verdict for each row. It took about 22 minutes on 8 cores on this revision, with the OTA and the network extracted, and it fails if any run fails or prints a figure short in either mode. A missed row does not make it fail, because the -3 dB frequency is known to miss at passive extremes in both modes. `make narrow-review` runs the narrow mode's `thd`, `ac` and `mode` with +5 uA of common-mode input current and vocm at 0.95 V together at ss_cold, then its `loop` at three crossings and its `thd` at two, and fails on a missed row of the narrow mode. `make loop-sensitivity` reruns the narrow loop at ff_hot with 100 fF added at each output or each summing node, for the drawn-capacitance budget in the design notes.
+`make crossings` runs the `ac`, `loop`, `cmloop`, `recovery`, `startup` and `thd` benches once at each crossing outside CI (the corners of `crossings/saddle_sense.toml`) in both modes, three runs at a time with the two modes of each run side by side, and rewrites `doc/crossings.rst` with every figure and signoff's verdict for each row. It took about 24 minutes on 8 cores on this revision, with every block extracted, and it fails if any run fails or prints a figure short in either mode. A missed row does not make it fail, because the -3 dB frequency is known to miss at passive extremes. `make narrow-review` runs the narrow mode's `thd`, `ac` and `mode` with +5 uA of common-mode input current and vocm at 0.95 V together at ss_cold, then its `loop` at three crossings and its `thd` at two, and fails on a missed row of the narrow mode. `make loop-sensitivity` reruns the narrow loop at ff_hot with 100 fF added at each output or each summing node, for the drawn-capacitance budget in the design notes.
 
 ## Ports
 

@@ -1,6 +1,6 @@
 # saddle-sense datasheet
 
-saddle-sense is a current-input, second-order Rauch low-pass filter for the inductor-current telemetry channel of a multiphase buck controller. You drive it with the differential current of a sense-FET mirror, and it gives you a differential voltage for a 50 MS/s ADC. A full scale of ±50 uA in gives 1 Vpp differential out through a transimpedance of 10 kOhm. It is built on SKY130 for a 1.8 V supply (1.62 to 1.98 V) over -40 to 125 C, and it has no trim. A static input, `bw`, selects the bandwidth. With `bw` low (the wide mode, which is the specification's) the -3 dB frequency is 9.68 MHz at the typical corner, and with `bw` high (the narrow mode, for averaged-current telemetry) it is 2.41 MHz with the same transimpedance (`make ci` on this revision, every block extracted).
+saddle-sense is a current-input, second-order Rauch low-pass filter for the inductor-current telemetry channel of a multiphase buck controller. You drive it with the differential current of a sense-FET mirror, and it gives you a differential voltage for a 50 MS/s ADC. A full scale of ±50 uA in gives 1 Vpp differential out through a transimpedance of 10 kOhm. It is built on SKY130 for a 1.8 V supply (1.62 to 1.98 V) over -40 to 125 C, and it has no trim. A static input, `bw`, selects the bandwidth. With `bw` low (the wide mode, which is the specification's) the -3 dB frequency is 9.62 MHz at the typical corner, and with `bw` high (the narrow mode, for averaged-current telemetry) it is 2.40 MHz with the same transimpedance (`make ci` on this revision, every block extracted).
 
 ## How it works
 
@@ -12,7 +12,7 @@ with R_F = 10 kOhm. A current into inp raises outp. The mirror's own 2 pF on eac
 
 The narrow mode switches capacitance only. It adds 4.6 pF of C_F a side, 4.8 pF across the inputs and about 0.06 pF across the OTA inputs through transmission gates of lvt devices at the summing nodes and the inputs, so C_F and the whole input capacitance both grow by about 3.8 and the corner falls by the same factor while R_F, and with it the transimpedance, stays. While a capacitor is out, its plates are held at the inputs' common mode through 1 MOhm taps.
 
-The OTA has three stages and active-feedback compensation. A high-Gm local-feedback stage senses the outputs and feeds the stage-1 outputs through an RC, and a class-AB stage drives the outputs. The loop is conditionally stable. In `make ci` on this revision (every block extracted) its phase dips below -180 degrees near 5 MHz in the wide mode with at least 29.0 dB of loop gain at the three CI corners, and it recovers to a phase margin of 51.1 degrees or more, with a crossover of 75 to 106 MHz at tt. A common-mode feedback amplifier holds the output common mode at vocm, and a beta-multiplier bias starts with the supply.
+The OTA has three stages and active-feedback compensation. A high-Gm local-feedback stage senses the outputs and feeds the stage-1 outputs through an RC, and a class-AB stage drives the outputs. The loop is conditionally stable. In `make ci` on this revision (every block extracted) its phase dips below -180 degrees near 5 MHz in the wide mode with at least 29.3 dB of loop gain at the three CI corners, and it recovers to a phase margin of 51.3 degrees or more, with a crossover of 75 to 106 MHz at tt. A common-mode feedback amplifier holds the output common mode at vocm, and a beta-multiplier bias starts with the supply.
 
 ## Ports
 
@@ -92,38 +92,38 @@ The wide mode is held to the specification's limits. The narrow mode is held to 
 
 | Row | Limit | Wide, tt | Wide, worst corner | Narrow, tt | Narrow, worst corner | Status | Source |
 |---|---|---|---|---|---|---|---|
-| -3 dB frequency | 7 to 13 MHz (narrow 1.75 to 3.25 MHz) | 9.68 MHz | 7.77 MHz (ss_cold), 12.15 MHz (ff_hot) | 2.41 MHz | 1.92 MHz (ss_cold), 2.99 MHz (ff_hot) | met | extracted |
-| -3 dB frequency, whole top extracted | 7 to 13 MHz (narrow 1.75 to 3.25 MHz) | 9.72 MHz | 7.80 MHz (ss_cold), 12.22 MHz (ff_hot) | 2.41 MHz | 1.92 MHz (ss_cold), 3.00 MHz (ff_hot) | met | extracted top |
+| -3 dB frequency | 7 to 13 MHz (narrow 1.75 to 3.25 MHz) | 9.62 MHz | 7.73 MHz (ss_cold), 12.08 MHz (ff_hot) | 2.40 MHz | 1.92 MHz (ss_cold), 2.99 MHz (ff_hot) | met | extracted |
+| -3 dB frequency, whole top extracted | 7 to 13 MHz (narrow 1.75 to 3.25 MHz) | 9.56 MHz | 7.68 MHz (ss_cold), 11.99 MHz (ff_hot) | 2.40 MHz | 1.92 MHz (ss_cold), 2.98 MHz (ff_hot) | met | extracted top |
 | Peaking | at most 1 dB | 0 dB | 0 dB | 0 dB | 0 dB | met | extracted |
 | Transimpedance at tt | 9.7 to 10.3 kOhm | 9.998 kOhm | held at tt alone | 9.995 kOhm | held at tt alone | met | extracted |
 | Transimpedance, untrimmed | 8.0 to 12.5 kOhm | 9.998 kOhm | 9.09 kOhm (ff_hot), 10.99 kOhm (ss_cold) | 9.995 kOhm | 9.09 kOhm (ff_hot), 10.98 kOhm (ss_cold) | met | extracted |
 | Loop gain at 10 MHz | at least 12 dB | 27.1 dB | 23.8 dB (ss_cold) | | | met | extracted |
 | Loop gain at 10 MHz, stretch | at least 16 dB | 27.1 dB | 23.8 dB (ss_cold) | | | met | extracted |
-| Phase margin | at least 45 deg | 59.8 deg | 51.1 deg (ff_hot) | 55.6 deg | 47.3 deg (ff_hot) | met | extracted |
-| Gain at the phase dip | at least 10 dB | 29.9 dB | 29.0 dB (ff_hot) | 22.4 dB | 19.4 dB (ff_hot) | met | extracted |
-| Gain margin above crossover | at least 10 dB | 13.2 dB | 12.6 dB (ss_cold) | 12.3 dB | 12.3 dB (tt) | met | extracted |
+| Phase margin | at least 45 deg | 60.0 deg | 51.3 deg (ff_hot) | 55.7 deg | 47.5 deg (ff_hot) | met | extracted |
+| Gain at the phase dip | at least 10 dB | 30.1 dB | 29.3 dB (ff_hot) | 22.4 dB | 19.4 dB (ff_hot) | met | extracted |
+| Gain margin above crossover | at least 10 dB | 13.0 dB | 12.5 dB (ss_cold) | 12.2 dB | 12.2 dB (tt) | met | extracted |
 | Local-loop phase margin | at least 45 deg | 180 deg | 180 deg | 180 deg | 180 deg | met | extracted |
-| Common-mode phase margin | at least 45 deg | 77.3 deg | 77.3 deg (tt) | 84.7 deg | 61.5 deg (ss_cold) | met | extracted |
-| Recovery settling | at most 500 ns (narrow 2 us) | 202 ns | 360 ns (ss_cold) | 508 ns | 662 ns (ss_cold) | met | extracted |
+| Common-mode phase margin | at least 45 deg | 77.5 deg | 77.5 deg (tt) | 84.9 deg | 61.7 deg (ss_cold) | met | extracted |
+| Recovery settling | at most 500 ns (narrow 2 us) | 202 ns | 361 ns (ss_cold) | 509 ns | 662 ns (ss_cold) | met | extracted |
 | Recovery ring | at most 2 mV | 0.007 mV | 0.009 mV (ff_hot) | 0 mV | 0 mV | met | extracted |
-| Full-scale step, settling to 10 mV, the project's own row | at most 500 ns (narrow 2 us) | 51 ns | 67 ns (ss_cold) | 334 ns | 395 ns (ss_cold) | met | extracted top |
+| Full-scale step, settling to 10 mV, the project's own row | at most 500 ns (narrow 2 us) | 53 ns | 69 ns (ss_cold) | 333 ns | 392 ns (ss_cold) | met | extracted top |
 | Full-scale step, ring, the project's own row | at most 2 mV | 0.004 mV | 0.004 mV | 0 mV | 0 mV | met | extracted top |
 | Start-up settling, both ramps (narrow with `bw` tied high) | at most 10 us | 0 us | 0 us | 0 us | 0 us | met | extracted |
 | Offset sigma, 50 samples | at most 1.5 mV | 1.14 mV | held at tt alone | | | met | extracted |
 | Offset sigma, 50 samples, stretch | at most 0.8 mV | 1.14 mV | held at tt alone | | | missed | extracted |
 | Offset terms, root sum of squares, before the narrow mode | no limit | 1.09 mV | held at tt alone | | | | schematic |
-| THD at 1 Vpp, 1 MHz | at most -60 dBc | -106.6 dBc | -101.9 dBc (ss_cold) | -97.8 dBc | -94.0 dBc (ss_cold) | met | extracted |
+| THD at 1 Vpp, 1 MHz | at most -60 dBc | -106.6 dBc | -101.9 dBc (ss_cold) | -97.8 dBc | -93.7 dBc (ss_cold) | met | extracted |
 | Output noise, 1 kHz to 20 MHz | at most 150 uVrms | 129 uVrms | held at tt alone | 79 uVrms | held at tt alone | met | extracted |
 | Supply current | at most 3.0 mA | 1.86 mA | held at tt alone | 1.86 mA | held at tt alone | met | extracted |
-| Model -3 dB error | at most 5 % | 0.09 % | 0.10 % (ff_hot) | 0.008 % | 0.019 % (ss_cold) | met | model against extracted |
-| Model -3 dB frequency, the project's own row | 7 to 13 MHz (narrow 1.75 to 3.25 MHz) | 9.67 MHz | 7.76 MHz (ss_cold) | 2.41 MHz | 1.92 MHz (ss_cold) | met | model |
-| Model output noise, the project's own row | at most 150 uVrms | 129.5 uVrms | held at tt alone | 78.8 uVrms | held at tt alone | met | model |
-| Sampling ring, the project's own row | at most 2 mV | 0 mV | 0.003 mV (ss_cold) | 0.016 mV | 0.020 mV (ss_cold) | met | extracted |
+| Model -3 dB error | at most 5 % | 0.09 % | 0.10 % (ff_hot) | 0.008 % | 0.020 % (ss_cold) | met | model against extracted |
+| Model -3 dB frequency, the project's own row | 7 to 13 MHz (narrow 1.75 to 3.25 MHz) | 9.61 MHz | 7.72 MHz (ss_cold) | 2.40 MHz | 1.92 MHz (ss_cold) | met | model |
+| Model output noise, the project's own row | at most 150 uVrms | 128.8 uVrms | held at tt alone | 78.7 uVrms | held at tt alone | met | model |
+| Sampling ring, the project's own row | at most 2 mV | 0 mV | 0.003 mV (ss_cold) | 0.016 mV | 0.019 mV (ss_cold) | met | extracted |
 | Change of `bw`, settling, the project's own row | at most 2 us | 0.51 us | 0.66 us (ss_cold) | | | met | extracted |
 | Change of `bw`, ring, the project's own row | at most 2 mV | 0.082 mV | 0.082 mV (tt) | | | met | extracted |
-| OTA phase margin, the drawn OTA's row | at least 45 deg | 61.6 deg | 53.0 deg (ff_hot) | | | met | extracted OTA |
-| Network -3 dB frequency, the drawn network's row | 7 to 13 MHz | 9.61 MHz | 7.72 MHz (ss_cold), 12.06 MHz (ff_hot) | | | met | extracted network |
-| Common-mode phase margin, the drawn CMFB's row | at least 45 deg | 75.5 deg | 75.5 deg (tt) | | | met | extracted CMFB |
+| OTA phase margin, the drawn OTA's row | at least 45 deg | 61.6 deg | 53.1 deg (ff_hot) | | | met | extracted OTA |
+| Network -3 dB frequency, the drawn network's row | 7 to 13 MHz | 9.56 MHz | 7.68 MHz (ss_cold), 11.98 MHz (ff_hot) | | | met | extracted network |
+| Common-mode phase margin, the drawn CMFB's row | at least 45 deg | 75.8 deg | 75.8 deg (tt) | | | met | extracted CMFB |
 | Start-up settling, the drawn bias's row | at most 10 us | 0 us | 0 us | | | met | extracted bias |
 
 Note the following about some of the rows.
@@ -134,9 +134,9 @@ Note the following about some of the rows.
 * The noise and offset rows were run again by `make plots` on this revision (every block extracted, tt), which gave 129.4 uVrms (78.7 uVrms narrow) and a sigma of 1.14 mV over the same 50 samples. Over 500 samples (`make offset500`, extracted OTA) the sigma was 1.16 mV on the network before the narrow mode, and that run has not been repeated since.
 * The offset terms are from `make offset-terms` on the network before the narrow mode, which runs at tt on the schematic because the extracted OTA has no device names to probe. The stage-1 loads gave 0.77 mV, the input pair 0.73 mV, R_F 0.21 mV and all other devices 0.15 mV. The DC path is the same in both modes, so the narrow mode has no offset row of its own.
 * The narrow mode's thinnest row is its phase margin, 47.8 degrees at ff_hot and 45.4 degrees at ff, 1.62 V, 125 C (`make narrow-review`). Its THD holds -84.3 dBc at ss_cold with +5 uA of common-mode input current and vocm at 0.95 V together, where the switches are weakest, because every switch at an input or a summing node is a transmission gate.
-* The sampling ring row switches the 2 pF ADC load at 50 MS/s and checks that the output repeats from period to period. At the end of each 10 ns track phase the output is still 14.5 to 25.7 mV from its unswitched value at full scale in the wide mode and 4.6 to 17.5 mV in the narrow mode (`make budget` on this revision, every block extracted). No limit covers it, and the ADC error budget below carries it.
+* The sampling ring row switches the 2 pF ADC load at 50 MS/s and checks that the output repeats from period to period. At the end of each 10 ns track phase the output is still 14.0 to 25.5 mV from its unswitched value at full scale in the wide mode and 4.6 to 17.4 mV in the narrow mode (`make budget` on this revision, every block extracted). No limit covers it, and the ADC error budget below carries it.
 * The model rows come from the `model` bench in the same run. The model's rows of its own hold its -3 dB frequency and its output noise to the channel's limits in each mode.
-* The last four rows belong to the configurations of the drawn blocks, each run by `make ci` with that block extracted and the rest of the channel on its schematics: the OTA's phase margin (`signoff/saddle_ota.toml`), the network's -3 dB frequency (`signoff/saddle_rauch.toml`), the CMFB's common-mode phase margin (`signoff/saddle_cmfb.toml`) and the bias's start-up (`signoff/saddle_bias.toml`). The rows marked "extracted top" belong to `signoff/saddle_top.toml`, which runs the `ac` and `step` benches on the whole top extracted flat. Each configuration also requires zero DRC errors and an LVS match, and each ends in SIGNOFF PASS. The OTA's phase margin fell from 53.6 to 53.0 degrees at ff_hot when its outputs gained their side pins.
+* The last four rows belong to the configurations of the drawn blocks, each run by `make ci` with that block extracted and the rest of the channel on its schematics: the OTA's phase margin (`signoff/saddle_ota.toml`), the network's -3 dB frequency (`signoff/saddle_rauch.toml`), the CMFB's common-mode phase margin (`signoff/saddle_cmfb.toml`) and the bias's start-up (`signoff/saddle_bias.toml`). The rows marked "extracted top" belong to `signoff/saddle_top.toml`, which runs the `ac` and `step` benches on the whole top extracted flat. Each configuration also requires zero DRC errors and an LVS match, and each ends in SIGNOFF PASS. The OTA's phase margin fell from 53.6 to 53.1 degrees at ff_hot when its outputs gained their side pins.
 
 ## Model of errors and noise
 
@@ -160,67 +160,67 @@ The network's fitted elements, in both modes:
 |---|---|---|---|---|---|---|
 | R_F (kOhm) | 10.001 | 10.993 | 9.092 | 10.001 | 10.993 | 9.092 |
 | R_1 (kOhm) | 3.997 | 4.395 | 3.631 | 3.997 | 4.395 | 3.631 |
-| C_F (pF) | 1.695 | 1.895 | 1.506 | 6.513 | 7.280 | 5.786 |
+| C_F (pF) | 1.704 | 1.905 | 1.516 | 6.523 | 7.290 | 5.796 |
 | C_F switch (Ohm) | 0 | 0 | 0 | 40 | 252 | 30 |
 | C_IN across the inputs (pF) | 0.563 | 0.629 | 0.501 | 5.674 | 6.339 | 5.045 |
-| C_G across the OTA inputs (pF) | 0.024 | 0.024 | 0.024 | 0.060 | 0.062 | 0.057 |
+| C_G across the OTA inputs (pF) | 0.017 | 0.017 | 0.017 | 0.053 | 0.055 | 0.050 |
 | Wiring at each input (pF) | 0.155 | 0.162 | 0.148 | 0.796 | 0.619 | 0.823 |
-| Wiring at each OTA input (pF) | 0.095 | 0.099 | 0.092 | 0.459 | 0.416 | 0.461 |
-| Wiring at each output (pF) | 0.196 | 0.201 | 0.191 | 0.101 | 0.162 | 0.097 |
+| Wiring at each OTA input (pF) | 0.096 | 0.100 | 0.093 | 0.460 | 0.417 | 0.462 |
+| Wiring at each output (pF) | 0.196 | 0.201 | 0.190 | 0.100 | 0.161 | 0.096 |
 
 The model in the wide mode:
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| -3 dB frequency, transistors (MHz) | 9.677 | 7.769 | 12.152 |
-| -3 dB frequency, model (MHz) | 9.669 | 7.762 | 12.141 |
-| Model -3 dB error (%) | 0.089 | 0.091 | 0.098 |
-| Output noise, 1 kHz to 20 MHz, model (uVrms) | 129.5 | 117.0 | 146.7 |
+| -3 dB frequency, transistors (MHz) | 9.621 | 7.728 | 12.075 |
+| -3 dB frequency, model (MHz) | 9.613 | 7.721 | 12.064 |
+| Model -3 dB error (%) | 0.088 | 0.092 | 0.097 |
+| Output noise, 1 kHz to 20 MHz, model (uVrms) | 128.8 | 116.4 | 145.9 |
 | OTA input offset sigma, 24 samples (mV) | 1.14 | 1.27 | 1.03 |
 | OTA DC gain (dB) | 75.3 | 75.5 | 71.8 |
-| Droop at 5 MHz (%) | 7.35 | 12.74 | 3.64 |
-| Gain at 45 MHz (dB) | -22.2 | -25.7 | -18.4 |
-| Sampled noise, 1 kHz to 500 MHz, model (uVrms) | 342 | 284 | 421 |
-| Sampled noise, 1 kHz to 500 MHz, transistors (uVrms) | 337 | 279 | 415 |
+| Droop at 5 MHz (%) | 7.48 | 12.90 | 3.73 |
+| Gain at 45 MHz (dB) | -22.2 | -25.8 | -18.5 |
+| Sampled noise, 1 kHz to 500 MHz, model (uVrms) | 341 | 283 | 420 |
+| Sampled noise, 1 kHz to 500 MHz, transistors (uVrms) | 336 | 279 | 414 |
 | Output offset sigma (mV) | 1.22 | 1.37 | 1.10 |
-| Error at the end of the track phase, full scale (mV) | 20.5 | 25.7 | 14.5 |
+| Error at the end of the track phase, full scale (mV) | 20.2 | 25.5 | 14.0 |
 
 | Error at a full-scale code (LSB) | 10 bit, tt | 10 bit, ss_cold | 10 bit, ff_hot | 12 bit, tt | 12 bit, ss_cold | 12 bit, ff_hot |
 |---|---|---|---|---|---|---|
-| Droop at the band edge | 37.6 | 65.2 | 18.6 | 150.4 | 260.9 | 74.5 |
-| Full-scale tone at the alias of the band edge | 39.8 | 26.4 | 61.2 | 159.5 | 105.7 | 244.9 |
-| End of the track phase | 20.9 | 26.3 | 14.8 | 83.8 | 105.1 | 59.2 |
+| Droop at the band edge | 38.2 | 66.0 | 19.1 | 153.1 | 264.1 | 76.5 |
+| Full-scale tone at the alias of the band edge | 39.6 | 26.3 | 60.6 | 158.3 | 105.2 | 242.6 |
+| End of the track phase | 20.7 | 26.1 | 14.4 | 82.7 | 104.4 | 57.5 |
 | Offset, 3 sigma | 3.8 | 4.2 | 3.4 | 15.0 | 16.9 | 13.6 |
-| Noise, rms | 0.4 | 0.3 | 0.4 | 1.4 | 1.2 | 1.7 |
-| Sum | 102.5 | 122.4 | 98.4 | 410.1 | 489.7 | 393.9 |
+| Noise, rms | 0.3 | 0.3 | 0.4 | 1.4 | 1.2 | 1.7 |
+| Sum | 102.6 | 122.8 | 97.9 | 410.5 | 491.7 | 391.8 |
 
 The model in the narrow mode:
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| -3 dB frequency, transistors (MHz) | 2.407 | 1.920 | 2.993 |
-| -3 dB frequency, model (MHz) | 2.407 | 1.919 | 2.993 |
-| Model -3 dB error (%) | 0.008 | 0.019 | 0.003 |
-| Output noise, 1 kHz to 20 MHz, model (uVrms) | 78.8 | 70.1 | 92.4 |
+| -3 dB frequency, transistors (MHz) | 2.404 | 1.918 | 2.988 |
+| -3 dB frequency, model (MHz) | 2.404 | 1.917 | 2.989 |
+| Model -3 dB error (%) | 0.008 | 0.020 | 0.003 |
+| Output noise, 1 kHz to 20 MHz, model (uVrms) | 78.7 | 70.1 | 92.2 |
 | OTA input offset sigma, 24 samples (mV) | 1.14 | 1.27 | 1.03 |
 | OTA DC gain (dB) | 75.3 | 75.5 | 71.8 |
-| Droop at 1.25 MHz (%) | 5.88 | 11.17 | 3.06 |
+| Droop at 1.25 MHz (%) | 5.91 | 11.21 | 3.09 |
 | Gain at 48.75 MHz (dB) | -45.2 | -47.3 | -41.8 |
 | Sampled noise, 1 kHz to 500 MHz, model (uVrms) | 278 | 243 | 336 |
 | Sampled noise, 1 kHz to 500 MHz, transistors (uVrms) | 273 | 238 | 330 |
 | Output offset sigma (mV) | 1.24 | 1.39 | 1.12 |
-| Error at the end of the track phase, full scale (mV) | 6.8 | 17.5 | 4.6 |
+| Error at the end of the track phase, full scale (mV) | 6.8 | 17.4 | 4.6 |
 
 | Error at a full-scale code (LSB) | 10 bit, tt | 10 bit, ss_cold | 10 bit, ff_hot | 12 bit, tt | 12 bit, ss_cold | 12 bit, ff_hot |
 |---|---|---|---|---|---|---|
-| Droop at the band edge | 30.1 | 57.2 | 15.7 | 120.4 | 228.8 | 62.7 |
-| Full-scale tone at the alias of the band edge | 2.8 | 2.2 | 4.2 | 11.3 | 8.9 | 16.6 |
-| End of the track phase | 7.0 | 17.9 | 4.7 | 28.1 | 71.8 | 18.7 |
+| Droop at the band edge | 30.2 | 57.4 | 15.8 | 121.0 | 229.6 | 63.2 |
+| Full-scale tone at the alias of the band edge | 2.8 | 2.2 | 4.1 | 11.2 | 8.8 | 16.6 |
+| End of the track phase | 6.9 | 17.8 | 4.7 | 27.7 | 71.4 | 19.0 |
 | Offset, 3 sigma | 3.8 | 4.3 | 3.4 | 15.2 | 17.1 | 13.7 |
 | Noise, rms | 0.3 | 0.2 | 0.3 | 1.1 | 1.0 | 1.4 |
-| Sum | 44.0 | 81.8 | 28.3 | 176.0 | 327.5 | 113.2 |
+| Sum | 44.0 | 81.9 | 28.4 | 176.3 | 327.9 | 113.8 |
 
-The OTA's poles at tt lie at 1.32 MHz, 2.65 MHz, 5.57 MHz, 6.52 MHz, 11.1 MHz (a pair, Q 2.27), 29.8 MHz, 328 MHz (a pair, Q 0.51), 599 MHz (a pair, Q 0.50), 1265 MHz, 2217 MHz, 8906 MHz.
+The OTA's poles at tt lie at 1.32 MHz, 2.65 MHz, 6.43 MHz, 6.5 MHz, 11 MHz (a pair, Q 2.26), 11.6 MHz, 327 MHz (a pair, Q 0.51), 598 MHz (a pair, Q 0.50), 1265 MHz, 2287 MHz, 10875 MHz.
 
 <!-- end of the generated budget tables -->
 
@@ -242,40 +242,48 @@ The sum adds the five terms as they stand. Droop and the track-phase error are g
 
 ## Crossings
 
-Outside CI, `make crossings` runs the `ac`, `loop`, `recovery`, `startup` and `thd` benches in both modes once at each of 15 crossings of the specification's ranges. These are the passive extremes against the transistor corners, sf and fs at 1.62 V at both ends of the temperature range, and ss_cold with ±5 uA of common-mode input current and vocm at 0.85 and 0.95 V, alone and together. The figures in this section are from `make crossings` on this revision (OTA and network extracted), as recorded on the page "Crossing runs". Every row holds at every crossing in both modes, except the wide -3 dB frequency at passive extremes.
+Outside CI, `make crossings` runs the `ac`, `loop`, `cmloop`, `recovery`, `startup` and `thd` benches in both modes once at each of 15 crossings of the specification's ranges. These are the passive extremes against the transistor corners, sf and fs at 1.62 V at both ends of the temperature range, and ss_cold with ±5 uA of common-mode input current and vocm at 0.85 and 0.95 V, alone and together. The figures in this section are from `make crossings` on this revision (every block extracted), as recorded on the page "Crossing runs". Every row holds at every crossing in both modes, except the wide -3 dB frequency at two passive extremes and the narrow common-mode phase margin at two crossings.
 
 | Crossing | Process, supply, temperature | res and cap | Wide -3 dB frequency | Narrow -3 dB frequency |
 |---|---|---|---|---|
-| ss_cold_rc_low | ss, 1.62 V, -40 C | low | 13.47 MHz (missed) | 3.204 MHz |
-| ff_cold | ff, 1.98 V, -40 C | low | 13.08 MHz (missed) | 3.248 MHz |
-| ff_hot_rc_high | ff, 1.98 V, 125 C | high | 6.99 MHz (missed) | 1.774 MHz |
+| ss_cold_rc_low | ss, 1.62 V, -40 C | low | 13.38 MHz (missed) | 3.200 MHz |
+| ff_cold | ff, 1.98 V, -40 C | low | 12.998 MHz | 3.244 MHz |
+| ff_hot_rc_high | ff, 1.98 V, 125 C | high | 6.95 MHz (missed) | 1.772 MHz |
 
-The kit's passive spread puts the two ends of the wide network 1.93 apart and of the narrow network 1.88 apart with the plates alone, against the 1.857 of both windows, and the body resistance and the MIM area alone already spread 1.857, so no centring of the network holds both ends without peaking. The design notes give the calculation in "Passive spread and the -3 dB window", and `doc/passive_spread.py` prints it for both modes. Over the crossings, you should therefore expect a -3 dB frequency from 6.99 to 13.47 MHz in the wide mode and from 1.774 to 3.248 MHz in the narrow mode, whose ends now sit just inside its window. The untrimmed transimpedance stays from 8.25 to 12.10 kOhm at the crossings in both modes, inside its row.
+The kit's passive spread puts the two ends of the wide network 1.93 apart and of the narrow network 1.88 apart with the plates alone, against the 1.857 of both windows, and the body resistance and the MIM area alone already spread 1.857, so no centring of the network holds both ends without peaking. The design notes give the calculation in "Passive spread and the -3 dB window", and `doc/passive_spread.py` prints it for both modes. Over the crossings, you should therefore expect a -3 dB frequency from 6.95 to 13.38 MHz in the wide mode and from 1.772 to 3.244 MHz in the narrow mode, whose ends sit just inside its window. The untrimmed transimpedance stays from 8.25 to 12.10 kOhm at the crossings in both modes, inside its row.
 
-The thinnest margins at the crossings are the following.
+| Common-mode phase margin, 2 pF ADC load | Wide | Narrow |
+|---|---|---|
+| ss_cold_rc_low (ss, 1.62 V, -40 C, res and cap low) | 47.7 deg | 39.7 deg (missed) |
+| fs_hot (fs, 1.62 V, 125 C) | 52.6 deg | 44.5 deg (missed) |
+
+The common-mode loop's gain falls at 40 dB a decade into a phase dip near 10 MHz and then levels out near unity from about 14 to 50 MHz, so its margin depends on a few dB of gain there. Where the gain stays above unity across the dip the loop crosses over near 30 MHz with 80 degrees or more. The design notes record the three resizes of the CMFB's load in "The common-mode loop".
+
+The thinnest margins that hold at the crossings are the following.
 
 | Figure | Mode | Crossing | Value | Limit |
 |---|---|---|---|---|
-| Phase margin, 2 pF ADC load | wide | ff_hot_1v62 (ff, 1.62 V, 125 C, res and cap low) | 50.0 deg | at least 45 deg |
-| Phase margin, 2 pF ADC load | narrow | ff_hot_1v62 | 45.4 deg | at least 45 deg |
-| Gain at the phase dip | narrow | ff_hot_1v62 | 18.1 dB | at least 10 dB |
-| Gain margin above crossover, no ADC load | wide | ss_cold_icm_plus5u_vocm_0v95 (ss_cold with +5 uA and vocm at 0.95 V) | 11.93 dB | at least 10 dB |
-| Gain margin above crossover, no ADC load | narrow | ff_cold | 11.33 dB | at least 10 dB |
-| Recovery settling | wide | ss_cold_icm_plus5u (ss_cold with +5 uA of common-mode input current) | 422 ns | at most 500 ns |
-| Recovery settling | narrow | ss_hot (ss, 1.62 V, 125 C, res and cap high) | 751 ns | at most 2 us |
-| THD | wide | fs_hot (fs, 1.62 V, 125 C) | -88.5 dBc | at most -60 dBc |
-| THD | narrow | ss_cold_icm_plus5u | -81.6 dBc | at most -60 dBc |
+| Phase margin, 2 pF ADC load | wide | ff_hot_1v62 (ff, 1.62 V, 125 C, res and cap low) | 49.5 deg | at least 45 deg |
+| Phase margin, 2 pF ADC load | narrow | ff_hot_1v62 | 45.0 deg | at least 45 deg |
+| Gain at the phase dip | narrow | ff_hot_1v62 | 18.0 dB | at least 10 dB |
+| Gain margin above crossover, no ADC load | wide | ss_cold_icm_plus5u_vocm_0v95 (ss_cold with +5 uA and vocm at 0.95 V) | 12.14 dB | at least 10 dB |
+| Gain margin above crossover, no ADC load | narrow | ff_cold | 11.53 dB | at least 10 dB |
+| Common-mode phase margin, 2 pF ADC load | wide | ss_cold_rc_low | 47.7 deg | at least 45 deg |
+| Recovery settling | wide | ss_cold_icm_plus5u (ss_cold with +5 uA of common-mode input current) | 411 ns | at most 500 ns |
+| Recovery settling | narrow | ss_hot (ss, 1.62 V, 125 C, res and cap high) | 753 ns | at most 2 us |
+| THD | wide | fs_hot (fs, 1.62 V, 125 C) | -88.7 dBc | at most -60 dBc |
+| THD | narrow | ss_cold_icm_plus5u | -80.0 dBc | at most -60 dBc |
 
-The narrow mode's phase margin at ff_hot_1v62 leaves the least room. Its switches are transmission gates, so the narrow THD no longer falls with the common mode: it reads -82.0 dBc at ss_cold with vocm at 0.95 V, -81.6 dBc with +5 uA of common-mode input current and -84.3 dBc with both together.
+The narrow mode's phase margin at ff_hot_1v62 leaves no room: it sits on its limit. It read 45.36 degrees before the CMFB, the bias and the top's routes were drawn, and the design notes record how the routes' lanes were ordered and narrowed to keep it there.
 
 ## Open items
 
-The channel's sign-off (`signoff run signoff/saddle_sense.toml`) ends in SIGNOFF PASS. The project's own open items, in `signoff/pending`, are these.
+The channel's sign-off (`signoff run signoff/saddle_sense.toml`) ends in SIGNOFF PASS, and so do the four drawn blocks' and the assembled top's. The project's own open items, in `signoff/pending`, are these.
 
-* The wide -3 dB misses at the passive extremes above are listed, not mended.
+* The wide -3 dB misses at the two passive extremes above are listed, not mended.
+* The narrow common-mode phase margin misses at ss_cold_rc_low and fs_hot are listed, not mended, after three resizes of the CMFB's load.
 * The offset stretch row is missed. A resize of the input pair and the stage-1 loads reached 0.64 mV over 50 samples on the schematic, but it made recovery take 527 ns at ss_cold and cut the phase margin to 47.7 degrees at ff_hot, so the current sizes stand. The design notes record the attempt in "Offset over 500 samples".
 * signoff starts ngspice with its model checks off, so a device in a model bin that the kit refuses would pass silently. A test finds the operating point of the channel at each CI corner and each crossing with the checks on in its place.
-* The CMFB and the bias are still schematics with estimated wire loads. Their drawn layouts, and the top that joins the four blocks, are not built yet.
 
 ## Plots
 
