@@ -35,10 +35,11 @@ wrdata startup_fast.dat v(outp) v(outn) v(vocm) v(vdd)
 
 * A slow ramp draws almost no displacement current, so only the start-up
 * device can lift the bias out of its zero-current state. Data is kept from
-* 1 us before the end of the ramp only.
+* 1 us before the end of the ramp only. Steps of up to 1 us resolve settling
+* well inside the 10 us row and keep the 10 ms run short.
 alterparam ramp=10m
 reset
-tran 5n 10.02m 9.999m 0.2u
+tran 5n 10.02m 9.999m 1u
 wrdata startup_slow.dat v(outp) v(outn) v(vocm) v(vdd)
 .endc
 .end

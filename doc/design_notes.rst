@@ -1510,6 +1510,17 @@ the narrow margin at ss_cold is 61.5 deg, where it had been 45.8 deg with the
 CMFB first drawn. The margin still misses at two narrow crossings, which are
 listed in ``signoff/pending`` with these attempts.
 
+Time of the sign-off
+~~~~~~~~~~~~~~~~~~~~
+
+The six configurations run side by side in ``make ci``. The first clean run
+took 15 min 41 s on 8 cores, over the 15 minutes aimed at. The ``startup``
+bench's 10 ms ramp took most of each of its 15 runs, because its steps were
+held to 0.2 us over the whole ramp. They are held to 1 us now, and a run at
+ss_cold on the drawn bias takes 8 s in place of 51 s. It still reads 0 us at
+every CI corner in both modes and 20 us under the ``startup_gate_on_nbias``
+fault.
+
 Layout failures and fixes
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
