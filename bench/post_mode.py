@@ -1,6 +1,5 @@
 # Settling after each change of bandwidth
 
-import math
 import os
 import sys
 from pathlib import Path
@@ -8,8 +7,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from waveform import (WaveformError, channel_ring, channel_settling, crossings,
-                      input_settled_at, read_table)
+from waveform import WaveformError, crossings, input_settled_at, read_table, settle_and_ring
 
 COLUMNS = ["v(outp)", "v(outn)", "v(vocm)", "v(drive)", "v(bw)"]
 RING_SPAN = 1e-6
@@ -33,15 +31,7 @@ def segment(table, start, stop):
 
 def settle(part, start, label):
     """Settling from start and ring over the last RING_SPAN of one segment."""
-    time = part["time"]
-    if time[-1] - start < 2 * RING_SPAN:
-        raise WaveformError(f"{label}: less than {2 * RING_SPAN:g} s to settle and ring")
-    settled = channel_settling(time, part["v(outp)"], part["v(outn)"], part["v(vocm)"], start)
-    if math.isinf(settled):
-        settled = time[-1] - start
-        print(f"{label}: not settled by the end of the segment", file=sys.stderr)
-    ring = channel_ring(time, part["v(outp)"], part["v(outn)"], RING_SPAN)
-    return settled, ring
+    return settle_and_ring(part, start, label, RING_SPAN)
 
 
 def measure(path, label, count, overload):

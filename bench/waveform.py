@@ -167,23 +167,25 @@ def channel_settling(time, outp, outn, vocm, start, vod_tolerance=10e-3,
     return max(vod_time, common_time)
 
 
+def settle_and_ring(table, start, label, span=1e-6):
+    """Channel settling from start, and its ring over the record's last span."""
+    time = table["time"]
+    if time[-1] - start < 2 * span:
+        raise WaveformError(f"{label}: less than {2 * span:g} s to settle and ring")
+    settled = channel_settling(time, table["v(outp)"], table["v(outn)"], table["v(vocm)"], start)
+    if math.isinf(settled):
+        settled = time[-1] - start
+        print(f"{label}: not settled by the end of the record", file=sys.stderr)
+    return settled, channel_ring(time, table["v(outp)"], table["v(outn)"], span)
+
+
 def release_response(path, label, ring_span=1e-6):
     """Settling from the last edge of v(drive) and the ring over the record's end."""
     print(f"{label}: reading {path}", file=sys.stderr)
     table = read_table(path, ["v(outp)", "v(outn)", "v(vocm)", "v(drive)"])
-    time = table["time"]
-    release = input_settled_at(time, table["v(drive)"])
-    if time[-1] - release < 2 * ring_span:
-        raise WaveformError(f"{path}: less than {2 * ring_span:g} s after the last edge")
-
-    # settle from the end of the edge
-    settle = channel_settling(time, table["v(outp)"], table["v(outn)"], table["v(vocm)"], release)
-    if math.isinf(settle):
-        settle = time[-1] - release
-        print(f"{label}: not settled by the end of the record", file=sys.stderr)
-    ring = channel_ring(time, table["v(outp)"], table["v(outn)"], ring_span)
+    release = input_settled_at(table["time"], table["v(drive)"])
     print(f"{label}: last edge at {release * 1e6:.3f} us", file=sys.stderr)
-    return settle, ring
+    return settle_and_ring(table, release, label, ring_span)
 
 
 def channel_ring(time, outp, outn, span=1e-6):
