@@ -11,7 +11,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 .PHONY: all views wire-loads test ci signoff pending plots budget offset500 offset-terms crossings crossing-runs narrow-review loop-sensitivity layout layout-picture tools $(BENCHES)
 
-# klayout.db and the kit's Magic device generator draw the OTA and the network
+# klayout.db and the kit's Magic device generator draw the blocks and the top
 KLAYOUT_PYTHON := $(or $(PYTHON_EXE),/opt/eda/bin/python)
 OTA_GDS := build/layout/saddle_ota.gds
 RAUCH_GDS := build/layout/saddle_rauch.gds
@@ -72,7 +72,7 @@ pending:
 # drawn blocks, from their scripts
 # layout always draws again, as the planted faults need, and the benches
 # draw only where a GDS is missing or older than its script, its primitives
-# or, for the network, its schematic.
+# or, for every block but the OTA, its schematic.
 layout: tools
 	$(KLAYOUT_PYTHON) layout/saddle_ota.py
 	$(KLAYOUT_PYTHON) layout/saddle_rauch.py
@@ -96,7 +96,7 @@ $(BIAS_GDS): layout/saddle_bias.py layout/primitives.py spice/saddle_bias.spice 
 $(TOP_GDS): layout/saddle_sense.py layout/primitives.py $(GDS) | tools
 	$(KLAYOUT_PYTHON) layout/saddle_sense.py
 
-$(TOP_LEF): layout/lef.py $(TOP_GDS) spice/saddle_sense.spice | tools
+$(TOP_LEF): layout/lef.py layout/netlists.py $(TOP_GDS) $(wildcard spice/*.spice) | tools
 	$(KLAYOUT_PYTHON) layout/lef.py $(TOP_GDS) $(TOP_LEF)
 
 $(TOP_NETLIST): $(TOP_GDS) $(PYTHON) | tools

@@ -372,7 +372,8 @@ CMFB and the bias, and the LEF of the minor points with the assembled top.
        transmission gate with an lvt PMOS, and the input gates are sized to
        the wide mode's 100 fF a node.
      - ``make narrow-review``, combined case on the drawn network: -84.3 dBc,
-       1.855 MHz, a change of mode settled in 0.66 us
+       1.855 MHz, a change of mode settled in 0.66 us; with every block
+       drawn: -83.5 dBc, 1.853 MHz, 0.66 us
    * - 4
      - Faults on the schematics of drawn blocks stop reaching the benches.
      - serious

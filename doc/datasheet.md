@@ -133,7 +133,7 @@ Note the following about some of the rows.
 * The narrow mode's phase dip is shallow (its phase stays above -180 degrees below crossover), so its gain at the dip is read at the phase minimum.
 * The noise and offset rows were run again by `make plots` on this revision (every block extracted, tt), which gave 129.4 uVrms (78.7 uVrms narrow) and a sigma of 1.14 mV over the same 50 samples. Over 500 samples (`make offset500`, extracted OTA) the sigma was 1.16 mV on the network before the narrow mode, and that run has not been repeated since.
 * The offset terms are from `make offset-terms` on the network before the narrow mode, which runs at tt on the schematic because the extracted OTA has no device names to probe. The stage-1 loads gave 0.77 mV, the input pair 0.73 mV, R_F 0.21 mV and all other devices 0.15 mV. The DC path is the same in both modes, so the narrow mode has no offset row of its own.
-* The narrow mode's thinnest row is its phase margin, 47.8 degrees at ff_hot and 45.4 degrees at ff, 1.62 V, 125 C (`make narrow-review`). Its THD holds -84.3 dBc at ss_cold with +5 uA of common-mode input current and vocm at 0.95 V together, where the switches are weakest, because every switch at an input or a summing node is a transmission gate.
+* The narrow mode's thinnest row is its phase margin, 47.5 degrees at ff_hot and 45.0 degrees at ff, 1.62 V, 125 C (`make narrow-review` on this revision, every block extracted). Its THD holds -83.5 dBc at ss_cold with +5 uA of common-mode input current and vocm at 0.95 V together, where the switches are weakest, with a corner of 1.853 MHz and a change of mode settled in 0.66 us, because every switch at an input or a summing node is a transmission gate.
 * The sampling ring row switches the 2 pF ADC load at 50 MS/s and checks that the output repeats from period to period. At the end of each 10 ns track phase the output is still 14.0 to 25.5 mV from its unswitched value at full scale in the wide mode and 4.6 to 17.4 mV in the narrow mode (`make budget` on this revision, every block extracted). No limit covers it, and the ADC error budget below carries it.
 * The model rows come from the `model` bench in the same run. The model's rows of its own hold its -3 dB frequency and its output noise to the channel's limits in each mode.
 * The last four rows belong to the configurations of the drawn blocks, each run by `make ci` with that block extracted and the rest of the channel on its schematics: the OTA's phase margin (`signoff/saddle_ota.toml`), the network's -3 dB frequency (`signoff/saddle_rauch.toml`), the CMFB's common-mode phase margin (`signoff/saddle_cmfb.toml`) and the bias's start-up (`signoff/saddle_bias.toml`). The rows marked "extracted top" belong to `signoff/saddle_top.toml`, which runs the `ac` and `step` benches on the whole top extracted flat. Each configuration also requires zero DRC errors and an LVS match, and each ends in SIGNOFF PASS. The OTA's phase margin fell from 53.6 to 53.1 degrees at ff_hot when its outputs gained their side pins.
