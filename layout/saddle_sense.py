@@ -110,11 +110,12 @@ def build():
     left_column = {"outp": network_right + 2.5, "vss": network_right + 5.0, "vdd": network_right + 7.5}
     right_column = {"vdd": ota_right + 2.5, "vss": ota_right + 5.0, "outn": ota_right + 7.5}
 
-    # CMFB beyond the right gap, its left pins on the lanes
+    # CMFB beyond the right gap, its outn pin on the outn lane
     cmfb = box["saddle_cmfb"]
     cmfb_x = right_column["outn"] + 2.5 - cmfb.left
     cmfb_y = lane["outn"] - centre(pins["saddle_cmfb"]["outn"])[1]
     put("saddle_cmfb", cmfb_x, cmfb_y)
+    cmfb_edge = cmfb_x + cmfb.left
     cmfb_pin = {"outn": "outn", "outp": "outp", "vcmc": "vcmc", "ibcmfb": "ibias"}
 
     # bias under the lanes, its ibota pin below the OTA's ibias pin
@@ -171,7 +172,6 @@ def build():
 
     # outputs: lanes from the network to the CMFB, a column in each gap up to
     # the OTA's output and sense pins and down to the bottom edge
-    cmfb_edge = cmfb_x + cmfb.left
     for net, sense, column in (("outp", "sensep", left_column["outp"]), ("outn", "sensen", right_column["outn"])):
         own = [pin("saddle_rauch", net), pin("saddle_ota", net), pin("saddle_ota", sense), pin("saddle_cmfb", net)]
         stubs = []
