@@ -23,14 +23,15 @@ STRIPS = 6
 CAPS = ("xc1", "xc2")
 PAIR = ("xm3", "xm4")
 PAIR_ROW = "BAAB"
-NMOS = ("xm1", "xm2")
-PMOS = ("xm5", "xm7", "xm8", "xm6")
+NMOS = ("xm1", "xm2", "xm9")
+# The load sources sit outside the diodes, their reference in the middle.
+PMOS = ("xm11", "xm5", "xm10", "xm6", "xm12")
 
 # bus lanes from the bottom
-# Nets that only the transistors reach come first, mirror lowest, and sense
+# Nets that only the transistors reach come first, the load reference lowest, and sense
 # goes on top, which keeps the drops of both short. The left pins need outn,
 # outp, vcmc and ibias on adjacent lanes.
-BUS = ("mirror", "tail", "vocm", "outn", "outp", "vcmc", "ibias", "vss", "sense")
+BUS = ("pb", "mirror", "tail", "vocm", "outn", "outp", "vcmc", "ibias", "vss", "sense")
 LEFT_PINS = ("outn", "outp", "vcmc", "ibias")
 
 PITCH = 1.3

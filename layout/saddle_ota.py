@@ -31,7 +31,7 @@ RES = {
     "xrz": (1.41, 5.3, 1),
     "xr2": (1.41, 3.1, 1),
     "xr2b": (1.41, 50.9, 2),
-    "xrab": (1.41, 107, 4),
+    "xrab": (0.35, 107, 4),
     "xrb": (2.85, 4.5, 1),
     "xrbl1": (1.41, 190, 8),
     "xrbl2": (1.41, 237, 10),
@@ -45,6 +45,7 @@ CAP = {
     "xco": (22.2, 22.2, 1, 1),
     "xcb": (14, 14, 1, 1),
     "xcff": (25, 25, 2, 2),
+    "xcbl": (15.5, 15.5, 1, 1),
 }
 
 GDS = os.path.join(BUILD, "saddle_ota.gds")
@@ -112,13 +113,16 @@ def build():
         pair(name, key, x, 1.9 + unit(key).pins["top"][1][3], FLIP)
 
     # resistors
-    for name, key, x in (("xr1p", "xr1", -13.9), ("xrabp", "xrab", -30.0), ("xr2bp", "xr2b", -37.0),
+    for name, key, x in (("xr1p", "xr1", -13.9), ("xrabp", "xrab", -28.4), ("xr2bp", "xr2b", -37.0),
                          ("xrzp", "xrz", -42.0), ("xr2p", "xr2", -46.0), ("xrffp", "xrff", -50.0),
                          ("xrbp", "xrb", -55.0)):
         pair(name, key, x, -31)
     put("xrdeg", "xrdeg", 0, -31)
     put("xrbl1", "xrbl1", -72, -31)
     put("xrbl2", "xrbl2", 74, -31)
+
+    # vbl's capacitor left of the divider, tab up on the vbl lane, clear of the outp pin lane
+    put("xcbl", "xcbl", -100.0, -16.1 - unit("xcbl").pins["top"][1][3])
 
     # NMOS signal row with the input quad in the middle
     def row_y(key, rail):
@@ -188,6 +192,11 @@ def build():
         a, b = pin(ref_a)[1], pin(ref_b)[1]
         return ("m2", (min(a[2], b[2]) - 0.1, a[1], max(a[0], b[0]) + 0.1, a[3]))
 
+    def pad(ref):
+        """Second metal widened round a narrow resistor head, so the wire's via fits."""
+        b = pin(ref)[1]
+        return ("m2", (min(b[0], mid(ref) - 0.3), b[1], max(b[2], mid(ref) + 0.3), b[3]))
+
     def mid(ref):
         b = pin(ref)[1]
         return round((b[0] + b[2]) * 10) / 20
@@ -200,6 +209,11 @@ def build():
         g3 = mid("xrabp.a")
     dn2, gn2, gn3, dn3 = at("xmn2p.d", -0.5), at("xmn2p.g", 0.5), at("xmn3p.g", -0.5), at("xmn3p.d", 0.5)
     gl, dl, sl = at("xmlp.g", 0.5), at("xmlp.d", -0.5), mid("xmlp.s")
+
+    # vbl's capacitor reaches vss down its right edge to the tap rail's row
+    rail = pin("rail_n2")[1]
+    cbl_drop = round((pin("xcbl.bot")[1][2] - 0.8) * 20) / 20
+    cbl_rail = (cbl_drop - 0.6, rail[1], rail[0] + 0.5, rail[3])
 
     # p-side nets, drawn again mirrored for the n side
     sided = [
@@ -222,7 +236,7 @@ def build():
           lane(-17.4, -75.0, mid("xr2bp.a")), vert(-75.0, -17.4, "xc2xp.top")]),
         ("g3p", ["xmp3p.g", "xrabp.a", "xcabp.bot"],
          [vert(g3, "xmp3p.g", -12.4), lane(-12.4, mid("xrabp.a"), g3),
-          vert(mid("xrabp.a"), -12.4, "xrabp.a", "xcabp.bot")]),
+          vert(mid("xrabp.a"), -12.4, "xrabp.a", "xcabp.bot"), pad("xrabp.a")]),
         ("outp", ["xmp3p.d", "xmcmp.d", "xmn3p.d", "xcop.top"],
          [vert(d3, "xmp3p.d", -1.0), vert(dcm, "xmcmp.d", -1.0), lane(-1.0, dn3, d3),
           vert(dn3, -1.0, "xmn3p.d", "xcop.top")]),
@@ -231,7 +245,7 @@ def build():
          [vert(mid("xrbp.a"), "xrbp.a", -47.6), lane(-47.6, gl, mid("xrbp.a")), vert(gl, -47.6, "xmlp.g", -75.9),
           lane(-75.9, -89.0, gl), vert(-89.0, -75.9, "xcbp.bot")]),
         ("lsp", ["xmlp.s", "xmltp.d"],
-         [vert(sl, "xmlp.s", "xmltp.d"), vert(-30.0, "xmltp.d", -46.6), lane(-46.6, -30.0, -0.7)]),
+         [vert(sl, "xmlp.s", "xmltp.d"), vert(-31.0, "xmltp.d", -46.6), lane(-46.6, -31.0, -0.7)]),
     ]
 
     # nets of both sides
@@ -246,14 +260,15 @@ def build():
          both(glo, "xmlop.g", -13.4) + both(mid("xrffp.b"), "xrffp.b", -13.4)
          + [lane(-13.4, mid("xrffp.b"), -mid("xrffp.b"))]),
         ("vcmc", ["xrabp.b", "xrabn.b", "xmcmp.g", "xmcmn.g"],
-         both(mid("xrabp.b"), "xrabp.b", -14.4) + both(gcm, "xmcmp.g", -14.4) + [lane(-14.4, gcm, -gcm)]),
+         both(mid("xrabp.b"), "xrabp.b", -14.4) + both(gcm, "xmcmp.g", -14.4) + [lane(-14.4, gcm, -gcm)]
+         + [pad("xrabp.b"), pad("xrabn.b")]),
         ("v2cm", ["xrzp.b", "xrzn.b", "xr2bp.b", "xr2bn.b", "xc2xp.bot", "xc2xn.bot"],
          both(mid("xrzp.b"), "xrzp.b", -15.4) + both(mid("xr2bp.b"), "xr2bp.b", -15.4)
          + both(-105.0, "xc2xp.bot", -15.4) + [lane(-15.4, -105.0, 105.0)]),
-        ("vbl", ["xrbp.b", "xrbn.b", "xrbl1.b", "xrbl2.a"],
+        ("vbl", ["xrbp.b", "xrbn.b", "xrbl1.b", "xrbl2.a", "xcbl.top"],
          both(mid("xrbp.b"), "xrbp.b", -16.4) + [vert(mid("xrbl1.b"), "xrbl1.b", -16.4),
                                                  vert(mid("xrbl2.a"), "xrbl2.a", -16.4),
-                                                 lane(-16.4, mid("xrbl1.b"), mid("xrbl2.a"))]),
+                                                 lane(-16.4, mid("xcbl.top"), mid("xrbl2.a"))]),
         ("tail1", ["xm1a1.s", "xm1b1.s", "xm1b2.s", "xm1a2.s", "xmt1.d"],
          [bar("xm1a1.s", "xm1b1.s"), bar("xm1b1.s", "xm1b2.s"), bar("xm1b2.s", "xm1a2.s"),
           vert(-pitch, "xm1a1.s", "xmt1.d"), vert(pitch, "xm1a2.s", "xmt1.d")]),
@@ -271,8 +286,9 @@ def build():
         ("lsp", ["xrdeg.a"], [vert(-0.7, -46.6, "xrdeg.a")]),
         ("lsn", ["xrdeg.b"], [vert(0.7, -46.6, "xrdeg.b")]),
         ("vdd", ["rail_p", "xrbl1.a"], [vert(mid("xrbl1.a"), "xrbl1.a", "rail_p")]),
-        ("vss", ["rail_n2", "rail_n1", "xcop.bot", "xcon.bot", "xrbl2.b"],
-         both(-73.0, "xcop.bot", "rail_n2", "rail_n1") + [vert(mid("xrbl2.b"), "xrbl2.b", "rail_n2")]),
+        ("vss", ["rail_n2", "rail_n1", "xcop.bot", "xcon.bot", "xrbl2.b", "xcbl.bot"],
+         both(-73.0, "xcop.bot", "rail_n2", "rail_n1") + [vert(mid("xrbl2.b"), "xrbl2.b", "rail_n2")]
+         + [vert(cbl_drop, "xcbl.bot", cbl_rail[1]), ("m1", cbl_rail)]),
     ]
 
     # edge pins on the bottom

@@ -11,17 +11,22 @@ xc2 sense outn sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ matched to xc1
 * mirror the tail current
 xm1 ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pin near 0.75 V at 10 uA
 xm2 tail ibias vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=4 ad=4.64 as=4.64 pd=34.3 ps=34.3 $ 4 units, 40 uA tail
+xm9 pb ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1 unit, 10 uA for the load sources
 
 * compare with vocm
 * Low-threshold pair and load keep the tail above its vdsat at ss, 1.62 V, -40 C with vocm at 0.85 V.
-xm3 mirror sense tail vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 nf=2 ad=4.64 as=4.64 pd=33.2 ps=33.2 $ wide for gm, gain about 2 over the diode
+xm3 mirror sense tail vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 nf=2 ad=4.64 as=4.64 pd=33.2 ps=33.2 $ wide for gm
 xm4 vcmc vocm tail vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 nf=2 ad=4.64 as=4.64 pd=33.2 ps=33.2 $ matched to xm3
-* Diode loads keep the output pole far above the common-mode crossover.
-* At balance vcmc is the gate of a 20 uA, 4 um PMOS unit that the output stage copies.
-xm5 mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.2 l=0.5 nf=1 ad=0.638 as=0.638 pd=4.98 ps=4.98 $ balances the pair drains
-xm6 vcmc vcmc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.2 l=0.5 nf=1 ad=0.638 as=0.638 pd=4.98 ps=4.98 $ with xm8, the 4 um unit of the output PMOS devices
-* Cross-coupled devices cancel most of the diode conductance, so the common-mode loop
-* crosses over above the phase dip that it has near 10 MHz in the narrow mode.
-xm7 mirror vcmc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.8 l=0.5 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18 $ 0.82 of the diode
-xm8 vcmc mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.8 l=0.5 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18 $ 0.82 of the diode
+
+* loads
+* Current sources carry three quarters of each side, so the diodes see 5 uA
+* and the gain is about four times a plain diode's. Their mismatch moves the
+* diode current by a few percent, where the cross-coupled loads that they
+* replace cancelled two currents of 11 and 9 uA in devices of 1 um2.
+xm10 pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 10 uA reference for xm11 and xm12
+xm11 mirror pb vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=2 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ 15 uA, 15 um2 for matching
+xm12 vcmc pb vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=2 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ matched to xm11
+* At balance vcmc is near the gate voltage of the output stage's 20 uA, 4 um PMOS unit.
+xm5 mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.6 l=1 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ balances the pair drains
+xm6 vcmc vcmc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.6 l=1 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ 5 uA, 1.6 um2, twice the length for matching
 .ends

@@ -53,8 +53,11 @@ xmp3p outp g3p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=0.5 nf=5 ad=14.5 as=14
 xmp3n outn g3n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=0.5 nf=5 ad=14.5 as=14.5 pd=103 ps=103 $ 250 uA, 12.5 CMFB units
 xcabp v2p g3p sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ 1 pF drives the PMOS above about 5 MHz
 xcabn v2n g3n sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ 1 pF drives the PMOS above about 5 MHz
-xrabp g3p vcmc vss sky130_fd_pr__res_high_po w=1.41 l=107 $ 25 kOhm carries the CMFB level to the gate
-xrabn g3n vcmc vss sky130_fd_pr__res_high_po w=1.41 l=107 $ 25 kOhm carries the CMFB level to the gate
+* The gate follows vcmc only below about 1.3 MHz, so the common-mode loop
+* sees the direct devices alone over its crossover rather than a gain step
+* near 5 MHz. The resistors carry no DC current, so the narrowest poly is used.
+xrabp g3p vcmc vss sky130_fd_pr__res_high_po w=0.35 l=107 $ 100 kOhm carries the CMFB level to the gate
+xrabn g3n vcmc vss sky130_fd_pr__res_high_po w=0.35 l=107 $ 100 kOhm carries the CMFB level to the gate
 xmcmp outp vcmc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=2 ad=5.8 as=5.8 pd=41.2 ps=41.2 $ 100 uA, fast common-mode path
 xmcmn outn vcmc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=2 ad=5.8 as=5.8 pd=41.2 ps=41.2 $ 100 uA, fast common-mode path
 
@@ -76,6 +79,10 @@ xrbn bn vbl vss sky130_fd_pr__res_high_po w=2.85 l=4.5 $ 650 Ohm, low noise at t
 * gate bias at 0.55 vdd
 xrbl1 vdd vbl vss sky130_fd_pr__res_high_po w=1.41 l=190 $ 45 kOhm
 xrbl2 vbl vss vss sky130_fd_pr__res_high_po w=1.41 l=237 $ 55 kOhm
+* The pair's gates see vbl in common mode only, through R_b. Left at the
+* divider's 25 kOhm, their common mode followed the pair near 15 MHz and put
+* a notch into the common-mode loop. Differentially vbl carries nothing.
+xcbl vbl vss sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5 $ 0.5 pF, holds vbl below 13 kOhm above 25 MHz
 
 * degenerated pair with split tails
 * Full steering puts 0.06 V across the degeneration resistor (300 uA x 200 Ohm).
