@@ -16,9 +16,13 @@ CELL = "saddle_rauch"
 # floorplan by device name; sizes and nets come from the schematic
 FEEDBACK = {"p": ("xrfp1", "xrfp2", "xrfp3", "xrfp4"), "n": ("xrfn1", "xrfn2", "xrfn3", "xrfn4")}
 INPUT = {"p": ("xr1pa", "xr1pb"), "n": ("xr1na", "xr1nb")}
+GATE = {"p": ("xrgpa", "xrgpb"), "n": ("xrgna", "xrgnb")}
 # resistor row, both sides' segments interdigitated between two dummies
 ROW = ("dummy", "xrfp1", "xrfn1", "xrfp2", "xrfn2", "xr1pa", "xr1na", "xr1nb", "xr1pb", "xrfn3", "xrfp3",
-       "xrfn4", "xrfp4", "dummy")
+       "xrfn4", "xrfp4", "dummy", "xrgpa", "xrgpb", "xrgnb", "xrgna")
+# The gate branch's resistors need no matching to R_F, so they follow the
+# row on its right and leave the precision strips centred where they were.
+EXTRA = 4
 CHAINS = (("xrtip1", "xrtip2", "xrtip3", "xrtip4"), ("xrtin1", "xrtin2", "xrtin3", "xrtin4"),
           ("xrhfp1", "xrhfp2", "xrhfp3", "xrhfp4"), ("xrhfn1", "xrhfn2", "xrhfn3", "xrhfn4"))
 CHAIN_SEGMENTS = 4
@@ -39,15 +43,15 @@ SWITCHES = ("xsip1", "xtip1", "xhip", "xsgp1", "xtgp1", "xsgp2", "xtgp2", "xhgp"
 INVERTERS = ("xinvhn", "xinvon", "xinvhp", "xinvop")
 
 # trunks down the sides of the capacitors, p-side nets on the left
-TRUNKS = {"left": ("inp", "outn", "vgp", "fap", "iap", "gap"),
-          "right": ("inn", "outp", "vgn", "fan", "ian", "gan")}
+TRUNKS = {"left": ("inp", "outn", "vgp", "fap", "iap", "grp"),
+          "right": ("inn", "outp", "vgn", "fan", "ian", "grn")}
 # bus lanes between the switches and the resistors, from the bottom
 # Nets that only the switch row reaches come first, and nets that only the
 # resistors and capacitors reach come last, so that few wires cross. Each
 # summing node's lane lies next to the output that it feeds back from, and
 # the two outputs lie apart, so that the lanes add no positive feedback and
 # little capacitance across the outputs, here and in the top.
-BUS = ("vss", "vdd", "bw", "hold", "on", "gap", "gan", "iap", "ian", "icm", "fap", "fan",
+BUS = ("vss", "vdd", "bw", "hold", "on", "gap", "gan", "iap", "ian", "icm", "fap", "fan", "grp", "grn",
        "inp", "inn", "outn", "vgp", "vgn", "outp")
 LEFT_PINS = ("vss", "vdd", "inp", "inn", "bw")
 RIGHT_PINS = ("vgp", "vgn", "outp", "outn")
@@ -83,7 +87,7 @@ def build():
     # generator calls
     calls = {}
     for side in "pn":
-        for name in FEEDBACK[side] + INPUT[side]:
+        for name in FEEDBACK[side] + INPUT[side] + GATE[side]:
             nodes, model, size = device(name)
             calls[name] = res_call(size["w"], size["l"], 1)
     calls["dummy"] = calls[FEEDBACK["p"][0]]
@@ -227,7 +231,7 @@ def build():
     # Each chain keeps its ends at the bottom of the row, with its joints
     # alternating top and bottom.
     ends = {}
-    for chain in list(FEEDBACK.values()) + list(INPUT.values()):
+    for chain in list(FEEDBACK.values()) + list(INPUT.values()) + list(GATE.values()):
         nodes = [schematic[name][0][:2] for name in chain]
         outer = next(n for n in nodes[0] if n not in nodes[1])
         for k, name in enumerate(chain):
@@ -237,7 +241,7 @@ def build():
     chain_side = {}
     middle = ((row[INVERTERS[0]] * units[INVERTERS[0]].cell.dbbox()).left
               + (row[INVERTERS[-1]] * units[INVERTERS[-1]].cell.dbbox()).right) / 2
-    res_x0 = round((middle - (len(strips) - 1) * strip_pitch / 2) * 20) / 20
+    res_x0 = round((middle - (len(strips) - EXTRA - 1) * strip_pitch / 2) * 20) / 20
     for position, name in enumerate(strips):
         x = res_x0 + position * strip_pitch
         unit = res(name, name)

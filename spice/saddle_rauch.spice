@@ -77,7 +77,7 @@ xrtin4 tin3 icm vss sky130_fd_pr__res_high_po w=0.35 l=250 $ matched to xrtip4
 xcnfp1 fap outn sky130_fd_pr__cap_mim_m3_1 w=27.65 l=27.65
 xcnfp2 fap outn sky130_fd_pr__cap_mim_m3_1 w=27.65 l=27.65
 xcnfp3 fap outn sky130_fd_pr__cap_mim_m3_1 w=27.65 l=27.65
-xsgp1 vgp on fap vss sky130_fd_pr__nfet_01v8_lvt w=96 l=0.25 nf=8 ad=27.84 as=27.84 pd=193.92 ps=193.92 $ with xtgp1, about 250 Ohm at 0.85 V at ss, 1.62 V, -40 C; 96 um rather than 120 um for the narrow phase margin at ff, 1.62 V, 125 C on the drawn network; l=0.25 nearly as good at ss_cold as l=0.5 and 1.6 times better at tt
+xsgp1 vgp on fap vss sky130_fd_pr__nfet_01v8_lvt w=96 l=0.15 nf=8 ad=27.84 as=27.84 pd=193.92 ps=193.92 $ with xtgp1; l=0.15, the shortest, halves the channel capacitance that the summing node carries when on, worth 0.9 deg of narrow phase margin at ff, 1.62 V, 125 C over l=0.25; 96 um rather than 120 um for the same margin
 xtgp1 vgp hold fap vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ enough for the narrow THD and corner with the nodes at 0.95 V, and each micron more costs phase margin; shortest lvt PMOS
 xrhfp1 fap hfp1 vss sky130_fd_pr__res_high_po w=0.35 l=250 $ 250 kOhm
 xrhfp2 hfp1 hfp2 vss sky130_fd_pr__res_high_po w=0.35 l=250 $ 250 kOhm
@@ -88,22 +88,26 @@ xrhfp4 hfp3 icm vss sky130_fd_pr__res_high_po w=0.35 l=250 $ 250 kOhm
 xcnfn1 fan outp sky130_fd_pr__cap_mim_m3_1 w=27.65 l=27.65
 xcnfn2 fan outp sky130_fd_pr__cap_mim_m3_1 w=27.65 l=27.65
 xcnfn3 fan outp sky130_fd_pr__cap_mim_m3_1 w=27.65 l=27.65
-xsgn1 vgn on fan vss sky130_fd_pr__nfet_01v8_lvt w=96 l=0.25 nf=8 ad=27.84 as=27.84 pd=193.92 ps=193.92 $ matched to xsgp1
+xsgn1 vgn on fan vss sky130_fd_pr__nfet_01v8_lvt w=96 l=0.15 nf=8 ad=27.84 as=27.84 pd=193.92 ps=193.92 $ matched to xsgp1
 xtgn1 vgn hold fan vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ matched to xtgp1
 xrhfn1 fan hfn1 vss sky130_fd_pr__res_high_po w=0.35 l=250 $ matched to xrhfp1
 xrhfn2 hfn1 hfn2 vss sky130_fd_pr__res_high_po w=0.35 l=250 $ matched to xrhfp2
 xrhfn3 hfn2 hfn3 vss sky130_fd_pr__res_high_po w=0.35 l=250 $ matched to xrhfp3
 xrhfn4 hfn3 icm vss sky130_fd_pr__res_high_po w=0.35 l=250 $ matched to xrhfp4
 
-* narrow gate capacitor across the OTA inputs
-* It trades the narrow phase margin at ff, 1.62 V, 125 C against the gain
-* margin above crossover at tt. On the drawn network the model fits about
-* 0.06 pF across the OTA inputs, most of it the wiring around the branch, so
-* the plate is the smallest that the generator draws with its contact.
-xcng gap gan sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-xsgp2 vgp on gap vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.25 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ same R C as the feedback branch
-xtgp2 vgp hold gap vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ near the feedback branch's R C; 1.5 um leaves room for separate drain and source bars
-xsgn2 vgn on gan vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.25 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ same R C as the feedback branch
+* narrow gate branch across the OTA inputs, 0.5 pF behind 4 kOhm a side
+* A plain capacitor here costs the narrow loop phase margin at ff, 1.62 V,
+* 125 C, because it loads the outputs through C_F. Behind its resistors the
+* branch is resistive above about 40 MHz, so the feedback factor leads by a
+* few degrees at crossover and the outputs see a damped load.
+xrgpa gap rgp vss sky130_fd_pr__res_high_po w=1.41 l=7.47 $ 2 kOhm, the R_1 segment
+xrgpb rgp grp vss sky130_fd_pr__res_high_po w=1.41 l=7.47 $ 2 kOhm
+xrgna gan rgn vss sky130_fd_pr__res_high_po w=1.41 l=7.47 $ matched to xrgpa
+xrgnb rgn grn vss sky130_fd_pr__res_high_po w=1.41 l=7.47 $ matched to xrgpb
+xcng grp grn sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+xsgp2 vgp on gap vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.25 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ small against the branch's 4 kOhm
+xtgp2 vgp hold gap vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 1.5 um leaves room for separate drain and source bars
+xsgn2 vgn on gan vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.25 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ matched to xsgp2
 xtgn2 vgn hold gan vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ matched to xtgp2
 xhgp gap hold icm vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ holds the plate only; 1.5 um leaves room for separate drain and source bars
 xhgn gan hold icm vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ holds the plate only; 1.5 um leaves room for separate drain and source bars
