@@ -9,7 +9,8 @@ import margins  # noqa: E402
 
 def report(figures):
     print(f"crossover_mhz = {figures['crossover_hz'] / 1e6:.1f}")
-    print(f"pm_deg = {figures['pm_deg']:.2f}")
+    for name in ("pm_deg", "gm_dip_db", "gm_hi_db"):
+        print(f"{name} = {figures[name]:.2f}")
 
 
 if __name__ == "__main__":

@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from waveform import WaveformError, lfb_steering_pct, release_response
+from waveform import WaveformError, lfb_steering_pct, release_common_mode, release_response
 
 CASES = [
     ("recovery_both.dat", "250 uA step"),
@@ -18,7 +18,8 @@ RING_SPAN = 1e-6
 def measure(path, label):
     settle, ring = release_response(path, label, RING_SPAN)
     steering = lfb_steering_pct(path.with_name(path.stem + "_lfb.dat"))
-    return steering, settle, ring
+    jump, common_settle = release_common_mode(path, label)
+    return steering, settle, ring, jump, common_settle
 
 
 def main():
@@ -28,10 +29,12 @@ def main():
     results = [measure(run / name, label) for name, label in CASES]
 
     # print only once every case has been read
-    for steering, settle, ring in results:
+    for steering, settle, ring, jump, common_settle in results:
         print(f"lfb_steer_pct = {steering:.4g}")
         print(f"settle_ns = {settle * 1e9:.1f}")
         print(f"ring_mv = {ring * 1e3:.3f}")
+        print(f"cm_jump_mv = {jump * 1e3:.1f}")
+        print(f"cm_settle_ns = {common_settle * 1e9:.1f}")
 
 
 if __name__ == "__main__":

@@ -188,6 +188,58 @@ def release_response(path, label, ring_span=1e-6):
     return settle_and_ring(table, release, label, ring_span)
 
 
+def input_started_at(time, value, fraction=1e-6):
+    """Last time up to which a stimulus holds its first value."""
+    initial = value[0]
+    swing = np.max(np.abs(value - initial))
+    if swing == 0:
+        raise WaveformError("stimulus never changes")
+    moving = np.nonzero(np.abs(value - initial) > fraction * swing)[0]
+    return float(time[moving[0] - 1])
+
+
+def common_mode_recovery(time, outp, outn, start, release, tolerance=20e-3, span=100e-9):
+    """Largest common-mode excursion from release on, and its settling.
+
+    The excursion is taken from the mean over the span that ends at start,
+    and the settling from release into tolerance of the mean over the
+    record's last span. Settling is inf when the common mode is still
+    outside at the last sample.
+    """
+    if not time[0] <= start - span:
+        raise WaveformError(f"less than {span:g} s of record before {start:g} s")
+    if not start < release < time[-1] - span:
+        raise WaveformError(f"release at {release:g} s is not between {start:g} s "
+                            f"and the record's last {span:g} s")
+    common = (outp + outn) / 2
+
+    # take the level before the overload
+    _, before = window(time, common, start - span, start)
+    level = float(before.mean())
+
+    # measure the excursion and its settling after the release
+    _, after = window(time, common, release, time[-1])
+    jump = float(np.max(np.abs(after - level)))
+    settle = settling_time(time, common, final_value(time, common, span), tolerance, release)
+    return jump, settle
+
+
+def release_common_mode(path, label, tolerance=20e-3):
+    """Common-mode excursion and settling from the last edge of v(drive)."""
+    table = read_table(path, ["v(outp)", "v(outn)", "v(drive)"])
+    time = table["time"]
+    start = input_started_at(time, table["v(drive)"])
+    release = input_settled_at(time, table["v(drive)"])
+    jump, settle = common_mode_recovery(time, table["v(outp)"], table["v(outn)"], start, release,
+                                        tolerance)
+    print(f"{label}: common mode from {start * 1e6:.3f} us, released at {release * 1e6:.3f} us",
+          file=sys.stderr)
+    if math.isinf(settle):
+        settle = time[-1] - release
+        print(f"{label}: common mode not settled by the end of the record", file=sys.stderr)
+    return jump, settle
+
+
 def channel_ring(time, outp, outn, span=1e-6):
     """Larger peak-to-peak of vod and of the common mode over the last span."""
     start = time[-1] - span

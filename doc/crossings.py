@@ -20,10 +20,11 @@ BENCHES = {
     "thd": ((), ("lfb_steer_pct", "thd_floor_dbc", "vod_pp_v", "thd_dbc")),
     "startup": (("10 us ramp", "10 ms ramp"), ("settle_us",)),
     "recovery": (("250 uA step", "one output clipped", "5 us release ramp"),
-                 ("lfb_steer_pct", "settle_ns", "ring_mv")),
+                 ("lfb_steer_pct", "settle_ns", "ring_mv", "cm_jump_mv", "cm_settle_ns")),
     "loop": (("2 pF ADC load", "no ADC load"),
              ("crossover_mhz", "lg10m_db", "pm_deg", "gm_dip_db", "gm_hi_db")),
-    "cmloop": (("2 pF ADC load", "no ADC load"), ("crossover_mhz", "pm_deg")),
+    "cmloop": (("2 pF ADC load", "no ADC load"),
+               ("crossover_mhz", "pm_deg", "gm_dip_db", "gm_hi_db")),
     "ac": ((), ("z_kohm", "f3db_mhz", "peaking_db")),
 }
 TABLE_ORDER = ("ac", "loop", "cmloop", "recovery", "startup", "thd")

@@ -335,9 +335,11 @@ def test_post_prints_each_load(tmp_path, script, prefix):
     assert lines.count("load 2p") == 1 and lines.count("load 0p") == 1
     pm = [float(line.split("=")[1]) for line in lines if line.startswith("pm_deg = ")]
     assert len(pm) == 2 and pm[0] < pm[1]
+    names = ["crossover_mhz", "pm_deg", "gm_dip_db", "gm_hi_db"]
     if prefix == "loop":
-        for name in ("lg10m_db", "gm_dip_db", "gm_hi_db"):
-            assert sum(line.startswith(f"{name} = ") for line in lines) == 2
+        names.insert(1, "lg10m_db")
+    printed = [line.split(" = ")[0] for line in lines if " = " in line]
+    assert printed == names * 2
 
 
 @pytest.mark.parametrize("script, prefix", [("post_loop.py", "loop"), ("post_cmloop.py", "cmloop"),
@@ -530,3 +532,83 @@ def test_coupling_across_the_break_in_ngspice(tmp_path):
     for figures in read_post(result.stdout).values():
         assert figures["gm_hi_db"] == pytest.approx(gm_hi, abs=0.02)
         assert figures["pm_deg"] == pytest.approx(pm, abs=0.05)
+
+
+# common-mode loop near a conditional dip
+def write_loads(folder, prefix, loops):
+    s = 2j * np.pi * FREQ
+    for load, t in loops.items():
+        write_injection(folder / f"{prefix}_{load}.dat", FREQ,
+                        *injection(t, 2.5e3 + 1 / (s * 1.86e-12), 1 / (s * 0.6e-12)))
+
+
+def phase_minimum(gain, poles, zeros, bounds):
+    """Frequency, phase and |T| in dB of the exact phase minimum within bounds (log Hz)."""
+    x = minimize_scalar(lambda x: exact_phase(10 ** x, poles, zeros), bounds=bounds, method="bounded").x
+    t = rational([10 ** x], gain, poles, zeros)[0]
+    return 10 ** x, exact_phase(10 ** x, poles, zeros), 20 * math.log10(abs(t))
+
+
+def near_conditional_figures(gain, poles, zeros):
+    """Exact crossover, margins and dip of a loop whose phase dips near 2 MHz."""
+    def gain_db(x):
+        return 20 * math.log10(abs(rational([10 ** x], gain, poles, zeros)[0]))
+
+    def phase(x):
+        return exact_phase(10 ** x, poles, zeros)
+
+    dip_f, dip_phase, dip_gain = phase_minimum(gain, poles, zeros, (5, 7.5))
+    unity = brentq(gain_db, 6.5, 7.5)
+    high = brentq(lambda x: phase(x) + 180, 7.5, 9.5)
+    print(f"dip {dip_phase:.2f} deg at {dip_f / 1e6:.3f} MHz with {dip_gain:.3f} dB, "
+          f"crossover {10 ** unity / 1e6:.3f} MHz")
+    assert -175 < dip_phase < -165
+    return {"crossover_mhz": 10 ** unity / 1e6, "pm_deg": 180 + phase(unity),
+            "gm_dip_db": dip_gain, "gm_hi_db": -gain_db(high)}
+
+
+def test_cmloop_reads_a_near_conditional_dip(tmp_path):
+    # a double pole at 1 MHz and a double zero at 4.6 MHz take the phase to about -172 deg near 2.2 MHz
+    gain, zeros = 1e6, (4.6e6, 4.6e6)
+    loops = {"2p": (100.0, 1e6, 1e6, 40e6, 400e6), "0p": (100.0, 1e6, 1e6, 100e6, 400e6)}
+    write_loads(tmp_path, "cmloop", {load: rational(FREQ, gain, poles, zeros) for load, poles in loops.items()})
+    result = run_post("post_cmloop.py", tmp_path)
+    assert result.returncode == 0, result.stderr
+    printed = read_post(result.stdout)
+    print(result.stdout)
+
+    # compare each load with its exact figures
+    for load, poles in loops.items():
+        t = rational(FREQ, gain, poles, zeros)
+        expected = near_conditional_figures(gain, poles, zeros)
+        assert not [f for f, _ in margins.instability_crossings(FREQ, t) if f < expected["crossover_mhz"] * 1e6]
+        assert printed[load]["gm_dip_db"] == pytest.approx(expected["gm_dip_db"], abs=0.3)
+        assert printed[load]["gm_hi_db"] == pytest.approx(expected["gm_hi_db"], abs=0.02)
+        assert printed[load]["pm_deg"] == pytest.approx(expected["pm_deg"], abs=0.05)
+        assert printed[load]["crossover_mhz"] == pytest.approx(expected["crossover_mhz"], abs=0.06)
+    assert printed["2p"]["pm_deg"] < printed["0p"]["pm_deg"] - 3
+
+
+@pytest.mark.parametrize("deeper", ["first", "second"])
+def test_cmloop_takes_the_deeper_of_two_minima(tmp_path, deeper):
+    # a pair ratio of 4.6 reaches about -172 deg and one of 3 about -152 deg
+    ratios = (4.6, 3.0) if deeper == "first" else (3.0, 4.6)
+    gain = 1e7
+    poles = (100.0, 1e4, 1e4, 1e6, 1e6, 100e6, 400e6)
+    zeros = (1e4 * ratios[0],) * 2 + (1e6 * ratios[1],) * 2
+    t = rational(FREQ, gain, poles, zeros)
+    write_loads(tmp_path, "cmloop", {"2p": t, "0p": t})
+    result = run_post("post_cmloop.py", tmp_path)
+    assert result.returncode == 0, result.stderr
+
+    minima = [phase_minimum(gain, poles, zeros, bounds) for bounds in ((3.5, 5.5), (5.5, 7.3))]
+    deepest = min(minima, key=lambda minimum: minimum[1])
+    for f, phase, level in minima:
+        print(f"phase minimum {phase:.2f} deg at {f / 1e3:.1f} kHz with {level:.2f} dB")
+    assert (minima.index(deepest) == 0) == (deeper == "first")
+    assert abs(minima[0][1] - minima[1][1]) > 15
+    assert abs(minima[0][2] - minima[1][2]) > 40
+    unity = margins.unity_crossings(FREQ, t)[0][0]
+    assert not [f for f, _ in margins.instability_crossings(FREQ, t) if f < unity]
+    for figures in read_post(result.stdout).values():
+        assert figures["gm_dip_db"] == pytest.approx(deepest[2], abs=0.3)

@@ -250,6 +250,128 @@ def test_post_recovery_fails_on_one_garbled_case(tmp_path):
     assert "=" not in result.stdout
 
 
+# common mode after the release
+
+OVERLOAD_START, RELEASE = 1e-6, 3.02e-6
+
+
+def common_mode_record(level, jump, tau, final=None, seed=1):
+    """Outputs whose common mode leaves level during the overload and decays from level + jump.
+
+    During the overload the common mode sits 0.6 V on the other side of
+    level, which the excursion after the release must not count.
+    """
+    final = level if final is None else final
+    time = np.union1d(uneven_time(6e-6, 1e-9, seed), [OVERLOAD_START, RELEASE])
+    after = np.clip(time - RELEASE, 0, None)
+    common = np.where(time < RELEASE, level, final + (level + jump - final) * np.exp(-after / tau))
+    inside = (time > OVERLOAD_START + 10e-9) & (time < RELEASE - 10e-9)
+    common = np.where(inside, level - math.copysign(0.6, jump), common)
+    vod = np.where(time < RELEASE, 1.2, 0.5 * np.exp(-after / 20e-9))
+    return time, common + vod / 2, common - vod / 2
+
+
+@pytest.mark.parametrize("jump", [0.41, -0.41])
+def test_common_mode_recovery_of_known_jump(jump):
+    tau, level, final = 50e-9, 0.9, 0.9 + math.copysign(0.03, jump)
+    time, outp, outn = common_mode_record(level, jump, tau, final)
+    excursion, settle = waveform.common_mode_recovery(time, outp, outn, OVERLOAD_START, RELEASE)
+    print(f"jump {jump:+.2f} V: excursion {excursion:.4f} V, settled in {settle * 1e9:.1f} ns")
+    assert excursion == pytest.approx(abs(jump), rel=1e-6)
+    assert settle == pytest.approx(tau * math.log((abs(jump) - 0.03) / 20e-3), rel=5e-3)
+
+
+@pytest.mark.parametrize("first, second", [(0.41, -0.2), (0.2, -0.41)])
+def test_common_mode_jump_takes_the_larger_excursion(first, second):
+    time, outp, outn = common_mode_record(0.9, first, 30e-9)
+    dip = second * np.exp(-(((time - RELEASE - 400e-9) / 20e-9) ** 2))
+    outp, outn = outp + dip, outn + dip
+    excursion, settle = waveform.common_mode_recovery(time, outp, outn, OVERLOAD_START, RELEASE)
+    print(f"excursions {first:+.2f} and {second:+.2f} V read {excursion:.4f} V")
+    assert excursion == pytest.approx(max(abs(first), abs(second)), rel=1e-3)
+    leave = 20e-9 * math.sqrt(math.log(abs(second) / 20e-3))
+    assert settle == pytest.approx(400e-9 + leave, rel=5e-3)
+
+
+def test_input_started_at_finds_overload_edge():
+    time = np.array([0, 0.5, 1, 1.01, 3.01, 3.02, 6.0]) * 1e-6
+    drive = np.array([0, 0, 0, 250e-6, 250e-6, 0, 0])
+    assert waveform.input_started_at(time, drive) == pytest.approx(1e-6)
+    assert waveform.input_settled_at(time, drive) == pytest.approx(3.02e-6)
+
+
+@pytest.mark.parametrize("start, release", [(0.05e-6, RELEASE), (OVERLOAD_START, 5.95e-6),
+                                            (RELEASE, OVERLOAD_START)])
+def test_common_mode_recovery_refuses_short_or_swapped_windows(start, release):
+    time, outp, outn = common_mode_record(0.9, 0.41, 50e-9)
+    with pytest.raises(WaveformError):
+        waveform.common_mode_recovery(time, outp, outn, start, release)
+
+
+def test_common_mode_still_ringing_reads_the_rest_of_the_record(tmp_path):
+    time, outp, outn = common_mode_record(0.9, 0.41, 50e-9)
+    # a 5 MHz ring that peaks at the last sample, 50 mV off its mean over the last 100 ns
+    ring = 0.05 * np.cos(2 * np.pi * 5e6 * (time - time[-1])) * (time > RELEASE + 500e-9)
+    drive = np.interp(time, [0, OVERLOAD_START, OVERLOAD_START + 10e-9, RELEASE - 10e-9, RELEASE, 6e-6],
+                      [0, 0, 250e-6, 250e-6, 0, 0])
+    write_table(tmp_path / "ringing.dat", {"time": time, "v(outp)": outp + ring, "v(outn)": outn + ring,
+                                           "v(drive)": drive})
+    jump, settle = waveform.release_common_mode(tmp_path / "ringing.dat", "ringing")
+    assert jump == pytest.approx(0.41, rel=1e-6)
+    assert settle == pytest.approx(time[-1] - RELEASE)
+
+
+# common mode of each case: level before the overload, jump, time constant
+COMMON_CASES = {"recovery_both": (0.9, 0.41, 50e-9), "recovery_one": (0.95, -0.25, 30e-9),
+                "recovery_ramp": (0.9, 0.1, 80e-9)}
+
+
+def write_common_mode_cases(directory):
+    for seed, (name, (level, jump, tau)) in enumerate(COMMON_CASES.items(), start=1):
+        time, outp, outn = common_mode_record(level, jump, tau, seed=seed)
+        drive = np.interp(time, [0, OVERLOAD_START, OVERLOAD_START + 10e-9, RELEASE - 10e-9, RELEASE, 6e-6],
+                          [0, 0, 250e-6, 250e-6, 0, 0])
+        write_table(directory / f"{name}.dat", {"time": time, "v(outp)": outp, "v(outn)": outn,
+                                                "v(vocm)": np.full_like(time, level), "v(drive)": drive})
+        write_lfb(directory / f"{name}_lfb.dat", time, 0.03)
+
+
+def test_post_recovery_reads_known_common_mode(tmp_path):
+    write_common_mode_cases(tmp_path)
+    result = run_post("post_recovery.py", tmp_path)
+    assert result.returncode == 0, result.stderr
+    print(result.stdout)
+    names = [line.split(" = ")[0] for line in result.stdout.splitlines()]
+    assert names == ["lfb_steer_pct", "settle_ns", "ring_mv", "cm_jump_mv", "cm_settle_ns"] * 3
+    cases = COMMON_CASES.values()
+    assert figures(result.stdout, "cm_jump_mv") == pytest.approx([abs(jump) * 1e3 for _, jump, _ in cases],
+                                                                 abs=0.05)
+    expected = [tau * math.log(abs(jump) / 20e-3) * 1e9 for _, jump, tau in cases]
+    assert figures(result.stdout, "cm_settle_ns") == pytest.approx(expected, abs=0.1)
+
+
+@pytest.mark.parametrize("fault", ["missing", "garbled", "no outn", "no overload"])
+def test_post_recovery_common_mode_fails_on_bad_input(tmp_path, fault):
+    write_common_mode_cases(tmp_path)
+    path = tmp_path / "recovery_ramp.dat"
+    if fault == "missing":
+        path.unlink()
+    elif fault == "garbled":
+        path.write_text((CASES / "waveform_garbled.dat").read_text())
+    elif fault == "no outn":
+        path.write_text(path.read_text().replace("v(outn)", "v(outx)", 1))
+    else:
+        time, outp, outn = common_mode_record(0.9, 0.1, 80e-9)
+        write_table(path, {"time": time, "v(outp)": outp, "v(outn)": outn,
+                           "v(vocm)": np.full_like(time, 0.9), "v(drive)": np.zeros_like(time)})
+    with pytest.raises(WaveformError):
+        waveform.release_common_mode(path, fault)
+    result = run_post("post_recovery.py", tmp_path)
+    print(f"{fault}: {result.stderr.strip().splitlines()[-1]}")
+    assert result.returncode != 0
+    assert "=" not in result.stdout
+
+
 def test_post_step_reads_known_settling(tmp_path):
     # a step that falls with 40 ns into its final value, with no ring
     tau, edge = 40e-9, 1.01e-6
