@@ -9,7 +9,7 @@ BASE_PYTHON := $(shell command -v python3.11 || command -v python3)
 # The post scripts run as python3, so the project's environment comes first.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all views wire-loads test ci signoff pending plots budget offset500 offset-terms crossings crossing-runs narrow-review loop-sensitivity layout layout-picture tools $(BENCHES)
+.PHONY: all views wire-loads test ci signoff pending plots budget offset500 offset-terms crossings crossing-runs narrow-review loop-sensitivity cm-mismatch layout layout-picture tools $(BENCHES)
 
 # klayout.db and the kit's Magic device generator draw the blocks and the top
 KLAYOUT_PYTHON := $(or $(PYTHON_EXE),/opt/eda/bin/python)
@@ -170,6 +170,11 @@ narrow-review: $(PYTHON) $(GDS)
 # doc/design_notes.rst
 loop-sensitivity: $(PYTHON) $(GDS)
 	signoff sim crossings/loop_sensitivity.toml loop --corner ff_hot,ff_hot_out_plus100f,ff_hot_gate_plus100f --at bw=1 -j 3 --out build/loop-sensitivity
+
+# common-mode loop over CI's 20 mismatch samples at the two crossings where
+# it had the least margin, both modes, recorded in doc/design_notes.rst
+cm-mismatch: $(PYTHON) $(GDS)
+	signoff sim crossings/cm_mismatch.toml cmloop --corner ss_cold_rc_low,fs_hot -j 4 --out build/cm-mismatch
 
 # crossings outside CI, three runs at a time, each running the wide and the
 # narrow mode together on two workers, then doc/crossings.rst
