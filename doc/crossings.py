@@ -38,6 +38,12 @@ DETAIL = re.compile(r"^(\S+ \S+) \((.*?)\) at \S+?(?: bw=1)?(?:;|$)")
 NARROW = re.compile(r" at \S+ bw=1(?:;|$)")
 NETLIST = re.compile(r"^Not a sign-off\. (.*?); runs in ")
 
+# signoff closes a run with "Configured netlists" where every block ran the
+# netlist that the configuration gives it, and otherwise names the blocks
+# that fell back to their schematics.
+CONFIGURED = "Configured netlists"
+SCHEMATIC = re.compile(r"^Schematic of (\w+(?:, \w+)*)$")
+
 
 class Run:
     """One mode of a signoff sim run of one bench at one crossing."""
@@ -49,6 +55,7 @@ class Run:
         self.status = None
         self.rows = []
         self.netlist = None
+        self.schematic = set()
         self.figures = {}
         self.problems = []
 
@@ -57,16 +64,62 @@ class Run:
         return bool(self.problems)
 
 
-def load_config(path):
-    """Crossings of a configuration, and every row that it includes."""
+def read_config(path):
+    """Corners of a configuration, and the rows, library and cells that it includes."""
     data = tomllib.loads((ROOT / path).read_text())
-    rows = {}
+    config = {"corners": [], "rows": {}, "library": None, "cells": {}}
     included = data.get("include", [])
     for name in [included] if isinstance(included, str) else included:
-        rows.update(load_config(Path(name))[1])
+        part = read_config(Path(name))
+        config["rows"].update(part["rows"])
+        config["cells"].update(part["cells"])
+        config["library"] = config["library"] or part["library"]
+    config["corners"] = data.get("corner", [])
     for spec in data.get("spec", []):
-        rows[spec["name"]] = spec
-    return data.get("corner", []), rows
+        config["rows"][spec["name"]] = spec
+    for cell in data.get("cell", []):
+        config["cells"][cell["name"]] = (cell, path)
+    if "library" in data:
+        config["library"] = (data["library"], path)
+    return config
+
+
+def schematic_text(library, cell):
+    schematic = cell.get("schematic", library.get("schematic"))
+    if schematic is None:
+        raise ValueError(f"no schematic is configured for {cell['name']}")
+    paths = [schematic] if isinstance(schematic, str) else schematic
+    return "schematic, " + ", ".join(f"``{path.format(cell=cell['name'])}``" for path in paths)
+
+
+def block_netlists(config):
+    """Netlist that the configuration gives each block, and its schematic."""
+    if config["library"] is None:
+        raise ValueError("no [library] is configured")
+    library, source = config["library"]
+    blocks = {}
+    for name in library.get("cells", []):
+        cell, cell_source = config["cells"].get(name, ({}, source))
+        cell = dict(cell, name=name)
+        unknown = set(cell) - {"name", "layout", "schematic"}
+        if unknown:
+            raise ValueError(f"{name}: no wording for its key {', '.join(sorted(unknown))}")
+        layout = cell.get("layout", library.get("layout"))
+        schematic = schematic_text(library, cell)
+        if layout is None:
+            blocks[name] = (schematic, schematic, cell_source)
+        else:
+            extracted = f"layout ``{layout.format(cell=name)}``, extracted by Magic"
+            blocks[name] = (extracted, schematic, cell_source)
+    if not blocks:
+        raise ValueError("the library lists no cell")
+    return blocks
+
+
+def load_config(path):
+    """Crossings of a configuration, every row that it includes and its blocks."""
+    config = read_config(path)
+    return config["corners"], config["rows"], block_netlists(config)
 
 
 def read_figures(run, folder):
@@ -119,7 +172,24 @@ def check_rows(run, verdicts):
         run.problems.append("signoff exited with 0 and missed a row")
 
 
-def read_run(corner, bench, mode="wide"):
+def check_netlist(run, blocks):
+    if run.netlist is None:
+        run.problems.append("signoff named no netlist")
+        return
+    if run.netlist == CONFIGURED:
+        return
+    match = SCHEMATIC.match(run.netlist)
+    if not match:
+        run.problems.append(f"signoff's netlist line is not understood: {run.netlist}")
+        return
+    run.schematic = set(match.group(1).split(", "))
+    strangers = sorted(run.schematic - set(blocks))
+    if strangers:
+        run.problems.append(f"signoff ran the schematic of {', '.join(strangers)}, "
+                            "which the configuration does not list")
+
+
+def read_run(corner, bench, mode="wide", *, blocks):
     run = Run(corner, bench, mode)
     base = ROOT / RUNS / corner
     log = base / f"{bench}.log"
@@ -139,6 +209,8 @@ def read_run(corner, bench, mode="wide"):
                 run.rows.append((name, verdicts[-1], detail))
         match = NETLIST.match(line)
         if match:
+            if run.netlist is not None:
+                run.problems.append("signoff closed the run twice")
             run.netlist = match.group(1)
     if status.exists() and status.read_text().strip().lstrip("-").isdigit():
         run.status = int(status.read_text())
@@ -147,8 +219,7 @@ def read_run(corner, bench, mode="wide"):
     read_figures(run, base / bench / "spec" / bench / (corner + MODES[mode]))
     check_figures(run)
     check_rows(run, verdicts)
-    if run.netlist is None:
-        run.problems.append("signoff named no netlist")
+    check_netlist(run, blocks)
     return run
 
 
@@ -207,8 +278,59 @@ def figure_cell(run, name):
     return " / ".join(values) if values else "none"
 
 
-def write_page(corners, rows, runs):
-    netlists = sorted({run.netlist for run in runs.values() if run.netlist})
+def run_names(runs, total):
+    if len(runs) == total:
+        return f"all {total} runs" if total > 1 else "the one run"
+    return f"{len(runs)} of {total} runs ({', '.join(f'{run.corner}/{run.bench}' for run in runs)})"
+
+
+def netlist_section(blocks, runs):
+    """Netlist of each block in the runs, from the configuration and signoff's closing lines."""
+    # Both modes of a run read one log, so the wide mode speaks for the run.
+    closed = [run for run in runs.values() if run.mode == "wide"]
+    understood = [run for run in closed
+                  if run.netlist == CONFIGURED or (run.netlist and SCHEMATIC.match(run.netlist))]
+    sources = sorted({str(source) for _, _, source in blocks.values()})
+
+    page = [
+        "Netlists",
+        "--------",
+        "",
+        "Each block ran the netlist below in the runs named beside it. Its netlist is",
+        "set by its ``[[cell]]`` entry and the ``[library]`` of "
+        + " and ".join(f"``{source}``" for source in sources) + ".",
+        "signoff ends every run with a line that names each block that ran its",
+        f"schematic instead, or says ``{CONFIGURED}`` where every block ran the",
+        "netlist that its configuration gives it.",
+        "",
+    ]
+    lines = []
+    for name, (configured, schematic, _) in blocks.items():
+        ran = {}
+        for run in understood:
+            ran.setdefault(schematic if name in run.schematic else configured, []).append(run)
+        for netlist in (configured, schematic):
+            if netlist in ran:
+                lines.append([f"``{name}``", netlist, run_names(ran.pop(netlist), len(closed))])
+    if lines:
+        page += list_table(["Block", "Netlist", "Runs"], lines, widths=[20, 55, 25])
+    else:
+        page += ["No run named the netlists of its blocks.", ""]
+
+    # closing lines as signoff printed them
+    page += ["signoff ended the runs with these lines:", ""]
+    ends = {}
+    for run in closed:
+        ends.setdefault(run.netlist, []).append(run)
+    for netlist, ended in sorted(ends.items(), key=lambda item: (item[0] is None, item[0] or "")):
+        text = f"``Not a sign-off. {netlist}``" if netlist else "no closing line"
+        if netlist and ended[0] not in understood:
+            text += ", which is not understood"
+        page.append(f"* {text}, {run_names(ended, len(closed))}")
+    return page + [""]
+
+
+def write_page(corners, rows, blocks, runs):
     failures = [run for run in runs.values() if run.failed]
     misses = [(run, row) for run in runs.values() if not run.failed
               for row in run.rows if row[1] == "missed"]
@@ -240,11 +362,7 @@ def write_page(corners, rows, runs):
         "the run's ``CORNER_bw_1`` folder.",
         "",
     ]
-    page += ["signoff reported the netlists of the runs as follows, and every cell",
-             "not named there runs its extracted layout:", ""]
-    page += [f"* {netlist}" for netlist in netlists] or ["* none reported"]
     page += [
-        "",
         "Each verdict below is the one that signoff printed for the run. A run that",
         "failed in either mode, or printed a figure short, is listed as a failure of",
         "that mode and makes ``make crossings`` fail.",
@@ -259,6 +377,7 @@ def write_page(corners, rows, runs):
         ["Crossing", "Process", "Supply", "Temperature", "res and cap",
          "Common-mode input current", "vocm"],
         [corner_text(corner) for corner in corners])
+    page += netlist_section(blocks, runs)
 
     # misses
     page += ["Misses", "------", ""]
@@ -328,7 +447,11 @@ def main(argv=None):
     parser.add_argument("--runs", action="store_true",
                         help="print CORNER/BENCH for every run, longest benches first")
     arguments = parser.parse_args(argv)
-    corners, rows = load_config(CONFIG)
+    try:
+        corners, rows, blocks = load_config(CONFIG)
+    except ValueError as error:
+        print(f"crossings: {CONFIG}: {error}", file=sys.stderr)
+        return 1
     if not corners:
         print(f"crossings: {CONFIG} defines no crossing", file=sys.stderr)
         return 1
@@ -353,13 +476,13 @@ def main(argv=None):
     for corner in corners:
         for bench in BENCHES:
             for mode in MODES:
-                run = read_run(corner["name"], bench, mode)
+                run = read_run(corner["name"], bench, mode, blocks=blocks)
                 runs[corner["name"], bench, mode] = run
                 state = "failed: " + "; ".join(run.problems) if run.failed else "read"
                 print(f"crossings: {corner['name']} {bench} {mode} {state}")
 
     # write the page
-    write_page(corners, rows, runs)
+    write_page(corners, rows, blocks, runs)
     failed = sum(run.failed for run in runs.values())
     print(f"crossings: wrote {OUTPUT}, {len(runs) // len(MODES)} runs in {len(MODES)} modes, "
           f"{failed} modes failed")
