@@ -39,9 +39,11 @@ NARROW = re.compile(r" at \S+ bw=1(?:;|$)")
 NETLIST = re.compile(r"^Not a sign-off\. (.*?); runs in ")
 
 # signoff closes a run with "Configured netlists" where every block ran the
-# netlist that the configuration gives it, and otherwise names the blocks
+# netlist that its [[cell]] entry gives it, with "Extracted netlists" where
+# the [library] gives every block its layout, and otherwise names the blocks
 # that fell back to their schematics.
 CONFIGURED = "Configured netlists"
+EXTRACTED = "Extracted netlists"
 SCHEMATIC = re.compile(r"^Schematic of (\w+(?:, \w+)*)$")
 
 
@@ -178,6 +180,11 @@ def check_netlist(run, blocks):
         return
     if run.netlist == CONFIGURED:
         return
+    if run.netlist == EXTRACTED:
+        drawn = [name for name, (configured, schematic, _) in blocks.items() if configured == schematic]
+        if drawn:
+            run.problems.append(f"signoff said {EXTRACTED}, but {', '.join(drawn)} has no layout")
+        return
     match = SCHEMATIC.match(run.netlist)
     if not match:
         run.problems.append(f"signoff's netlist line is not understood: {run.netlist}")
@@ -289,7 +296,7 @@ def netlist_section(blocks, runs):
     # Both modes of a run read one log, so the wide mode speaks for the run.
     closed = [run for run in runs.values() if run.mode == "wide"]
     understood = [run for run in closed
-                  if run.netlist == CONFIGURED or (run.netlist and SCHEMATIC.match(run.netlist))]
+                  if run.netlist in (CONFIGURED, EXTRACTED) or (run.netlist and SCHEMATIC.match(run.netlist))]
     sources = sorted({str(source) for _, _, source in blocks.values()})
 
     page = [
@@ -300,8 +307,8 @@ def netlist_section(blocks, runs):
         "set by its ``[[cell]]`` entry and the ``[library]`` of "
         + " and ".join(f"``{source}``" for source in sources) + ".",
         "signoff ends every run with a line that names each block that ran its",
-        f"schematic instead, or says ``{CONFIGURED}`` where every block ran the",
-        "netlist that its configuration gives it.",
+        f"schematic instead, or says ``{CONFIGURED}`` (or ``{EXTRACTED}``) where",
+        "every block ran the netlist that its configuration gives it.",
         "",
     ]
     lines = []

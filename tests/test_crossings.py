@@ -328,6 +328,21 @@ def test_schematic_of_what_is_not_configured_fails(root, line):
     assert run.failed
 
 
+def test_extracted_netlists_need_a_layout_for_every_block(root):
+    copy_case(root, "crossings_ac_extracted.log")
+    log = root / crossings.RUNS / "tt" / "ac.log"
+    log.write_text(log.read_text().replace("Configured netlists", "Extracted netlists"))
+    run = crossings.read_run("tt", "ac", blocks=BLOCKS)
+    print(f"every block drawn: {run.problems}")
+    assert not run.failed
+    assert run.schematic == set()
+
+    one_undrawn = dict(BLOCKS, saddle_bias=(BLOCKS["saddle_bias"][1],) * 2 + (BLOCKS["saddle_bias"][2],))
+    run = crossings.read_run("tt", "ac", blocks=one_undrawn)
+    print(f"saddle_bias undrawn: {run.problems}")
+    assert run.failed
+
+
 def test_run_closed_twice_fails(root):
     copy_case(root, "crossings_ac_extracted.log")
     log = root / crossings.RUNS / "tt" / "ac.log"
