@@ -186,11 +186,12 @@ crossings: $(PYTHON) layout
 
 crossing-runs: $(patsubst %,build/crossings/%.status,$(CROSSING_RUNS))
 
+# The mismatch sets of the common-mode rows are left to make cm-mismatch.
 # A missed row makes signoff exit 1 as well, so the exit code is kept for
 # doc/crossings.py, which tells a miss from a failed run.
 build/crossings/%.status:
 	@mkdir -p $(@D)
 	@echo "crossings: running $(*F) at $(*D)"
-	@signoff sim crossings/saddle_sense.toml $(*F) --corner $(*D) -j 2 \
+	@signoff sim crossings/saddle_sense.toml $(*F) --corner $(*D) --samples 0 -j 2 \
 		--out build/crossings/$* > build/crossings/$*.log 2>&1; \
 	echo $$? > $@; echo "crossings: $(*F) at $(*D) exited with $$(cat $@)"

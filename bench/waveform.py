@@ -179,11 +179,11 @@ def settle_and_ring(table, start, label, span=1e-6):
     return settled, channel_ring(time, table["v(outp)"], table["v(outn)"], span)
 
 
-def release_response(path, label, ring_span=1e-6):
-    """Settling from the last edge of v(drive) and the ring over the record's end."""
+def release_response(path, label, ring_span=1e-6, stimulus="v(drive)"):
+    """Settling from the last edge of the stimulus and the ring over the record's end."""
     print(f"{label}: reading {path}", file=sys.stderr)
-    table = read_table(path, ["v(outp)", "v(outn)", "v(vocm)", "v(drive)"])
-    release = input_settled_at(table["time"], table["v(drive)"])
+    table = read_table(path, ["v(outp)", "v(outn)", "v(vocm)", stimulus])
+    release = input_settled_at(table["time"], table[stimulus])
     print(f"{label}: last edge at {release * 1e6:.3f} us", file=sys.stderr)
     return settle_and_ring(table, release, label, ring_span)
 

@@ -11,7 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CONFIG = Path("crossings") / "saddle_sense.toml"
 RUNS = Path("build") / "crossings"
 OUTPUT = Path("doc") / "crossings.rst"
-COMMAND = ("signoff sim crossings/saddle_sense.toml BENCH --corner CORNER -j 2 "
+COMMAND = ("signoff sim crossings/saddle_sense.toml BENCH --corner CORNER --samples 0 -j 2 "
            "--out build/crossings/CORNER/BENCH")
 
 # Each bench prints its figures once for every case, in this order. The
@@ -19,6 +19,7 @@ COMMAND = ("signoff sim crossings/saddle_sense.toml BENCH --corner CORNER -j 2 "
 BENCHES = {
     "thd": ((), ("lfb_steer_pct", "thd_floor_dbc", "vod_pp_v", "thd_dbc")),
     "startup": (("10 us ramp", "10 ms ramp"), ("settle_us",)),
+    "cmrail": (("outputs at vdd", "outputs at vss"), ("settle_ns", "ring_mv")),
     "recovery": (("250 uA step", "one output clipped", "5 us release ramp"),
                  ("lfb_steer_pct", "settle_ns", "ring_mv", "cm_jump_mv", "cm_settle_ns")),
     "loop": (("2 pF ADC load", "no ADC load"),
@@ -27,7 +28,7 @@ BENCHES = {
                ("crossover_mhz", "pm_deg", "gm_dip_db", "gm_hi_db")),
     "ac": ((), ("z_kohm", "f3db_mhz", "peaking_db")),
 }
-TABLE_ORDER = ("ac", "loop", "cmloop", "recovery", "startup", "thd")
+TABLE_ORDER = ("ac", "loop", "cmloop", "cmrail", "recovery", "startup", "thd")
 
 # signoff runs a bench with narrow rows twice, once as in the specification
 # and once with bw high, and gives the second run its own folder.

@@ -27,6 +27,6 @@ xm10 pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 nf=1 ad=1.45 as=1.45 pd=10.58
 xm11 mirror pb vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=2 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ 15 uA, 15 um2 for matching
 xm12 vcmc pb vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=2 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ matched to xm11
 * At balance vcmc is near the gate voltage of the output stage's 20 uA, 4 um PMOS unit.
-xm5 mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.6 l=1 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ balances the pair drains
-xm6 vcmc vcmc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.6 l=1 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ 5 uA, 1.6 um2, twice the length for matching
+xm5 mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ balances the pair drains
+xm6 vcmc vcmc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 5 uA at the current density and length of the output stage's PMOS, so vcmc needs no offset at sense
 .ends

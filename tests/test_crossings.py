@@ -226,12 +226,13 @@ def test_complete_runs_write_the_page(page, root):
     print(f"exit {status}")
     assert status == 0
     assert "None. Every run printed each of its figures in both modes" in text
-    assert "* ``Not a sign-off. Schematic of saddle_rauch``, all 6 runs" in text
+    every = f"all {len(crossings.BENCHES)} runs"
+    assert f"* ``Not a sign-off. Schematic of saddle_rauch``, {every}" in text
     assert page_row(text, "saddle_rauch") == ["``saddle_rauch``", "schematic, ``spice/saddle_rauch.spice``",
-                                              "all 6 runs"]
+                                              every]
     assert page_row(text, "saddle_ota") == ["``saddle_ota``",
                                             "layout ``build/layout/saddle_ota.gds``, extracted by Magic",
-                                            "all 6 runs"]
+                                            every]
 
 
 # netlists of the blocks

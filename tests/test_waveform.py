@@ -570,3 +570,48 @@ def test_post_mode_fails_on_bad_input(tmp_path, fault):
     print(result.stderr.strip().splitlines()[-1])
     assert result.returncode != 0
     assert "=" not in result.stdout
+
+
+def write_rail_case(path, level, common_tau):
+    # both outputs held at a rail, then back to vocm with common_tau
+    time = uneven_time(5.1e-6, 1e-9)
+    release = 3.01e-6
+    force = np.interp(time, [0, 1e-6, 1.01e-6, 3e-6, release, 5.1e-6], [0, 0, 1, 1, 0, 0])
+    after = np.clip(time - release, 0, None)
+    common = np.where(time < release, level, 0.9 + (level - 0.9) * np.exp(-after / common_tau))
+    write_table(path, {"time": time, "v(outp)": common, "v(outn)": common,
+                       "v(vocm)": np.full_like(time, 0.9), "v(force)": force})
+
+
+def test_post_cmrail_reads_both_rails_in_order(tmp_path):
+    # the release from vss is the slower one, so a swapped case shows
+    write_rail_case(tmp_path / "cmrail_high.dat", 1.8, 30e-9)
+    write_rail_case(tmp_path / "cmrail_low.dat", 0.0, 60e-9)
+    result = run_post("post_cmrail.py", tmp_path)
+    print(result.stderr)
+    assert result.returncode == 0, result.stderr
+    expected = [30e-9 * math.log(0.9 / 20e-3) * 1e9, 60e-9 * math.log(0.9 / 20e-3) * 1e9]
+    assert figures(result.stdout, "settle_ns") == pytest.approx(expected, rel=5e-3)
+    assert figures(result.stdout, "ring_mv") == pytest.approx([0.0, 0.0], abs=1e-3)
+
+
+@pytest.mark.parametrize("fault", ["missing case", "no force column", "stuck"])
+def test_post_cmrail_fails_or_reads_no_settling(tmp_path, fault):
+    write_rail_case(tmp_path / "cmrail_high.dat", 1.8, 30e-9)
+    write_rail_case(tmp_path / "cmrail_low.dat", 0.0, 30e-9)
+    if fault == "missing case":
+        (tmp_path / "cmrail_low.dat").unlink()
+    elif fault == "no force column":
+        path = tmp_path / "cmrail_low.dat"
+        path.write_text(path.read_text().replace("v(force)", "v(drive)", 1))
+    else:
+        # outputs that stay at vss never settle, and read the whole record after the release
+        write_rail_case(tmp_path / "cmrail_low.dat", 0.0, 1.0)
+    result = run_post("post_cmrail.py", tmp_path)
+    print(f"{fault}: {result.stderr.strip().splitlines()[-1]}")
+    if fault == "stuck":
+        assert result.returncode == 0
+        assert figures(result.stdout, "settle_ns")[1] == pytest.approx(2090, rel=1e-3)
+    else:
+        assert result.returncode != 0
+        assert "=" not in result.stdout
