@@ -309,8 +309,10 @@ def build():
 
     # place the capacitors side by side, tabs down to the bus
     # The second is turned round, so both bottom-plate drops meet between them.
+    # 4.5 um from the row leaves room under the first plate for the pair's
+    # drops, whichever of its gates carries sense.
     cap_drops = []
-    x = res_x1 + 3.5
+    x = res_x1 + 4.5
     for index, name in enumerate(CAPS):
         unit = cap_unit(devices[name], f"cmfb_{name}")
         tab, plate = unit.pins["top"][1], unit.pins["bot"][1]
