@@ -37,7 +37,12 @@ csampn sampn 0 2p
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-tran 0.02n 1.6u 0.95u
+* Tighten Newton and the truncation error, because at the default reltol
+* Newton alone moves track_err_mv by up to 0.15 mV.
+option reltol=1e-6 trtol=1
+* Let the steps grow to 5 ns while nothing switches. The clock's own
+* breakpoints restart them at every edge.
+tran 0.02n 1.6u 0.95u 5n
 wrdata sampling.dat v(outp) v(outn) v(clk)
 .endc
 .end

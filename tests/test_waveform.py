@@ -325,6 +325,38 @@ def test_post_sampling_reads_an_unlocked_wobble(tmp_path):
     assert len(ring) == 1 and 5.0 < ring[0] <= 10.0
 
 
+def clock_stepped_time():
+    """5 ns steps before the switching, then steps that restart at 2 ps on every clock corner and double to 0.5 ns."""
+    corners = [1e-6 + period * 20e-9 + offset
+               for period in range(30) for offset in (0.0, 0.2e-9, 10e-9, 10.2e-9)] + [1.6e-6]
+    time = list(np.arange(0.95e-6, 1e-6, 5e-9))
+    for start, stop in zip(corners[:-1], corners[1:]):
+        point, step = start, 2e-12
+        while point < stop - 1e-15:
+            time.append(point)
+            point, step = point + step, min(2 * step, 0.5e-9)
+    return np.array(time + [1.6e-6])
+
+
+def test_post_sampling_reads_steps_that_grow_between_clock_edges(tmp_path):
+    time = clock_stepped_time()
+    phase = np.where(time >= 1e-6, (time - 1e-6) % 20e-9, -1.0)
+    rising = np.clip(phase / 0.2e-9, 0, 1)
+    falling = np.clip(1 - (phase - 10e-9) / 0.2e-9, 0, 1)
+    clock = np.where(phase < 0, 0.0, np.where(phase < 10e-9, rising, falling))
+    kick = np.where(phase < 0, 0.0, -0.2 * np.exp(-np.maximum(phase, 0) / 4e-9))
+    vod = 0.5 + kick
+    write_table(tmp_path / "sampling.dat", {"time": time, "v(outp)": 0.9 + vod / 2,
+                                            "v(outn)": 0.9 - vod / 2, "v(clk)": clock})
+    result = run_post("post_sampling.py", tmp_path)
+    assert result.returncode == 0, result.stderr
+    print(f"{len(time)} points: {result.stdout}")
+    # read at the falling crossing, 10.1 ns into the 4 ns decay, and 9.5 ns later
+    assert figures(result.stdout, "track_err_mv") == pytest.approx([200 * math.exp(-10.1 / 4)], rel=1e-3)
+    assert figures(result.stdout, "hold_err_mv") == pytest.approx([200 * math.exp(-19.6 / 4)], rel=0.01)
+    assert figures(result.stdout, "ring_mv") == pytest.approx([0.0], abs=0.001)
+
+
 @pytest.mark.parametrize("fault", ["missing", "garbled", "too short"])
 def test_post_sampling_fails_on_bad_input(tmp_path, fault):
     write_sampling(tmp_path, 0.0)
