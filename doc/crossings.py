@@ -120,6 +120,12 @@ def block_netlists(config):
     return blocks
 
 
+def bench_list():
+    """The benches of TABLE_ORDER as a sentence, ``ac``, ... and ``thd``."""
+    names = [f"``{bench}``" for bench in TABLE_ORDER]
+    return ", ".join(names[:-1]) + " and " + names[-1]
+
+
 def load_config(path):
     """Crossings of a configuration, every row that it includes and its blocks."""
     config = read_config(path)
@@ -355,7 +361,7 @@ def write_page(corners, rows, blocks, runs):
         "skewed processes at low supply, and ss_cold with common-mode input current and",
         "vocm moved. They are defined in ``crossings/saddle_sense.toml``, which takes the",
         "channel's cells, benches and rows whole. You run them with ``make crossings``,",
-        "which runs the ``ac``, ``loop``, ``cmloop``, ``recovery``, ``startup`` and ``thd`` benches",
+        f"which runs the {bench_list()} benches",
         "once at each crossing, three at a time, as",
         "",
         "::",
