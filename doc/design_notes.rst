@@ -135,8 +135,12 @@ ADC kickback
    ``sampling_ring`` reads a few microvolts. At the end of each track phase
    vod is still 7 to 22 mV from its unswitched value (15 mV at tt). No limit
    of the specification covers this. A variant with C_FF cut to about 20 fF, whose
-   loop has a negative phase margin, reads 368 mV of ring, so the row does
-   catch an oscillation.
+   loop has a negative phase margin, read 368 mV of ring on the schematic
+   OTA, so the row does catch an oscillation. On the extracted blocks the
+   same cut (one 3.16 um unit a side) no longer oscillates and reads
+   0.006 mV, so that variant no longer shows the row's reach. A 37 MHz
+   wobble added to the drive from 1 us reads 2.024 mV of ring, with the
+   bench's steps before and after they were relaxed (Time of the sign-off).
 
 Measurement failures
 --------------------
@@ -1507,8 +1511,9 @@ Lowering the gain made the margin worse: the narrow loop's phase dips near
 takes the crossover above it. With the cross-coupled devices at 0.82 of the
 diodes, the loop crosses over at 28 to 37 MHz at tt with 77 to 93 deg, and
 the narrow margin at ss_cold is 61.5 deg, where it had been 45.8 deg with the
-CMFB first drawn. The margin still misses at two narrow crossings, which are
-listed in ``signoff/pending`` with these attempts.
+CMFB first drawn. The margin still missed at two narrow crossings. Those
+three resizes moved the gain along a loop whose shape was the problem, and
+the loop was then reshaped (Every loop at every crossing).
 
 Time of the sign-off
 ~~~~~~~~~~~~~~~~~~~~
@@ -1520,6 +1525,27 @@ held to 0.2 us over the whole ramp. They are held to 1 us now, and a run at
 ss_cold on the drawn bias takes 8 s in place of 51 s. It still reads 0 us at
 every CI corner in both modes and 20 us under the ``startup_gate_on_nbias``
 fault.
+
+The ``sampling`` bench came next, at 380 to 430 s a run in CI, because its
+steps were held to 0.02 ns over the whole 1.6 us, the quiet first
+microsecond included. Its steps now grow to 5 ns before the switching
+starts. The clock's breakpoints restart them at every edge, and the
+truncation error sets them from there with trtol at 1. Newton's reltol is
+1e-6, because at the default of 1e-3 Newton alone left up to 0.15 mV on
+``track_err_mv`` and 0.06 mV on ``hold_err_mv`` even at the old steps. The
+old deck with only reltol tightened reads within 0.009 mV of the new one at
+every CI corner in both modes, and ``ring_mv`` moves by 0.002 mV at most. A
+run takes 29 to 31 s in place of 152 to 213 s (``signoff sim
+signoff/saddle_sense.toml sampling --corner tt,ss_cold,ff_hot -j 2`` at
+commit 9695b32, every block extracted, on 8 shared cores).
+
+``bash .ci/run`` on a clean clone of this revision, with an empty HOME, took
+8 min 15 s on 8 cores, against 20 min 43 s at commit 9695b32. The longest
+bench is now ``recovery``: alone at ss_cold on one worker, both modes take
+86 s, against 67 s for ``sampling``, 63 s for ``model``, 61 s for
+``startup`` and ``mode`` and 38 s for ``thd`` (``signoff sim
+signoff/saddle_sense.toml BENCH --corner ss_cold --samples 0 -j 1``, six
+benches side by side).
 
 Layout failures and fixes
 ~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1548,3 +1574,352 @@ Narrow bias devices had no room for two bars
 The resistor-body test could not read the top's configuration
    The top's schematic is a list of five files, and the test took it for a
    single path. It now reads either form.
+
+Every loop at every crossing
+----------------------------
+
+The common-mode loop's shape
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The ``cmloop`` bench breaks the common-mode loop at vcmc. On the channel as
+it stood before this change (commit 9695b32, every block extracted, 2 pF ADC
+load), its gain and phase were as follows, each cell in dB and degrees
+(``signoff sim crossings/saddle_sense.toml cmloop --corner
+tt,ss_cold_rc_low`` in both modes):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 9 9 9 9 9 9 9 15
+
+   * - Case
+     - 1 MHz
+     - 3 MHz
+     - 5 MHz
+     - 7 MHz
+     - 10 MHz
+     - 14 MHz
+     - 30 MHz
+     - Crossover, margin
+   * - tt, wide
+     - 36.7 / -52
+     - 29.3 / -100
+     - 23.5 / -128
+     - 17.3 / -147
+     - 7.9 / -145
+     - 3.0 / -108
+     - 0.5 / -101
+     - 32.1 MHz, 77.5 deg
+   * - tt, narrow
+     - 36.8 / -53
+     - 29.3 / -106
+     - 22.4 / -136
+     - 15.5 / -152
+     - 6.2 / -145
+     - 1.5 / -106
+     - -0.4 / -97
+     - 27.9 MHz, 84.9 deg
+   * - ss_cold_rc_low, wide
+     - 37.6 / -43
+     - 32.0 / -92
+     - 27.3 / -125
+     - 21.6 / -154
+     - 12.0 / -169
+     - 2.1 / -148
+     - -1.1 / -90
+     - 15.6 MHz, 47.7 deg
+   * - ss_cold_rc_low, narrow
+     - 37.7 / -44
+     - 32.1 / -97
+     - 26.5 / -134
+     - 20.0 / -159
+     - 10.5 / -169
+     - 0.9 / -146
+     - -1.9 / -87
+     - 14.6 MHz, 39.7 deg
+
+The gain falls at 40 dB a decade from about 3 MHz, the phase reaches -169
+deg near 10 MHz, and from 14 to 50 MHz the gain lies within 3 dB of unity.
+A few dB of gain, from the corner or from mismatch, then moves the
+crossover anywhere from 10 to 46 MHz, into the dip or past it. Three causes
+were found, each by changing one thing on the schematic channel at
+ss_cold_rc_low in the narrow mode (47.4 deg there):
+
+* The LFB pair's gates reach AC ground in common mode only through R_b and
+  the 45 kOhm and 55 kOhm divider at vbl, about 25 kOhm. Their common mode
+  follows the pair's drains and sources above a few MHz, and the LFB stage
+  returns the outputs' common mode into stage 1, which puts a notch near
+  15 MHz into the loop. A capacitor from vbl to vss of 0.25, 0.5, 1, 2 and
+  4 pF gave 94.2, 88.8, 82.1, 76.0 and 71.5 deg, with the crossover at 36
+  to 51 MHz. Differentially vbl is a virtual ground, so the capacitor leaves
+  the differential loop exactly as it was. Holding the OTA inputs or the
+  LFB's sense inputs at AC ground left the notch in place.
+* vcmc drives the output stage along two paths: the direct devices (5 units
+  of 4 um) and the class-AB PMOS (12.5 units) through 25 kOhm against the
+  1 pF coupling capacitor. Above about 5 MHz the gate follows stage 2 and
+  not vcmc, so the loop's transconductance steps down by 3.5 times, a lag
+  between 5 and 17 MHz.
+* The CMFB's gain came from its cross-coupled loads cancelling most of the
+  diodes' conductance, so it rested on the difference of two currents of
+  about 11 and 9 uA in devices of about 1 um2 (design review, loops at the
+  crossings, finding 1).
+
+Attempts
+~~~~~~~~
+
+Every attempt below changes the loop's shape, not only its gain. The
+figures are common-mode phase margins with the 2 pF ADC load, from
+``signoff sim crossings/saddle_sense.toml cmloop --schematic --corner
+tt,ss_cold,ff_hot,ss_cold_rc_low,fs_hot`` in both modes on variants kept
+in ``build/`` and not committed, each cell the wide and then the narrow
+figure. The class-AB gate resistors of 100 kOhm are res_high_po 0.35 um
+wide and as long as the 25 kOhm ones.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Loop
+     - Worst CI corner
+     - ss_cold_rc_low
+     - fs_hot
+     - Least
+   * - As it stood, on the schematic
+     - 78.1 / 85.1 (tt)
+     - 58.8 / 47.4
+     - 61.5 / 51.2
+     - 47.4
+   * - 1: class-AB gate resistors 100 kOhm
+     - 58.5 / 64.9 (tt)
+     - 76.6 / 84.2
+     - 95.2 / 76.3
+     - 58.5
+   * - 2: as 1, with plain 4 um diode loads
+     - 59.6 / 59.3 (ss_cold)
+     - 42.8 / 43.3
+     - 52.9 / 52.1
+     - 42.8
+   * - 3: as 1, with current-source loads (diodes carry 4 uA)
+     - 71.9 (tt) / 78.5 (ss_cold)
+     - 55.4 / 50.9
+     - 68.1 / 59.7
+     - 50.9
+   * - 4: 0.5 pF at vbl, cross-coupled loads, 25 kOhm
+     - 72.5 / 79.6 (tt)
+     - 84.3 / 92.6
+     - 91.4 / 70.4
+     - 70.4
+   * - 5: as 4, with current-source loads, 25 kOhm
+     - 67.6 / 57.4 (ss_cold)
+     - 44.2 / 38.0
+     - 54.5 / 45.5
+     - 38.0
+   * - 6: 0.5 pF at vbl, current-source loads, 100 kOhm
+     - 68.2 / 76.2 (tt)
+     - 83.1 / 76.8
+     - 86.7 / 89.7
+     - 68.2
+
+Attempt 4 holds every crossing but keeps the cancelling loads, and with
+current-source loads alone (attempt 5) the step of the class-AB path pulls
+the crossover into the lag again. The three changes together (attempt 6)
+take the loop's gain from loads that do not cancel, and its crossover lies
+above both the notch and the step. They are built: ``xcbl``, 0.5 pF from
+vbl to vss beside the divider, ``xrabp`` and ``xrabn`` at 100 kOhm, and in
+the CMFB 15 uA sources (``xm11``, ``xm12``, 7.5 by 2 um) beside 5 uA diodes
+(``xm5``, ``xm6``). The class-AB gate resistors cost about 0.8 deg of the
+differential margin at ff, 125 C (a lead doublet moves from 5 MHz to
+1.3 MHz), which the narrow gate branch below more than returns.
+
+As built
+~~~~~~~~
+
+On the drawn channel the loop crosses over at 9 to 51 MHz over the CI
+corners, the crossings and the mismatch samples of CI, and its least margin
+is 65.6 deg in the wide mode and 59.1 deg in the narrow mode, both at
+ss_cold_rc_low (``make crossings`` on this revision, every block extracted).
+Below crossover its phase stays above -134 deg, so it is no longer near a
+conditional dip. At the CI corners it holds 75.9 deg in the wide mode
+(ff_hot) and 75.6 deg in the narrow mode (ss_cold) at worst (``make ci`` on
+this revision).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 9 9 9 9 9 9 9 15
+
+   * - Case, as built
+     - 1 MHz
+     - 3 MHz
+     - 5 MHz
+     - 7 MHz
+     - 10 MHz
+     - 14 MHz
+     - 30 MHz
+     - Crossover, margin
+   * - tt, wide
+     - 29.2 / -61
+     - 21.1 / -88
+     - 16.3 / -103
+     - 11.8 / -115
+     - 5.0 / -112
+     - 2.1 / -84
+     - 0.0 / -102
+     - 30.0 MHz, 77.8 deg
+   * - tt, narrow
+     - 29.3 / -62
+     - 21.0 / -94
+     - 15.3 / -112
+     - 10.1 / -120
+     - 3.2 / -114
+     - 0.3 / -82
+     - -0.9 / -97
+     - 26.3 MHz, 89.3 deg
+   * - ss_cold_rc_low, wide
+     - 30.8 / -53
+     - 23.4 / -87
+     - 18.9 / -107
+     - 14.3 / -123
+     - 7.4 / -132
+     - 0.1 / -115
+     - -0.7 / -84
+     - 14.1 MHz, 65.6 deg
+   * - ss_cold_rc_low, narrow
+     - 30.9 / -54
+     - 23.6 / -92
+     - 18.2 / -115
+     - 12.9 / -129
+     - 5.9 / -133
+     - -1.3 / -114
+     - -1.6 / -80
+     - 13.1 MHz, 59.1 deg
+
+The tt rows are from ``make ci`` and the ss_cold_rc_low rows from ``make
+crossings``, both on this revision. The gain is about 7 dB lower in band
+than before, because the loads no longer cancel, and it still lies within
+3 dB of unity from about 13 to 30 MHz. The phase there lies between -76
+and -121 deg, so wherever the loop crosses over in that band it keeps 59 deg
+or more.
+
+Over 20 fixed-seed mismatch samples the margin reads 74.7 to 84.9 deg (wide) and 85.0 to 96.6 deg (narrow) at tt
+and 77.9 to 100.8 deg and 70.2 to 103.5 deg at ss_cold (``make ci``), and 59.6 to 86.5 deg (wide) and
+54.5 to 70.3 deg (narrow) at ss_cold_rc_low, and 74.9 to 102.1 deg and 65.2
+to 80.7 deg at fs_hot (``make cm-mismatch``). Its sigma at ss_cold_rc_low
+fell from 10.9 to 5.2 deg in the wide mode. The worst sample, number 17 at
+ss_cold_rc_low in the narrow mode, stands 0.5 deg under the 55 deg aimed at
+and 9.5 deg over the row.
+
+The ``cmrail`` bench holds both outputs at vdd, and then at vss, for 2 us
+through 50 Ohm and lets them go. The common mode returns to within 20 mV of
+vocm, and vod to within 10 mV, in at most 376 ns at every crossing in both
+modes, so the loop's polarity holds from either rail. After the five-times
+overload of the ``recovery`` bench, with both outputs clipped, the common
+mode jumps by 0.70 V at tt and 0.61 V at ss_cold in the wide mode (0.41 and
+0.53 V before), and settles to 20 mV in 130 and 189 ns from the release
+(200 and 363 ns before). In the narrow mode it jumps by 0.24 and 0.39 V and
+settles in 373 and 576 ns (0.15 and 0.18 V, 187 and 442 ns before). Which
+of the three changes makes the jump larger was not run (``make ci`` on this
+revision; the figures before are the same bench at commit 9695b32).
+
+The common mode at the top's ports
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``signoff/saddle_top.toml`` steps vocm by 10 mV through 1 kOhm, up and back,
+on the flat extracted top (the ``vocmstep`` bench). The output common mode
+settles to 2 % of the step in 100 to 133 ns in the wide mode and 120 to 139 ns in the narrow one, with 8.5 to 15.0 % of overshoot,
+against 15.5 to 24.2 % and 127 to 266 ns on the revision before. It still
+rings near 12 MHz, each swing about 0.4 of the one before, and leaves the 2 %
+band up to four times after it first arrives, against the project's
+limit of two, so both swing rows are listed in ``signoff/pending``. On the
+block-by-block channel at tt the closed-loop transfer from vocm rises by
+1.4 dB near 9 MHz and dips by 1.8 dB near 15 MHz, a pole pair that a zero
+nearly cancels, which the phase margin of the ``cmloop`` bench does not
+weigh. More capacitance at vbl flattens it (0.7 dB and 1.1 dB with 2.5 pF,
+0.4 dB both ways with vbl at AC ground), but the step still reads three or
+four swings, with 7 to 13 % of overshoot, because the loop's own peaking
+near 33 MHz grows as its crossover rises. These runs were decks on the
+extracted blocks in ``build/``, not committed, and no change was kept.
+
+Common-mode loop failures and fixes
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first drawn diodes left the common mode 17 to 20 mV above vocm
+   Diodes of 1.6 by 1 um at 5 uA sit at the output stage's current density
+   but not at its length, so vcmc at balance differed from what the output
+   stage needs, and the pair took it up as an offset at sense. The channel
+   rested at 0.916 to 0.920 V, and ``test_model_bins.py`` failed at every
+   corner against its 20 mV. Diodes of 1 by 0.5 um, the output stage's
+   length and density, leave 0.1 to 3.5 mV (``signoff sim
+   signoff/saddle_sense.toml cmrail --corner tt,ss_cold,ff_hot``).
+
+The drawing did not route the swapped-sense fault
+   With the pair's gates swapped, xm4's gate drops reach the sense lane
+   under the first plate, where the plate's own drop to outp found no room.
+   The plates sit 1 um further from the resistor row now, and both the
+   product and the fault are drawn.
+
+The narrow loop at ff, 1.62 V, 125 C
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The output clamps of the power-down spend capacitance on the outputs, at
+about 0.45 deg per 100 fF there (``make loop-sensitivity`` on this
+revision: 51.41 deg at ff_hot, 50.96 deg with 100 fF more at each output
+and 50.74 deg with 100 fF more at each summing node), so the narrow
+differential margin at
+ff_hot_1v62 must reach 46 deg first. It read 45.00 deg as drawn, and 44.17
+deg with the 100 kOhm class-AB gate resistors. Each attempt is from
+``signoff sim crossings/saddle_sense.toml loop --corner
+tt,ss_cold,ff_hot,ff_hot_1v62`` in both modes, every block extracted; the
+lead branch was tried first as ideal elements across the extracted
+network's summing nodes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Change
+     - Narrow PM, ff_hot_1v62
+     - Narrow PM, ff_hot
+     - Least gain margin above crossover
+   * - 100 kOhm class-AB gate resistors (starting point)
+     - 44.17 deg
+     - 46.82 deg
+     - 11.93 dB (narrow, tt)
+   * - OTA output capacitors 1 pF to 0.77 pF
+     - 48.75 deg
+     - 51.19 deg
+     - 7.74 dB (wide, ss_cold), under its row
+   * - narrow C_F's summing switch 0.15 um long, not 0.25 um
+     - 45.09 deg
+     - 47.45 deg
+     - 11.70 dB (narrow, tt)
+   * - as the last, 64 um wide, not 96 um
+     - 45.04 deg
+     - 47.70 deg
+     - 11.53 dB (narrow, tt)
+   * - 2 kOhm a side behind 0.5 pF across the summing nodes, ideal
+     - 47.59 deg
+     - not run
+     - 12.11 dB (narrow, tt)
+   * - 4 kOhm a side behind 0.5 pF, ideal
+     - 48.61 deg
+     - 51.07 deg
+     - 11.90 dB (narrow, tt)
+   * - 2 kOhm a side behind 1 pF, ideal
+     - 51.38 deg
+     - 54.07 deg
+     - 12.09 dB (narrow, tt)
+   * - 4 kOhm a side behind 0.5 pF in the narrow gate branch, drawn, 0.15 um
+       switch (as built)
+     - 48.97 deg
+     - 51.51 deg
+     - 11.60 dB (narrow, tt)
+
+A plain capacitance across the summing nodes lowers the feedback factor but
+loads the outputs through C_F, and costs margin. Behind a resistor the same
+branch turns resistive above about 40 MHz, so the feedback factor leads by
+a few degrees at crossover and the outputs see a damped load, and both
+margins grow. The narrow gate branch is now that branch: the 3 um plate is
+a 0.5 pF plate (15.8 um) behind two 2 kOhm segments a side, drawn at the
+right end of the resistor row, after its dummy, because it needs no
+matching to R_F. Its switches are small against 4 kOhm, so the branch's R C
+barely moves with the corner. The smaller output capacitors were refused,
+because the gain margin above crossover fell under its row.

@@ -425,3 +425,58 @@ CMFB and the bias, and the LEF of the minor points with the assembled top.
        (the CMFB pair's gate), taken from the schematics.
      - the ``lef`` check of ``signoff/saddle_top.toml`` (size, pins, cover);
        ``test_lef.py``
+
+Review of the loops at the crossings and of power-down
+------------------------------------------------------
+
+The sections on the loops at every crossing and on power-down in the plan
+were reviewed once, before any design work, from the specification, the
+whole plan and the netlists, hunting failures at limits, errors and mode
+changes. Findings 1 and 2 and the minor point on the common-mode loop's
+reruns are covered here; finding 3 and the other minor points belong to
+the power-down, which is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Finding
+     - Severity
+     - Change
+     - Test or run
+   * - 1
+     - The common-mode loop's gain comes from cancelling two small devices,
+       and over 20 samples it read 40.7 to 98.0 deg (wide) and 34.4 to 57.3
+       deg (narrow) at ss, 1.62 V, -40 C, res and cap low.
+     - serious
+     - The loop was reshaped: vbl held by 0.5 pF, the class-AB gates fed
+       from vcmc through 100 kOhm, and the CMFB's gain taken from 15 uA
+       current sources beside 5 uA diodes (design notes, Every loop at
+       every crossing).
+     - ``cm_phase_margin_mismatch`` and ``narrow_cm_phase_margin_mismatch``
+       over 20 fixed-seed samples at tt and ss_cold (``make ci``: 74.7 to 84.9 deg and 77.9 to
+       100.8 deg wide, 85.0 to 96.6 deg and 70.2 to 103.5 deg narrow);
+       ``make cm-mismatch``: 59.6 to 86.5 deg (wide) and 54.5 to 70.3 deg
+       (narrow) at ss_cold_rc_low, 74.9 to 102.1 and 65.2 to 80.7 deg at
+       fs_hot
+   * - 2
+     - The output clamps would spend narrow margin that does not exist at
+       ff, 1.62 V, 125 C (45.0 deg).
+     - serious
+     - The narrow gate branch is 0.5 pF behind 4 kOhm a side, which leads
+       the feedback factor at crossover, and the narrow C_F's summing
+       switch is 0.15 um long.
+     - ``make narrow-review``: 48.97 deg at ff_hot_1v62, from 45.00; ``make
+       loop-sensitivity``: 51.41 deg at ff_hot, 0.45 deg lost per 100 fF
+       at each output and 0.67 deg at each summing node
+   * - 3
+     - Minor: a change to the CMFB or the output stage reruns the start-up
+       rows and the CMFB's polarity from either rail at every crossing.
+     - minor
+     - The new ``cmrail`` bench holds both outputs at vdd and then at vss
+       for 2 us and lets them go, with project rows in both modes; ``make
+       crossings`` runs it with ``startup``.
+     - ``cm_rail_settle`` and ``narrow_cm_rail_settle`` (``make ci``:
+       132 to 361 ns wide, 159 to 365 ns narrow); ``make crossings``: at most 376 ns at every crossing in both modes, and
+       the start-up rows 0 us at every crossing

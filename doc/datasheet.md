@@ -10,9 +10,9 @@ Each half of the channel is a multiple-feedback section around a fully different
 
 with R_F = 10 kOhm. A current into inp raises outp. The mirror's own 2 pF on each input is part of C_IN, so the -3 dB frequency holds for a source close to 200 kOhm in parallel with 2 pF on each side.
 
-The narrow mode switches capacitance only. It adds 4.6 pF of C_F a side, 4.8 pF across the inputs and about 0.06 pF across the OTA inputs through transmission gates of lvt devices at the summing nodes and the inputs, so C_F and the whole input capacitance both grow by about 3.8 and the corner falls by the same factor while R_F, and with it the transimpedance, stays. While a capacitor is out, its plates are held at the inputs' common mode through 1 MOhm taps.
+The narrow mode switches capacitance only. It adds 4.6 pF of C_F a side, 4.8 pF across the inputs and 0.5 pF behind 4 kOhm a side across the OTA inputs through transmission gates of lvt devices at the summing nodes and the inputs, so C_F and the whole input capacitance both grow by about 3.8 and the corner falls by the same factor while R_F, and with it the transimpedance, stays. While a capacitor is out, its plates are held at the inputs' common mode through 1 MOhm taps.
 
-The OTA has three stages and active-feedback compensation. A high-Gm local-feedback stage senses the outputs and feeds the stage-1 outputs through an RC, and a class-AB stage drives the outputs. The loop is conditionally stable. In `make ci` on this revision (every block extracted) its phase dips below -180 degrees near 5 MHz in the wide mode with at least 29.3 dB of loop gain at the three CI corners, and it recovers to a phase margin of 51.3 degrees or more, with a crossover of 75 to 106 MHz at tt. A common-mode feedback amplifier holds the output common mode at vocm, and a beta-multiplier bias starts with the supply.
+The OTA has three stages and active-feedback compensation. A high-Gm local-feedback stage senses the outputs and feeds the stage-1 outputs through an RC, and a class-AB stage drives the outputs. The loop is conditionally stable. In `make ci` on this revision (every block extracted) its phase dips below -180 degrees near 5 MHz in the wide mode with at least 26.7 dB of loop gain at the three CI corners, and it recovers to a phase margin of 50.3 degrees or more, with a crossover of 77 to 108 MHz at tt. A common-mode feedback amplifier holds the output common mode at vocm, and a beta-multiplier bias starts with the supply.
 
 ## Ports
 
@@ -38,7 +38,7 @@ The figures at tt are from `make ci` on this revision (every block extracted). A
 
 ## Layout and views
 
-The channel is drawn as one cell, `saddle_sense`, 475.9 um by 285.5 um (135,863 um2), from four drawn blocks joined by straight wires. Every view is built from source by `make`, which draws the blocks and the top and writes the LEF and the extracted netlist.
+The channel is drawn as one cell, `saddle_sense`, 489.4 um by 288.1 um (140,984 um2), from four drawn blocks joined by straight wires. Every view is built from source by `make`, which draws the blocks and the top and writes the LEF and the extracted netlist.
 
 | View | File | Made by |
 |---|---|---|
@@ -49,9 +49,9 @@ The channel is drawn as one cell, `saddle_sense`, 475.9 um by 285.5 um (135,863 
 
 | Block | Size | Area |
 |---|---|---|
-| Network (`saddle_rauch`) | 159.9 by 274.9 um | 43,957 um2 |
+| Network (`saddle_rauch`) | 160.6 by 277.5 um | 44,576 um2 |
 | OTA (`saddle_ota`) | 231.4 by 162.2 um | 37,536 um2 |
-| CMFB (`saddle_cmfb`) | 61.1 by 72.8 um | 4,444 um2 |
+| CMFB (`saddle_cmfb`) | 73.8 by 74.1 um | 5,468 um2 |
 | Bias (`saddle_bias`) | 147.9 by 26.3 um | 3,890 um2 |
 
 The pins lie on the cell's left and bottom edges. Positions are the pin's centre from the cell's lower-left corner, as in the LEF.
@@ -61,11 +61,11 @@ The pins lie on the cell's left and bottom edges. Positions are the pin's centre
 | vdd | left | met4, 2 um wide | y = 2.5 um | |
 | vss | left | met4, 2 um wide | y = 6.0 um | |
 | bw | left | met4 | y = 34.575 um | 1.8 um2 |
-| inp | left | met4 | y = 47.575 um | |
-| inn | left | met4 | y = 48.875 um | |
-| outp | bottom | met3 | x = 165.9 um | |
-| outn | bottom | met3 | x = 412.3 um | |
-| vocm | bottom | met3 | x = 475.6 um | 16 um2 |
+| inp | left | met4 | y = 50.175 um | |
+| inn | left | met4 | y = 51.475 um | |
+| outp | bottom | met3 | x = 166.63 um | |
+| outn | bottom | met3 | x = 413.05 um | |
+| vocm | bottom | met3 | x = 489.05 um | 16 um2 |
 
 The LEF declares the cell CLASS BLOCK with SYMMETRY X Y and obstructs every shape of li1 and met1 to met4, so you can route over the cell on met5 only. The gate areas are those of the inverters that `bw` drives and of the CMFB pair's gate on `vocm`, for your antenna check, which the sign-off here does not run. The supply pins are the left ends of two buses that run under the whole cell.
 
@@ -92,51 +92,61 @@ The wide mode is held to the specification's limits. The narrow mode is held to 
 
 | Row | Limit | Wide, tt | Wide, worst corner | Narrow, tt | Narrow, worst corner | Status | Source |
 |---|---|---|---|---|---|---|---|
-| -3 dB frequency | 7 to 13 MHz (narrow 1.75 to 3.25 MHz) | 9.62 MHz | 7.73 MHz (ss_cold), 12.08 MHz (ff_hot) | 2.40 MHz | 1.92 MHz (ss_cold), 2.99 MHz (ff_hot) | met | extracted |
-| -3 dB frequency, whole top extracted | 7 to 13 MHz (narrow 1.75 to 3.25 MHz) | 9.56 MHz | 7.68 MHz (ss_cold), 11.99 MHz (ff_hot) | 2.40 MHz | 1.92 MHz (ss_cold), 2.98 MHz (ff_hot) | met | extracted top |
+| -3 dB frequency | 7 to 13 MHz (narrow 1.75 to 3.25 MHz) | 9.56 MHz | 7.68 MHz (ss_cold), 11.99 MHz (ff_hot) | 2.40 MHz | 1.91 MHz (ss_cold), 2.99 MHz (ff_hot) | met | extracted |
+| -3 dB frequency, whole top extracted | 7 to 13 MHz (narrow 1.75 to 3.25 MHz) | 9.50 MHz | 7.64 MHz (ss_cold), 11.91 MHz (ff_hot) | 2.40 MHz | 1.91 MHz (ss_cold), 2.98 MHz (ff_hot) | met | extracted top |
 | Peaking | at most 1 dB | 0 dB | 0 dB | 0 dB | 0 dB | met | extracted |
 | Transimpedance at tt | 9.7 to 10.3 kOhm | 9.998 kOhm | held at tt alone | 9.995 kOhm | held at tt alone | met | extracted |
 | Transimpedance, untrimmed | 8.0 to 12.5 kOhm | 9.998 kOhm | 9.09 kOhm (ff_hot), 10.99 kOhm (ss_cold) | 9.995 kOhm | 9.09 kOhm (ff_hot), 10.98 kOhm (ss_cold) | met | extracted |
-| Loop gain at 10 MHz | at least 12 dB | 27.1 dB | 23.8 dB (ss_cold) | | | met | extracted |
-| Loop gain at 10 MHz, stretch | at least 16 dB | 27.1 dB | 23.8 dB (ss_cold) | | | met | extracted |
-| Phase margin | at least 45 deg | 60.0 deg | 51.3 deg (ff_hot) | 55.7 deg | 47.5 deg (ff_hot) | met | extracted |
-| Gain at the phase dip | at least 10 dB | 30.1 dB | 29.3 dB (ff_hot) | 22.4 dB | 19.4 dB (ff_hot) | met | extracted |
-| Gain margin above crossover | at least 10 dB | 13.0 dB | 12.5 dB (ss_cold) | 12.2 dB | 12.2 dB (tt) | met | extracted |
-| Local-loop phase margin | at least 45 deg | 180 deg | 180 deg | 180 deg | 180 deg | met | extracted |
-| Common-mode phase margin | at least 45 deg | 77.5 deg | 77.5 deg (tt) | 84.9 deg | 61.7 deg (ss_cold) | met | extracted |
-| Recovery settling | at most 500 ns (narrow 2 us) | 202 ns | 361 ns (ss_cold) | 509 ns | 662 ns (ss_cold) | met | extracted |
-| Recovery ring | at most 2 mV | 0.007 mV | 0.009 mV (ff_hot) | 0 mV | 0 mV | met | extracted |
-| Full-scale step, settling to 10 mV, the project's own row | at most 500 ns (narrow 2 us) | 53 ns | 69 ns (ss_cold) | 333 ns | 392 ns (ss_cold) | met | extracted top |
+| Loop gain at 10 MHz | at least 12 dB | 27.7 dB | 24.4 dB (ss_cold) | | | met | extracted |
+| Loop gain at 10 MHz, stretch | at least 16 dB | 27.7 dB | 24.4 dB (ss_cold) | | | met | extracted |
+| Phase margin | at least 45 deg | 59.3 deg | 50.3 deg (ff_hot) | 59.7 deg | 51.4 deg (ff_hot) | met | extracted |
+| Gain at the phase dip | at least 10 dB | 28.1 dB | 26.7 dB (ff_hot) | 25.1 dB | 22.2 dB (ff_hot) | met | extracted |
+| Gain margin above crossover | at least 10 dB | 12.9 dB | 12.3 dB (ss_cold) | 11.7 dB | 11.7 dB (tt) | met | extracted |
+| Local-loop phase margin | at least 45 deg | 138 deg | 125 deg (ss_cold) | 180 deg | 180 deg | met | extracted |
+| Common-mode phase margin | at least 45 deg | 77.8 deg | 75.9 deg (ff_hot) | 89.3 deg | 75.6 deg (ss_cold) | met | extracted |
+| Common-mode phase margin, worst of 20 mismatch samples, the project's own row | at least 45 deg | 74.7 deg | 74.7 deg (tt) | 85.0 deg | 70.2 deg (ss_cold) | met | extracted |
+| Release from both outputs at either rail, settling, the project's own row | at most 2 us | 232 ns | 361 ns (ss_cold) | 242 ns | 365 ns (ss_cold) | met | extracted |
+| Release from both outputs at either rail, ring, the project's own row | at most 2 mV | 0 mV | 0 mV | 0 mV | 0.001 mV (ss_cold) | met | extracted |
+| Recovery settling | at most 500 ns (narrow 2 us) | 156 ns | 196 ns (ss_cold) | 513 ns | 670 ns (ss_cold) | met | extracted |
+| Recovery ring | at most 2 mV | 0.008 mV | 0.010 mV (ff_hot) | 0 mV | 0 mV | met | extracted |
+| Recovery, output common mode's jump and settling to 20 mV after the release | no limit | 0.70 V, 130 ns | 0.74 V (ff_hot), 189 ns (ss_cold) | 0.24 V, 373 ns | 0.39 V (ss_cold), 576 ns (ss_cold) | | extracted |
+| Full-scale step, settling to 10 mV, the project's own row | at most 500 ns (narrow 2 us) | 53 ns | 69 ns (ss_cold) | 333 ns | 382 ns (ss_cold) | met | extracted top |
 | Full-scale step, ring, the project's own row | at most 2 mV | 0.004 mV | 0.004 mV | 0 mV | 0 mV | met | extracted top |
+| Step of vocm, common-mode settling to 2 %, the project's own row | at most 500 ns (narrow 2 us) | 113 ns | 133 ns (ss_cold) | 120 ns | 139 ns (ss_cold) | met | extracted top |
+| Step of vocm, common-mode overshoot, the project's own row | at most 23.3 % | 9.7 % | 12.9 % (ss_cold) | 12.7 % | 15.0 % (ss_cold) | met | extracted top |
+| Step of vocm, swings out of the 2 % band, the project's own row | at most 2 | 3 | 4 (ff_hot) | 2 | 3 (ff_hot) | missed | extracted top |
+| Step of vocm, common-mode ring, the project's own row | at most 0.2 mV | 0 mV | 0 mV | 0 mV | 0 mV | met | extracted top |
 | Start-up settling, both ramps (narrow with `bw` tied high) | at most 10 us | 0 us | 0 us | 0 us | 0 us | met | extracted |
-| Offset sigma, 50 samples | at most 1.5 mV | 1.14 mV | held at tt alone | | | met | extracted |
-| Offset sigma, 50 samples, stretch | at most 0.8 mV | 1.14 mV | held at tt alone | | | missed | extracted |
+| Offset sigma, 50 samples | at most 1.5 mV | 1.06 mV | held at tt alone | | | met | extracted |
+| Offset sigma, 50 samples, stretch | at most 0.8 mV | 1.06 mV | held at tt alone | | | missed | extracted |
 | Offset terms, root sum of squares, before the narrow mode | no limit | 1.09 mV | held at tt alone | | | | schematic |
-| THD at 1 Vpp, 1 MHz | at most -60 dBc | -106.6 dBc | -101.9 dBc (ss_cold) | -97.8 dBc | -93.7 dBc (ss_cold) | met | extracted |
-| Output noise, 1 kHz to 20 MHz | at most 150 uVrms | 129 uVrms | held at tt alone | 79 uVrms | held at tt alone | met | extracted |
-| Supply current | at most 3.0 mA | 1.86 mA | held at tt alone | 1.86 mA | held at tt alone | met | extracted |
-| Model -3 dB error | at most 5 % | 0.09 % | 0.10 % (ff_hot) | 0.008 % | 0.020 % (ss_cold) | met | model against extracted |
-| Model -3 dB frequency, the project's own row | 7 to 13 MHz (narrow 1.75 to 3.25 MHz) | 9.61 MHz | 7.72 MHz (ss_cold) | 2.40 MHz | 1.92 MHz (ss_cold) | met | model |
-| Model output noise, the project's own row | at most 150 uVrms | 128.8 uVrms | held at tt alone | 78.7 uVrms | held at tt alone | met | model |
-| Sampling ring, the project's own row | at most 2 mV | 0 mV | 0.003 mV (ss_cold) | 0.016 mV | 0.019 mV (ss_cold) | met | extracted |
-| Change of `bw`, settling, the project's own row | at most 2 us | 0.51 us | 0.66 us (ss_cold) | | | met | extracted |
-| Change of `bw`, ring, the project's own row | at most 2 mV | 0.082 mV | 0.082 mV (tt) | | | met | extracted |
-| OTA phase margin, the drawn OTA's row | at least 45 deg | 61.6 deg | 53.1 deg (ff_hot) | | | met | extracted OTA |
-| Network -3 dB frequency, the drawn network's row | 7 to 13 MHz | 9.56 MHz | 7.68 MHz (ss_cold), 11.98 MHz (ff_hot) | | | met | extracted network |
-| Common-mode phase margin, the drawn CMFB's row | at least 45 deg | 75.8 deg | 75.8 deg (tt) | | | met | extracted CMFB |
+| THD at 1 Vpp, 1 MHz | at most -60 dBc | -110.3 dBc | -106.1 dBc (ss_cold) | -99.5 dBc | -91.0 dBc (ss_cold) | met | extracted |
+| Output noise, 1 kHz to 20 MHz | at most 150 uVrms | 128 uVrms | held at tt alone | 82 uVrms | held at tt alone | met | extracted |
+| Supply current | at most 3.0 mA | 1.87 mA | held at tt alone | 1.87 mA | held at tt alone | met | extracted |
+| Model -3 dB error | at most 5 % | 0.077 % | 0.080 % (ss_cold) | 0.010 % | 0.017 % (ss_cold) | met | model against extracted |
+| Model -3 dB frequency, the project's own row | 7 to 13 MHz (narrow 1.75 to 3.25 MHz) | 9.55 MHz | 7.68 MHz (ss_cold) | 2.41 MHz | 1.91 MHz (ss_cold) | met | model |
+| Model output noise, the project's own row | at most 150 uVrms | 128.2 uVrms | held at tt alone | 82.5 uVrms | held at tt alone | met | model |
+| Sampling ring, the project's own row | at most 2 mV | 0.006 mV | 0.007 mV (ss_cold) | 0.017 mV | 0.020 mV (ss_cold) | met | extracted |
+| Change of `bw`, settling, the project's own row | at most 2 us | 0.51 us | 0.67 us (ss_cold) | | | met | extracted |
+| Change of `bw`, ring, the project's own row | at most 2 mV | 0.079 mV | 0.079 mV (tt) | | | met | extracted |
+| OTA phase margin, the drawn OTA's row | at least 45 deg | 61.0 deg | 52.2 deg (ff_hot) | | | met | extracted OTA |
+| Network -3 dB frequency, the drawn network's row | 7 to 13 MHz | 9.50 MHz | 7.64 MHz (ss_cold), 11.90 MHz (ff_hot) | | | met | extracted network |
+| Common-mode phase margin, the drawn CMFB's row | at least 45 deg | 76.8 deg | 74.7 deg (ff_hot) | | | met | extracted CMFB |
 | Start-up settling, the drawn bias's row | at most 10 us | 0 us | 0 us | | | met | extracted bias |
 
 Note the following about some of the rows.
 
-* The local loop never reaches unity gain at tt, and the `local` bench prints 180 degrees for such a loop.
+* The local loop never reaches unity gain in the narrow mode, and the `local` bench prints 180 degrees for such a loop.
 * A start-up of 0 us means that the outputs have settled by the time the supply ramp ends. With `bw` tied high, the narrow switches conduct only late in the ramp, after the bias and both loops run, so that row is a change of mode inside the ramp.
 * The narrow mode's phase dip is shallow (its phase stays above -180 degrees below crossover), so its gain at the dip is read at the phase minimum.
-* The noise and offset rows were run again by `make plots` on this revision (every block extracted, tt), which gave 129.4 uVrms (78.7 uVrms narrow) and a sigma of 1.14 mV over the same 50 samples. Over 500 samples (`make offset500`, extracted OTA) the sigma was 1.16 mV on the network before the narrow mode, and that run has not been repeated since.
+* The noise and offset rows were run again by `make plots` on this revision (every block extracted, tt), which gave 128.2 uVrms (82.5 uVrms narrow) and a sigma of 1.06 mV over the same 50 samples. Over 500 samples (`make offset500`, extracted OTA) the sigma was 1.16 mV on the network before the narrow mode, and that run has not been repeated since.
 * The offset terms are from `make offset-terms` on the network before the narrow mode, which runs at tt on the schematic because the extracted OTA has no device names to probe. The stage-1 loads gave 0.77 mV, the input pair 0.73 mV, R_F 0.21 mV and all other devices 0.15 mV. The DC path is the same in both modes, so the narrow mode has no offset row of its own.
-* The narrow mode's thinnest row is its phase margin, 47.5 degrees at ff_hot and 45.0 degrees at ff, 1.62 V, 125 C (`make narrow-review` on this revision, every block extracted). Its THD holds -83.5 dBc at ss_cold with +5 uA of common-mode input current and vocm at 0.95 V together, where the switches are weakest, with a corner of 1.853 MHz and a change of mode settled in 0.66 us, because every switch at an input or a summing node is a transmission gate.
-* The sampling ring row switches the 2 pF ADC load at 50 MS/s and checks that the output repeats from period to period. At the end of each 10 ns track phase the output is still 14.0 to 25.5 mV from its unswitched value at full scale in the wide mode and 4.6 to 17.4 mV in the narrow mode (`make budget` on this revision, every block extracted). No limit covers it, and the ADC error budget below carries it.
+* The narrow mode's phase margin is 51.4 degrees at ff_hot and 49.0 degrees at ff, 1.62 V, 125 C (`make narrow-review` on this revision, every block extracted), because its gate branch across the OTA inputs sits behind 4 kOhm a side and leads the feedback factor at crossover. Its THD holds -78.9 dBc at ss_cold with +5 uA of common-mode input current and vocm at 0.95 V together, where the switches are weakest, with a corner of 1.843 MHz and a change of mode settled in 0.67 us, because every switch at an input or a summing node is a transmission gate.
+* The sampling ring row switches the 2 pF ADC load at 50 MS/s and checks that the output repeats from period to period. At the end of each 10 ns track phase the output is still 12.3 to 24.9 mV from its unswitched value at full scale in the wide mode and 1.0 to 16.7 mV in the narrow mode (`make budget` on this revision, every block extracted). No limit covers it, and the ADC error budget below carries it.
 * The model rows come from the `model` bench in the same run. The model's rows of its own hold its -3 dB frequency and its output noise to the channel's limits in each mode.
-* The last four rows belong to the configurations of the drawn blocks, each run by `make ci` with that block extracted and the rest of the channel on its schematics: the OTA's phase margin (`signoff/saddle_ota.toml`), the network's -3 dB frequency (`signoff/saddle_rauch.toml`), the CMFB's common-mode phase margin (`signoff/saddle_cmfb.toml`) and the bias's start-up (`signoff/saddle_bias.toml`). The rows marked "extracted top" belong to `signoff/saddle_top.toml`, which runs the `ac` and `step` benches on the whole top extracted flat. Each configuration also requires zero DRC errors and an LVS match, and each ends in SIGNOFF PASS. The OTA's phase margin fell from 53.6 to 53.1 degrees at ff_hot when its outputs gained their side pins.
+* The common-mode rows over mismatch run 20 fixed-seed samples at tt and ss_cold, and every sample must hold. The release rows come from the `cmrail` bench, which holds both outputs at vdd, and then at vss, for 2 us through 50 Ohm and lets them go, so the common-mode loop's polarity is shown from either rail. The common mode's jump after the overload is printed by the `recovery` bench and gates nothing.
+* The vocm step rows run the `vocmstep` bench on the whole top: vocm steps by 10 mV through 1 kOhm, up and back, and the output common mode is read after each edge. Its swings out of the 2 % band are missed and listed in `signoff/pending` (see Open items).
+* The last four rows belong to the configurations of the drawn blocks, each run by `make ci` with that block extracted and the rest of the channel on its schematics: the OTA's phase margin (`signoff/saddle_ota.toml`), the network's -3 dB frequency (`signoff/saddle_rauch.toml`), the CMFB's common-mode phase margin (`signoff/saddle_cmfb.toml`) and the bias's start-up (`signoff/saddle_bias.toml`). The rows marked "extracted top" belong to `signoff/saddle_top.toml`, which runs the `ac`, `step` and `vocmstep` benches on the whole top extracted flat. Each configuration also requires zero DRC errors and an LVS match. Each ends in SIGNOFF PASS but the top's, which ends in SIGNOFF OPEN on its two listed swing rows. The OTA's phase margin fell from 53.1 to 52.2 degrees at ff_hot with the 100 kOhm class-AB gate resistors.
 
 ## Model of errors and noise
 
@@ -159,68 +169,68 @@ The network's fitted elements, in both modes:
 | Element | wide, tt | wide, ss_cold | wide, ff_hot | narrow, tt | narrow, ss_cold | narrow, ff_hot |
 |---|---|---|---|---|---|---|
 | R_F (kOhm) | 10.001 | 10.993 | 9.092 | 10.001 | 10.993 | 9.092 |
-| R_1 (kOhm) | 3.997 | 4.395 | 3.631 | 3.997 | 4.395 | 3.631 |
-| C_F (pF) | 1.704 | 1.905 | 1.516 | 6.523 | 7.290 | 5.796 |
-| C_F switch (Ohm) | 0 | 0 | 0 | 40 | 252 | 30 |
-| C_IN across the inputs (pF) | 0.563 | 0.629 | 0.501 | 5.674 | 6.339 | 5.045 |
-| C_G across the OTA inputs (pF) | 0.017 | 0.017 | 0.017 | 0.053 | 0.055 | 0.050 |
-| Wiring at each input (pF) | 0.155 | 0.162 | 0.148 | 0.796 | 0.619 | 0.823 |
-| Wiring at each OTA input (pF) | 0.096 | 0.100 | 0.093 | 0.460 | 0.417 | 0.462 |
-| Wiring at each output (pF) | 0.196 | 0.201 | 0.190 | 0.100 | 0.161 | 0.096 |
+| R_1 (kOhm) | 3.997 | 4.395 | 3.631 | 3.996 | 4.395 | 3.630 |
+| C_F (pF) | 1.707 | 1.907 | 1.518 | 6.523 | 7.290 | 5.796 |
+| C_F switch (Ohm) | 0 | 0 | 0 | 27 | 336 | 19 |
+| C_IN across the inputs (pF) | 0.562 | 0.628 | 0.501 | 5.678 | 6.343 | 5.049 |
+| C_G across the OTA inputs (pF) | 0.017 | 0.017 | 0.017 | 0.568 | 0.617 | 0.508 |
+| Wiring at each input (pF) | 0.158 | 0.165 | 0.151 | 0.798 | 0.622 | 0.825 |
+| Wiring at each OTA input (pF) | 0.099 | 0.102 | 0.095 | 0.396 | 0.360 | 0.394 |
+| Wiring at each output (pF) | 0.203 | 0.209 | 0.197 | 0.099 | 0.170 | 0.096 |
 
 The model in the wide mode:
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| -3 dB frequency, transistors (MHz) | 9.621 | 7.728 | 12.075 |
-| -3 dB frequency, model (MHz) | 9.613 | 7.721 | 12.064 |
-| Model -3 dB error (%) | 0.088 | 0.092 | 0.097 |
-| Output noise, 1 kHz to 20 MHz, model (uVrms) | 128.8 | 116.4 | 145.9 |
-| OTA input offset sigma, 24 samples (mV) | 1.14 | 1.27 | 1.03 |
+| -3 dB frequency, transistors (MHz) | 9.562 | 7.681 | 11.991 |
+| -3 dB frequency, model (MHz) | 9.554 | 7.676 | 11.983 |
+| Model -3 dB error (%) | 0.077 | 0.080 | 0.073 |
+| Output noise, 1 kHz to 20 MHz, model (uVrms) | 128.2 | 115.9 | 145.3 |
+| OTA input offset sigma, 24 samples (mV) | 1.10 | 1.17 | 1.05 |
 | OTA DC gain (dB) | 75.3 | 75.5 | 71.8 |
-| Droop at 5 MHz (%) | 7.48 | 12.90 | 3.73 |
-| Gain at 45 MHz (dB) | -22.2 | -25.8 | -18.5 |
-| Sampled noise, 1 kHz to 500 MHz, model (uVrms) | 341 | 283 | 420 |
-| Sampled noise, 1 kHz to 500 MHz, transistors (uVrms) | 336 | 279 | 414 |
-| Output offset sigma (mV) | 1.22 | 1.37 | 1.10 |
-| Error at the end of the track phase, full scale (mV) | 20.2 | 25.5 | 14.0 |
+| Droop at 5 MHz (%) | 7.61 | 13.08 | 3.84 |
+| Gain at 45 MHz (dB) | -22.1 | -25.7 | -18.5 |
+| Sampled noise, 1 kHz to 500 MHz, model (uVrms) | 345 | 287 | 425 |
+| Sampled noise, 1 kHz to 500 MHz, transistors (uVrms) | 340 | 282 | 419 |
+| Output offset sigma (mV) | 1.19 | 1.27 | 1.13 |
+| Error at the end of the track phase, full scale (mV) | 19.2 | 24.9 | 12.3 |
 
 | Error at a full-scale code (LSB) | 10 bit, tt | 10 bit, ss_cold | 10 bit, ff_hot | 12 bit, tt | 12 bit, ss_cold | 12 bit, ff_hot |
 |---|---|---|---|---|---|---|
-| Droop at the band edge | 38.2 | 66.0 | 19.1 | 153.1 | 264.1 | 76.5 |
-| Full-scale tone at the alias of the band edge | 39.6 | 26.3 | 60.6 | 158.3 | 105.2 | 242.6 |
-| End of the track phase | 20.7 | 26.1 | 14.4 | 82.7 | 104.4 | 57.5 |
-| Offset, 3 sigma | 3.8 | 4.2 | 3.4 | 15.0 | 16.9 | 13.6 |
-| Noise, rms | 0.3 | 0.3 | 0.4 | 1.4 | 1.2 | 1.7 |
-| Sum | 102.6 | 122.8 | 97.9 | 410.5 | 491.7 | 391.8 |
+| Droop at the band edge | 38.9 | 66.9 | 19.6 | 155.9 | 267.8 | 78.6 |
+| Full-scale tone at the alias of the band edge | 40.0 | 26.6 | 61.1 | 160.1 | 106.6 | 244.6 |
+| End of the track phase | 19.7 | 25.5 | 12.6 | 78.7 | 102.0 | 50.5 |
+| Offset, 3 sigma | 3.7 | 3.9 | 3.5 | 14.6 | 15.7 | 13.9 |
+| Noise, rms | 0.4 | 0.3 | 0.4 | 1.4 | 1.2 | 1.7 |
+| Sum | 102.6 | 123.2 | 97.3 | 410.7 | 493.2 | 389.3 |
 
 The model in the narrow mode:
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| -3 dB frequency, transistors (MHz) | 2.404 | 1.918 | 2.988 |
-| -3 dB frequency, model (MHz) | 2.404 | 1.917 | 2.989 |
-| Model -3 dB error (%) | 0.008 | 0.020 | 0.003 |
-| Output noise, 1 kHz to 20 MHz, model (uVrms) | 78.7 | 70.1 | 92.2 |
-| OTA input offset sigma, 24 samples (mV) | 1.14 | 1.27 | 1.03 |
+| -3 dB frequency, transistors (MHz) | 2.405 | 1.911 | 2.989 |
+| -3 dB frequency, model (MHz) | 2.405 | 1.910 | 2.989 |
+| Model -3 dB error (%) | 0.010 | 0.017 | 0.008 |
+| Output noise, 1 kHz to 20 MHz, model (uVrms) | 82.5 | 74.3 | 96.1 |
+| OTA input offset sigma, 24 samples (mV) | 1.10 | 1.17 | 1.05 |
 | OTA DC gain (dB) | 75.3 | 75.5 | 71.8 |
-| Droop at 1.25 MHz (%) | 5.91 | 11.21 | 3.09 |
-| Gain at 48.75 MHz (dB) | -45.2 | -47.3 | -41.8 |
-| Sampled noise, 1 kHz to 500 MHz, model (uVrms) | 278 | 243 | 336 |
-| Sampled noise, 1 kHz to 500 MHz, transistors (uVrms) | 273 | 238 | 330 |
-| Output offset sigma (mV) | 1.24 | 1.39 | 1.12 |
-| Error at the end of the track phase, full scale (mV) | 6.8 | 17.4 | 4.6 |
+| Droop at 1.25 MHz (%) | 5.89 | 11.38 | 3.07 |
+| Gain at 48.75 MHz (dB) | -45.4 | -47.5 | -41.8 |
+| Sampled noise, 1 kHz to 500 MHz, model (uVrms) | 277 | 247 | 332 |
+| Sampled noise, 1 kHz to 500 MHz, transistors (uVrms) | 271 | 242 | 326 |
+| Output offset sigma (mV) | 1.20 | 1.29 | 1.14 |
+| Error at the end of the track phase, full scale (mV) | 8.4 | 16.7 | 1.0 |
 
 | Error at a full-scale code (LSB) | 10 bit, tt | 10 bit, ss_cold | 10 bit, ff_hot | 12 bit, tt | 12 bit, ss_cold | 12 bit, ff_hot |
 |---|---|---|---|---|---|---|
-| Droop at the band edge | 30.2 | 57.4 | 15.8 | 121.0 | 229.6 | 63.2 |
-| Full-scale tone at the alias of the band edge | 2.8 | 2.2 | 4.1 | 11.2 | 8.8 | 16.6 |
-| End of the track phase | 6.9 | 17.8 | 4.7 | 27.7 | 71.4 | 19.0 |
-| Offset, 3 sigma | 3.8 | 4.3 | 3.4 | 15.2 | 17.1 | 13.7 |
-| Noise, rms | 0.3 | 0.2 | 0.3 | 1.1 | 1.0 | 1.4 |
-| Sum | 44.0 | 81.9 | 28.4 | 176.3 | 327.9 | 113.8 |
+| Droop at the band edge | 30.1 | 58.2 | 15.7 | 120.5 | 233.0 | 62.9 |
+| Full-scale tone at the alias of the band edge | 2.8 | 2.2 | 4.2 | 11.0 | 8.6 | 16.7 |
+| End of the track phase | 8.6 | 17.1 | 1.0 | 34.5 | 68.5 | 4.0 |
+| Offset, 3 sigma | 3.7 | 4.0 | 3.5 | 14.8 | 15.9 | 14.0 |
+| Noise, rms | 0.3 | 0.3 | 0.3 | 1.1 | 1.0 | 1.4 |
+| Sum | 45.5 | 81.7 | 24.7 | 182.0 | 327.0 | 99.0 |
 
-The OTA's poles at tt lie at 1.32 MHz, 2.65 MHz, 6.43 MHz, 6.5 MHz, 11 MHz (a pair, Q 2.26), 11.6 MHz, 327 MHz (a pair, Q 0.51), 598 MHz (a pair, Q 0.50), 1265 MHz, 2287 MHz, 10875 MHz.
+The OTA's poles at tt lie at 1.11 MHz, 1.32 MHz, 2.45 MHz, 3.71 MHz, 8.53 MHz (a pair, Q 3.52), 120 MHz (a pair, Q 0.54), 332 MHz, 496 MHz (a pair, Q 0.50), 650 MHz, 1282 MHz, 5968 MHz.
 
 <!-- end of the generated budget tables -->
 
@@ -242,46 +252,49 @@ The sum adds the five terms as they stand. Droop and the track-phase error are g
 
 ## Crossings
 
-Outside CI, `make crossings` runs the `ac`, `loop`, `cmloop`, `recovery`, `startup` and `thd` benches in both modes once at each of 15 crossings of the specification's ranges. These are the passive extremes against the transistor corners, sf and fs at 1.62 V at both ends of the temperature range, and ss_cold with ±5 uA of common-mode input current and vocm at 0.85 and 0.95 V, alone and together. The figures in this section are from `make crossings` on this revision (every block extracted), as recorded on the page "Crossing runs". Every row holds at every crossing in both modes, except the wide -3 dB frequency at two passive extremes and the narrow common-mode phase margin at two crossings.
+Outside CI, `make crossings` runs the `ac`, `loop`, `cmloop`, `cmrail`, `recovery`, `startup` and `thd` benches in both modes once at each of 15 crossings of the specification's ranges. These are the passive extremes against the transistor corners, sf and fs at 1.62 V at both ends of the temperature range, and ss_cold with ±5 uA of common-mode input current and vocm at 0.85 and 0.95 V, alone and together. The figures in this section are from `make crossings` on this revision (every block extracted), as recorded on the page "Crossing runs". Every row holds at every crossing in both modes, except the wide -3 dB frequency at two passive extremes.
 
 | Crossing | Process, supply, temperature | res and cap | Wide -3 dB frequency | Narrow -3 dB frequency |
 |---|---|---|---|---|
-| ss_cold_rc_low | ss, 1.62 V, -40 C | low | 13.38 MHz (missed) | 3.200 MHz |
-| ff_cold | ff, 1.98 V, -40 C | low | 12.998 MHz | 3.244 MHz |
-| ff_hot_rc_high | ff, 1.98 V, 125 C | high | 6.95 MHz (missed) | 1.772 MHz |
+| ss_cold_rc_low | ss, 1.62 V, -40 C | low | 13.28 MHz (missed) | 3.200 MHz |
+| ff_cold | ff, 1.98 V, -40 C | low | 12.99 MHz | 3.244 MHz |
+| ff_hot_rc_high | ff, 1.98 V, 125 C | high | 6.92 MHz (missed) | 1.772 MHz |
 
-The kit's passive spread puts the two ends of the wide network 1.93 apart and of the narrow network 1.88 apart with the plates alone, against the 1.857 of both windows, and the body resistance and the MIM area alone already spread 1.857, so no centring of the network holds both ends without peaking. The design notes give the calculation in "Passive spread and the -3 dB window", and `doc/passive_spread.py` prints it for both modes. Over the crossings, you should therefore expect a -3 dB frequency from 6.95 to 13.38 MHz in the wide mode and from 1.772 to 3.244 MHz in the narrow mode, whose ends sit just inside its window. The untrimmed transimpedance stays from 8.25 to 12.10 kOhm at the crossings in both modes, inside its row.
+The kit's passive spread puts the two ends of the wide network 1.93 apart and of the narrow network 1.88 apart with the plates alone, against the 1.857 of both windows, and the body resistance and the MIM area alone already spread 1.857, so no centring of the network holds both ends without peaking. The design notes give the calculation in "Passive spread and the -3 dB window", and `doc/passive_spread.py` prints it for both modes. Over the crossings, you should therefore expect a -3 dB frequency from 6.92 to 13.28 MHz in the wide mode and from 1.772 to 3.244 MHz in the narrow mode, whose ends sit just inside its window. The untrimmed transimpedance stays from 8.25 to 12.10 kOhm at the crossings in both modes, inside its row.
 
 | Common-mode phase margin, 2 pF ADC load | Wide | Narrow |
 |---|---|---|
-| ss_cold_rc_low (ss, 1.62 V, -40 C, res and cap low) | 47.7 deg | 39.7 deg (missed) |
-| fs_hot (fs, 1.62 V, 125 C) | 52.6 deg | 44.5 deg (missed) |
+| ss_cold_rc_low (ss, 1.62 V, -40 C, res and cap low) | 65.6 deg | 59.1 deg |
+| fs_hot (fs, 1.62 V, 125 C) | 81.9 deg | 69.0 deg |
+| worst of 20 mismatch samples at ss_cold_rc_low (`make cm-mismatch`) | 59.6 deg | 54.5 deg |
+| worst of 20 mismatch samples at fs_hot (`make cm-mismatch`) | 74.9 deg | 65.2 deg |
 
-The common-mode loop's gain falls at 40 dB a decade into a phase dip near 10 MHz and then levels out near unity from about 14 to 50 MHz, so its margin depends on a few dB of gain there. Where the gain stays above unity across the dip the loop crosses over near 30 MHz with 80 degrees or more. The design notes record the three resizes of the CMFB's load in "The common-mode loop".
+The common-mode loop crosses over at 10 to 51 MHz over the crossings, with its phase above -125 degrees below crossover. The design notes record its cause and cure in "Every loop at every crossing". Let go from either rail (`cmrail`), both outputs return to vocm in at most 376 ns at every crossing in both modes.
 
 The thinnest margins that hold at the crossings are the following.
 
 | Figure | Mode | Crossing | Value | Limit |
 |---|---|---|---|---|
-| Phase margin, 2 pF ADC load | wide | ff_hot_1v62 (ff, 1.62 V, 125 C, res and cap low) | 49.5 deg | at least 45 deg |
-| Phase margin, 2 pF ADC load | narrow | ff_hot_1v62 | 45.0 deg | at least 45 deg |
-| Gain at the phase dip | narrow | ff_hot_1v62 | 18.0 dB | at least 10 dB |
-| Gain margin above crossover, no ADC load | wide | ss_cold_icm_plus5u_vocm_0v95 (ss_cold with +5 uA and vocm at 0.95 V) | 12.14 dB | at least 10 dB |
-| Gain margin above crossover, no ADC load | narrow | ff_cold | 11.53 dB | at least 10 dB |
-| Common-mode phase margin, 2 pF ADC load | wide | ss_cold_rc_low | 47.7 deg | at least 45 deg |
-| Recovery settling | wide | ss_cold_icm_plus5u (ss_cold with +5 uA of common-mode input current) | 411 ns | at most 500 ns |
-| Recovery settling | narrow | ss_hot (ss, 1.62 V, 125 C, res and cap high) | 753 ns | at most 2 us |
-| THD | wide | fs_hot (fs, 1.62 V, 125 C) | -88.7 dBc | at most -60 dBc |
-| THD | narrow | ss_cold_icm_plus5u | -80.0 dBc | at most -60 dBc |
+| Phase margin | wide | ff_hot_1v62 (ff, 1.62 V, 125 C, res and cap low) | 48.5 deg | at least 45 deg |
+| Phase margin | narrow | ss_cold_rc_low | 48.6 deg | at least 45 deg |
+| Phase margin | narrow | ff_hot_1v62 | 49.0 deg | at least 45 deg |
+| Gain at the phase dip | narrow | ff_hot_1v62 | 21.2 dB | at least 10 dB |
+| Gain margin above crossover | wide | ss_cold_icm_plus5u_vocm_0v95 (ss_cold with +5 uA and vocm at 0.95 V) | 11.95 dB | at least 10 dB |
+| Gain margin above crossover | narrow | sf_cold (sf, 1.62 V, -40 C) | 10.96 dB | at least 10 dB |
+| Common-mode phase margin | narrow | ss_cold_rc_low | 59.1 deg | at least 45 deg |
+| Recovery settling | wide | ss_cold_icm_plus5u_vocm_0v95 | 267 ns | at most 500 ns |
+| Recovery settling | narrow | ss_hot (ss, 1.62 V, 125 C, res and cap high) | 764 ns | at most 2 us |
+| THD | wide | fs_hot (fs, 1.62 V, 125 C) | -90.5 dBc | at most -60 dBc |
+| THD | narrow | ss_cold_icm_plus5u (ss_cold with +5 uA of common-mode input current) | -76.8 dBc | at most -60 dBc |
 
-The narrow mode's phase margin at ff_hot_1v62 leaves no room: it sits on its limit. It read 45.36 degrees before the CMFB, the bias and the top's routes were drawn, and the design notes record how the routes' lanes were ordered and narrowed to keep it there.
+The narrow phase margin at ff_hot_1v62 stood on its limit, at 45.0 degrees, before the narrow gate branch across the OTA inputs was put behind its resistors. It now leaves about 3 degrees for the clamps of a power-down, which cost about 0.45 degrees per 100 fF at each output (`make loop-sensitivity` on this revision).
 
 ## Open items
 
-The channel's sign-off (`signoff run signoff/saddle_sense.toml`) ends in SIGNOFF PASS, and so do the four drawn blocks' and the assembled top's. The project's own open items, in `signoff/pending`, are these.
+The channel's sign-off (`signoff run signoff/saddle_sense.toml`) ends in SIGNOFF PASS, and so do the four drawn blocks'. The assembled top's ends in SIGNOFF OPEN, because its two swing rows below are missed and listed. The project's own open items, in `signoff/pending`, are these.
 
 * The wide -3 dB misses at the two passive extremes above are listed, not mended.
-* The narrow common-mode phase margin misses at ss_cold_rc_low and fs_hot are listed, not mended, after three resizes of the CMFB's load.
+* After a 10 mV step of vocm the output common mode of the assembled top leaves the 2 % band up to four times, against the project's limit of two, in both modes. It settles in 100 to 139 ns with 8.5 to 15.0 % of overshoot and no ring in its last microsecond, but it keeps a small ring near 12 MHz that the common-mode phase margin does not show. The design notes record the runs in "The common mode at the top's ports".
 * The offset stretch row is missed. A resize of the input pair and the stage-1 loads reached 0.64 mV over 50 samples on the schematic, but it made recovery take 527 ns at ss_cold and cut the phase margin to 47.7 degrees at ff_hot, so the current sizes stand. The design notes record the attempt in "Offset over 500 samples".
 * signoff starts ngspice with its model checks off, so a device in a model bin that the kit refuses would pass silently. A test finds the operating point of the channel at each CI corner and each crossing with the checks on in its place.
 
@@ -311,7 +324,7 @@ The outputs and their common mode through a 2 us overload of 250 uA and its rele
 
 ![saddle_sense layout](layout_top.png)
 
-The assembled top, 475.9 um by 285.5 um, with the network at the left, the OTA above the lanes at the middle, the CMFB at the right and the bias under the OTA, as pictured by `make layout-picture` from the layout that `make layout` writes.
+The assembled top, 489.4 um by 288.1 um, with the network at the left, the OTA above the lanes at the middle, the CMFB at the right and the bias under the OTA, as pictured by `make layout-picture` from the layout that `make layout` writes.
 
 ![saddle_ota layout](layout.png)
 
