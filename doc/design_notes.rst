@@ -1074,8 +1074,10 @@ The network drawn
 
 ``layout/saddle_rauch.py`` draws the network from its schematic: it reads
 every device, its nets and its sizes from ``spice/saddle_rauch.spice`` and
-stops on a device that it has no place for. It is 159.9 um by 274.9 um
-(43,957 um2), and ``signoff/saddle_rauch.toml`` ends in SIGNOFF PASS. The
+stops on a device that it has no place for. It was first 159.9 um by
+274.9 um (43,957 um2), and is 160.6 um by 277.5 um (44,576 um2) with the
+narrow gate branch's resistors (Every loop at every crossing).
+``signoff/saddle_rauch.toml`` ends in SIGNOFF PASS. The
 block is built up in four bands:
 
 .. list-table::

@@ -34,7 +34,7 @@ Every block is drawn by a klayout.db script of its own (`layout/saddle_rauch.py`
 | CMFB | 73.8 by 74.1 um (5,468 um2) | sense resistors interdigitated in six strips each between dummies, the pair as BAAB with dummies, the load sources outside the diodes with their reference between |
 | Bias | 147.9 by 26.3 um (3,890 um2) | the 1:4 pair as one common-centroid row with its resistor beside it, the PMOS mirrors in one row with dummies |
 
-Each block passes DRC in the kit's KLayout deck and in Magic's full rules and LVS in netgen in a configuration of its own, and so does the whole top in `signoff/saddle_top.toml`, which also checks its LEF. All six configurations end in SIGNOFF PASS. `make` builds the top's GDS, its LEF (`build/layout/saddle_sense.lef`, with the gate areas of `bw` and `vocm`) and its extracted netlist (`build/extracted/saddle_sense.spice`). The datasheet gives the pins and the views.
+Each block passes DRC in the kit's KLayout deck and in Magic's full rules and LVS in netgen in a configuration of its own, and so does the whole top in `signoff/saddle_top.toml`, which also checks its LEF. The channel's configuration and the four blocks' end in SIGNOFF PASS, and the top's in SIGNOFF OPEN, on two rows of its own that are listed in `signoff/pending`. `make` builds the top's GDS, its LEF (`build/layout/saddle_sense.lef`, with the gate areas of `bw` and `vocm`) and its extracted netlist (`build/extracted/saddle_sense.spice`). The datasheet gives the pins and the views.
 
 ![saddle_sense layout](doc/layout_top.png)
 
