@@ -22,7 +22,7 @@ ROW = ("dummy", "xrfp1", "xrfn1", "xrfp2", "xrfn2", "xr1pa", "xr1na", "xr1nb", "
        "xrfn4", "xrfp4", "dummy", "xrgpa", "xrgpb", "xrgnb", "xrgna")
 # The gate branch's resistors need no matching to R_F, so they follow the
 # row on its right and leave the precision strips centred where they were.
-EXTRA = 4
+EXTRA = sum(len(chain) for chain in GATE.values())
 CHAINS = (("xrtip1", "xrtip2", "xrtip3", "xrtip4"), ("xrtin1", "xrtin2", "xrtin3", "xrtin4"),
           ("xrhfp1", "xrhfp2", "xrhfp3", "xrhfp4"), ("xrhfn1", "xrhfn2", "xrhfn3", "xrhfn4"))
 CHAIN_SEGMENTS = 4
