@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from waveform import WaveformError, lfb_steering_pct, release_common_mode, release_response
+from waveform import WaveformError, lfb_steering_pct, release_record, settle_and_ring, table_common_mode
 
 CASES = [
     ("recovery_both.dat", "250 uA step"),
@@ -16,9 +16,10 @@ RING_SPAN = 1e-6
 
 
 def measure(path, label):
-    settle, ring = release_response(path, label, RING_SPAN)
+    table, release = release_record(path, label)
+    settle, ring = settle_and_ring(table, release, label, RING_SPAN)
     steering = lfb_steering_pct(path.with_name(path.stem + "_lfb.dat"))
-    jump, common_settle = release_common_mode(path, label)
+    jump, common_settle = table_common_mode(table, release, label)
     return steering, settle, ring, jump, common_settle
 
 

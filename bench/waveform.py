@@ -179,12 +179,18 @@ def settle_and_ring(table, start, label, span=1e-6):
     return settled, channel_ring(time, table["v(outp)"], table["v(outn)"], span)
 
 
-def release_response(path, label, ring_span=1e-6, stimulus="v(drive)"):
-    """Settling from the last edge of the stimulus and the ring over the record's end."""
+def release_record(path, label, stimulus="v(drive)"):
+    """A channel record and the time of its stimulus's last edge."""
     print(f"{label}: reading {path}", file=sys.stderr)
     table = read_table(path, ["v(outp)", "v(outn)", "v(vocm)", stimulus])
     release = input_settled_at(table["time"], table[stimulus])
     print(f"{label}: last edge at {release * 1e6:.3f} us", file=sys.stderr)
+    return table, release
+
+
+def release_response(path, label, ring_span=1e-6, stimulus="v(drive)"):
+    """Settling from the last edge of the stimulus and the ring over the record's end."""
+    table, release = release_record(path, label, stimulus)
     return settle_and_ring(table, release, label, ring_span)
 
 
@@ -227,9 +233,13 @@ def common_mode_recovery(time, outp, outn, start, release, tolerance=20e-3, span
 def release_common_mode(path, label, tolerance=20e-3):
     """Common-mode excursion and settling from the last edge of v(drive)."""
     table = read_table(path, ["v(outp)", "v(outn)", "v(drive)"])
+    return table_common_mode(table, input_settled_at(table["time"], table["v(drive)"]), label, tolerance)
+
+
+def table_common_mode(table, release, label, tolerance=20e-3):
+    """Common-mode excursion and settling of a record already read, released at release."""
     time = table["time"]
     start = input_started_at(time, table["v(drive)"])
-    release = input_settled_at(time, table["v(drive)"])
     jump, settle = common_mode_recovery(time, table["v(outp)"], table["v(outn)"], start, release,
                                         tolerance)
     print(f"{label}: common mode from {start * 1e6:.3f} us, released at {release * 1e6:.3f} us",
