@@ -14,6 +14,8 @@ CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT / "bench"))
 
 import post_vocmstep  # noqa: E402
+import records  # noqa: E402
+from records import figures, uneven_time  # noqa: E402
 from waveform import WaveformError  # noqa: E402
 
 OMEGA = 2 * math.pi * 10e6
@@ -21,14 +23,6 @@ STEP = 10e-3
 EDGE = 5e-9
 T_UP = 1e-6
 T_DOWN = 5e-6
-
-
-def uneven_time(stop, step, seed=3):
-    # mimic an adaptive time step
-    generator = np.random.default_rng(seed)
-    steps = step * generator.uniform(0.3, 1.0, int(2 * stop / step))
-    time = np.concatenate(([0.0], np.cumsum(steps)))
-    return time[time <= stop]
 
 
 def second_order(time, zeta):
@@ -59,7 +53,7 @@ def swings_of(zeta, fraction=0.02):
 
 def record(rising_zeta, falling_zeta, offset=-0.8e-3, gain=0.99, stop=9e-6):
     """vocm stepping up and back as the deck drives it, and a common mode that follows."""
-    time = uneven_time(stop, 0.5e-9)
+    time = uneven_time(stop, 0.5e-9, seed=3)
     vocm = np.interp(time, [0, T_UP, T_UP + EDGE, T_DOWN, T_DOWN + EDGE, stop],
                      [0.9, 0.9, 0.9 + STEP, 0.9 + STEP, 0.9, 0.9])
 
@@ -70,19 +64,12 @@ def record(rising_zeta, falling_zeta, offset=-0.8e-3, gain=0.99, stop=9e-6):
 
 
 def write_table(path, time, common, vocm, vod=0.0):
-    rows = np.column_stack([time, common + vod / 2, common - vod / 2, vocm])
-    lines = ["time v(outp) v(outn) v(vocm)"] + [" ".join(f"{x:.12e}" for x in row) for row in rows]
-    path.write_text("\n".join(lines) + "\n")
+    records.write_table(path, {"time": time, "v(outp)": common + vod / 2, "v(outn)": common - vod / 2,
+                               "v(vocm)": vocm})
 
 
 def run_post(directory):
-    environment = dict(os.environ, SIGNOFF_DIR=str(directory))
-    return subprocess.run([sys.executable, str(ROOT / "bench" / "post_vocmstep.py")], cwd=ROOT,
-                          env=environment, capture_output=True, text=True)
-
-
-def figures(output, name):
-    return [float(line.split("=")[1]) for line in output.splitlines() if line.startswith(f"{name} =")]
+    return records.run_post("post_vocmstep.py", directory)
 
 
 # known two-pole steps
@@ -114,7 +101,7 @@ def test_known_swings_of_a_light_and_a_firm_loop():
 
 
 def test_overdamped_step_has_no_overshoot_or_swing():
-    time = uneven_time(9e-6, 0.5e-9)
+    time = uneven_time(9e-6, 0.5e-9, seed=3)
     vocm = np.interp(time, [0, T_UP, T_UP + EDGE, T_DOWN, T_DOWN + EDGE, 9e-6],
                      [0.9, 0.9, 0.91, 0.91, 0.9, 0.9])
     tau = 40e-9

@@ -1,8 +1,6 @@
 # Waveform measurement tests
 
 import math
-import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -14,33 +12,8 @@ CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT / "bench"))
 
 import waveform  # noqa: E402
+from records import figures, run_post, uneven_time, write_table  # noqa: E402
 from waveform import WaveformError  # noqa: E402
-
-
-def uneven_time(stop, step, seed=1):
-    # mimic an adaptive time step
-    generator = np.random.default_rng(seed)
-    steps = step * generator.uniform(0.3, 1.0, int(2 * stop / step))
-    time = np.concatenate(([0.0], np.cumsum(steps)))
-    return time[time <= stop]
-
-
-def write_table(path, columns):
-    names = list(columns)
-    rows = np.column_stack([columns[name] for name in names])
-    lines = [" ".join(names)] + [" ".join(f"{x:.12e}" for x in row) for row in rows]
-    path.write_text("\n".join(lines) + "\n")
-
-
-def run_post(script, directory):
-    environment = dict(os.environ, SIGNOFF_DIR=str(directory))
-    return subprocess.run([sys.executable, str(ROOT / "bench" / script)], cwd=ROOT,
-                          env=environment, capture_output=True, text=True)
-
-
-def figures(output, name):
-    return [float(line.split("=")[1]) for line in output.splitlines()
-            if line.startswith(f"{name} =")]
 
 
 # harmonic distortion
