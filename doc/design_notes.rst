@@ -1858,6 +1858,26 @@ The drawing did not route the swapped-sense fault
    The plates sit 1 um further from the resistor row now, and both the
    product and the fault are drawn.
 
+The narrowed class-AB gate resistors failed LVS in the OTA
+   At the old place the narrower body put vcmc's pin drop on the class-AB
+   capacitor's plate. Moved to x = -28.4 um, the 0.35 um heads, 0.25 um
+   wide and under the 0.33 um overlap at which the script places a via,
+   left vcmc and g3p open, and g3p's drop ran into lsp's at x = -30 um. A
+   try at x = -27.75 um broke the 0.84 um spacing of the resistor marker to
+   R_1. Each head now gets a second-metal pad 0.6 um wide, lsp's drop moved
+   to x = -31 um, and the pair sits at x = -28.4 um (``signoff run
+   signoff/saddle_ota.toml`` after each step).
+
+The narrow gate branch's resistors did not route in the network's row
+   Four more strips in the middle of the row widened it, moved the trunks
+   left and left no column for xtgp1's drop to vgp. They follow the row's
+   right dummy now, and the precision strips stay centred where they were.
+
+The narrow switch's fault no longer applied
+   ``narrow_switch_on_hold.patch`` carried the old 0.25 um line of xsgp1,
+   so its context failed. It was rewritten for the 0.15 um switch before
+   CI, and every fault is caught (``make ci``: 5 of 5).
+
 The narrow loop at ff, 1.62 V, 125 C
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 

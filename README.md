@@ -21,7 +21,7 @@ saddle-sense is a current-input, second-order Rauch low-pass filter for the indu
 
 The OTA is a fully differential three-stage amplifier with active-feedback compensation. A high-Gm local-feedback (LFB) stage senses the outputs through a 500 MHz coupling network and feeds the stage-1 outputs through an RC, stage 2 carries a pole-zero doublet and an in-band lag network, and a class-AB stage drives the outputs. The loop is conditionally stable: its phase dips below -180 degrees near 5 MHz with more than 26 dB of loop gain, and recovers to 59 to 69 degrees of phase margin at tt (50 degrees at worst over the corners) at a 77 to 108 MHz crossover, with every block extracted. The design is described in `doc/design_notes.rst`.
 
-The CMFB senses the output common mode through two 50 kOhm res_high_po resistors and compares it with vocm in an lvt pair whose loads are 15 uA current sources beside 5 uA diodes, so its gain rests on no cancellation of currents. Its output vcmc drives the output stage's direct common-mode devices, and the class-AB gates through 100 kOhm, so above about 1.3 MHz the common-mode loop sees one path only. The LFB stage's gate bias vbl is held by 0.5 pF, which keeps the LFB stage out of the common-mode loop. The common-mode loop crosses over at 9 to 51 MHz, with a phase margin of at least 75.6 degrees at the CI corners, 59.1 degrees at the worst crossing and 70.2 degrees on the worst of CI's 20 mismatch samples, in both modes.
+The CMFB senses the output common mode through two 50 kOhm res_high_po resistors and compares it with vocm in an lvt pair whose loads are 15 uA current sources beside 5 uA diodes, so its gain rests on no cancellation of currents. Its output vcmc drives the output stage's direct common-mode devices, and the class-AB gates through 100 kOhm, so above about 1.3 MHz the common-mode loop sees one path only. The LFB stage's gate bias vbl is held by 0.5 pF, which keeps the LFB stage out of the common-mode loop. The common-mode loop crosses over at 9 to 51 MHz, with a phase margin of at least 75.6 degrees at the CI corners and 70.2 degrees on the worst of CI's 20 mismatch samples (`make ci` on this revision), and 59.1 degrees at the worst crossing (`make crossings` on this revision), in both modes and with every block extracted.
 
 In the narrow mode the network switches in 4.6 pF of C_F a side, 4.8 pF across the inputs and 0.5 pF behind 4 kOhm a side across the OTA inputs, through transmission gates of lvt devices driven by two inverters from `bw`. The PMOS of each gate carries the switch where the common mode sits high at ss, 1.62 V, -40 C and an lvt NMOS is below threshold. Each narrow C_F is switched at the summing node alone, with its other plate on the output, because a transmission gate at the output distorted the narrow mode at ss, 1.62 V, -40 C. While a capacitor is out, its plates are held at the inputs' common mode, the midpoint of two 1 MOhm taps. The branch across the OTA inputs turns resistive above about 40 MHz, so it leads the feedback factor at the narrow loop's crossover instead of loading the outputs.
 
