@@ -189,9 +189,9 @@ def check_netlist(run, blocks):
     if run.netlist == CONFIGURED:
         return
     if run.netlist == EXTRACTED:
-        drawn = [name for name, (configured, schematic, _) in blocks.items() if configured == schematic]
-        if drawn:
-            run.problems.append(f"signoff said {EXTRACTED}, but {', '.join(drawn)} has no layout")
+        undrawn = [name for name, (configured, schematic, _) in blocks.items() if configured == schematic]
+        if undrawn:
+            run.problems.append(f"signoff said {EXTRACTED}, but {', '.join(undrawn)} has no layout")
         return
     match = SCHEMATIC.match(run.netlist)
     if not match:
