@@ -105,7 +105,8 @@ def budget_rows(mode):
             ("Sampled noise, 1 kHz to 500 MHz, model (uVrms)", "sampled_noise_uvrms", "{:.0f}"),
             ("Sampled noise, 1 kHz to 500 MHz, transistors (uVrms)", "spice_sampled_noise_uvrms", "{:.0f}"),
             ("Output offset sigma (mV)", "vos_sigma_mv", "{:.2f}"),
-            ("Error at the end of the track phase, full scale (mV)", "track_err_mv", "{:.1f}"))
+            ("Error at the end of the track phase, full scale, the bench's ideal front end (mV)",
+             "track_err_mv", "{:.1f}"))
 
 
 def corner_table(figures, rows):

@@ -480,3 +480,22 @@ the power-down, which is not built yet.
      - ``cm_rail_settle`` and ``narrow_cm_rail_settle`` (``make ci``:
        132 to 361 ns wide, 159 to 365 ns narrow); ``make crossings``: at most 376 ns at every crossing in both modes, and
        the start-up rows 0 us at every crossing
+
+Review of the datasheet's conditions
+------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Finding
+     - Severity
+     - Change
+     - Test or run
+   * - 1
+     - The start-up and track-phase figures hold only for the benches' ramps
+       (10 us, 10 ms) and ideal front end, which went unnamed.
+     - minor
+     - The datasheet and README name them.
+     - ``startup`` and ``sampling`` benches

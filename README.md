@@ -64,7 +64,7 @@ Four runs give the figures below. The schematic column is from `make ci` at comm
 | Release from both outputs at either rail, settling and ring, the project's own rows | at most 2 us and 2 mV | | 232 ns; 361 ns (ss_cold); ring 0 mV | 242 ns; 365 ns (ss_cold); ring 0.001 mV | | | |
 | Full-scale step settling and ring, the project's own rows | at most 500 ns (narrow 2 us) and 2 mV | | | | 53 ns; 69 ns (ss_cold); 333 ns; 382 ns (ss_cold); ring 0.004 mV at most | | |
 | Step of vocm: settling, overshoot, swings and ring of the output common mode, the project's own rows | at most 500 ns (narrow 2 us), 23.3 %, 2 swings and 0.2 mV | | | | 113 ns, 9.7 %, 3 swings; 133 ns (ss_cold), 12.9 % (ss_cold), 4 swings (ff_hot, missed); narrow 120 ns, 12.7 %, 2 swings; 139 ns (ss_cold), 15.0 % (ss_cold), 3 swings (ff_hot, missed); ring 0 mV | | |
-| Start-up settling, both ramps (narrow with `bw` tied high) | at most 10 us | 0 us; 0 us | 0 us; 0 us | 0 us; 0 us | | | |
+| Start-up settling, both ramps, 10 us and 10 ms (narrow with `bw` tied high) | at most 10 us | 0 us; 0 us | 0 us; 0 us | 0 us; 0 us | | | |
 | Offset sigma, 50 samples at tt | at most 1.5 mV (stretch 0.8 mV) | 0.92 mV | 1.06 mV | | | 1.19 mV (24 OTA samples and 100 R_F at the network's ports) | 1.20 mV |
 | THD at 1 Vpp, 1 MHz | at most -60 dBc | -107.3 dBc; -102.8 dBc (ss_cold) | -110.3 dBc; -106.1 dBc (ss_cold) | -99.5 dBc; -91.0 dBc (ss_cold) | | | |
 | Output noise, 1 kHz to 20 MHz, at tt | at most 150 uVrms | 124 uVrms | 128 uVrms | 82 uVrms | | 128 uVrms | 83 uVrms |
@@ -78,7 +78,7 @@ Four runs give the figures below. The schematic column is from `make ci` at comm
 
 The narrow mode switches capacitance only, so its transimpedance is the wide mode's, and its corner is four times lower. Its rows are the project's own, in `signoff/saddle_sense.toml`, and run the same benches with `bw` high (`at = {bw = 1}`). The offset and the loop gain at 10 MHz have no narrow row, because the DC path is the same in both modes and the narrow band ends near 2.4 MHz. The change-of-`bw` rows come from the `mode` bench, which changes `bw` both ways with no input and at full-scale DC input, and once each way inside the five-times overload, where settling counts from the release. The narrow model's rows are the project's own too, and the model bench prints both modes in one run.
 
-The sampling-ring row is the project's own: the `sampling` bench switches the 2 pF ADC load at 50 MS/s and checks that the response repeats from period to period. At the end of each 10 ns track phase the output is still 12.3 to 24.9 mV from its unswitched value at full scale in the wide mode, with every block extracted. No limit covers it, and the ADC error budget in the datasheet carries it. The offset stretch limit of 0.8 mV is missed: 1.06 mV over the 50 samples of CI with every block extracted, and 1.16 mV over 500 samples (`make offset500`) on the network before the narrow mode, against 0.92 and 1.08 mV on the schematic. `make offset-terms` splits the offset into the terms of each device, and the design notes record the first attempt at the stretch limit. At the crossings outside CI (`make crossings` on this revision, every block extracted, both modes) every row held except the wide -3 dB frequency, which misses at two passive extremes: 13.28 MHz at ss, 1.62 V, -40 C with res and cap low, and 6.92 MHz at ff, 1.98 V, 125 C with res and cap high. The kit's passive spread is wider than either window, so no centring of the network holds both ends, as the design notes show. The narrow corner stayed inside its window at every crossing, from 1.772 to 3.244 MHz. The common-mode phase margin held at least 65.6 degrees in the wide mode and 59.1 degrees in the narrow mode at every crossing, and `make cm-mismatch` holds it at 54.5 degrees or more on each of 20 mismatch samples at the two crossings where it once missed. The thinnest margins that held were a differential phase margin of 48.5 degrees in the wide mode (ff, 1.62 V, 125 C) and 48.6 degrees in the narrow mode (ss, 1.62 V, -40 C, res and cap low), a narrow gain margin above crossover of 11.0 dB (sf, 1.62 V, -40 C), a narrow recovery of 764 ns (ss, 1.62 V, 125 C) and a narrow THD of -76.8 dBc (ss_cold with +5 uA of common-mode input current). `make narrow-review` runs the narrow mode where its switches are weakest and its load heaviest, with both common-mode limits together first, and its figures are in the design review. Every unmet row is listed in `signoff/pending`.
+The sampling-ring row is the project's own: the `sampling` bench switches the 2 pF ADC load at 50 MS/s and checks that the response repeats from period to period. At the end of each 10 ns track phase the output is still 12.3 to 24.9 mV from its unswitched value at full scale in the wide mode, with every block extracted. This holds for the bench's own front end: ideal 50 Ohm switches, each 2 pF capacitor reset to a fixed 0.9 V in hold, a 10 ns track phase, and vod read at the output pins as the track switch opens. The error depends on the converter's own switches and timing, so a converter's budget must take this term again with its real front end. No limit covers it, and the ADC error budget in the datasheet carries it. The offset stretch limit of 0.8 mV is missed: 1.06 mV over the 50 samples of CI with every block extracted, and 1.16 mV over 500 samples (`make offset500`) on the network before the narrow mode, against 0.92 and 1.08 mV on the schematic. `make offset-terms` splits the offset into the terms of each device, and the design notes record the first attempt at the stretch limit. At the crossings outside CI (`make crossings` on this revision, every block extracted, both modes) every row held except the wide -3 dB frequency, which misses at two passive extremes: 13.28 MHz at ss, 1.62 V, -40 C with res and cap low, and 6.92 MHz at ff, 1.98 V, 125 C with res and cap high. The kit's passive spread is wider than either window, so no centring of the network holds both ends, as the design notes show. The narrow corner stayed inside its window at every crossing, from 1.772 to 3.244 MHz. The common-mode phase margin held at least 65.6 degrees in the wide mode and 59.1 degrees in the narrow mode at every crossing, and `make cm-mismatch` holds it at 54.5 degrees or more on each of 20 mismatch samples at the two crossings where it once missed. The thinnest margins that held were a differential phase margin of 48.5 degrees in the wide mode (ff, 1.62 V, 125 C) and 48.6 degrees in the narrow mode (ss, 1.62 V, -40 C, res and cap low), a narrow gain margin above crossover of 11.0 dB (sf, 1.62 V, -40 C), a narrow recovery of 764 ns (ss, 1.62 V, 125 C) and a narrow THD of -76.8 dBc (ss_cold with +5 uA of common-mode input current). `make narrow-review` runs the narrow mode where its switches are weakest and its load heaviest, with both common-mode limits together first, and its figures are in the design review. Every unmet row is listed in `signoff/pending`.
 
 The datasheet, `doc/datasheet.md`, gives every figure of both modes with its source (model, schematic or extracted) and its run, the model's figures, the crossings and the error budget of a 50 MS/s converter at 10 and 12 bits in each mode.
 

@@ -116,7 +116,7 @@ The wide mode is held to the specification's limits. The narrow mode is held to 
 | Step of vocm, common-mode overshoot, the project's own row | at most 23.3 % | 9.7 % | 12.9 % (ss_cold) | 12.7 % | 15.0 % (ss_cold) | met | extracted top |
 | Step of vocm, swings out of the 2 % band, the project's own row | at most 2 | 3 | 4 (ff_hot) | 2 | 3 (ff_hot) | missed | extracted top |
 | Step of vocm, common-mode ring, the project's own row | at most 0.2 mV | 0 mV | 0 mV | 0 mV | 0 mV | met | extracted top |
-| Start-up settling, both ramps (narrow with `bw` tied high) | at most 10 us | 0 us | 0 us | 0 us | 0 us | met | extracted |
+| Start-up settling, both ramps, 10 us and 10 ms (narrow with `bw` tied high) | at most 10 us | 0 us | 0 us | 0 us | 0 us | met | extracted |
 | Offset sigma, 50 samples | at most 1.5 mV | 1.06 mV | held at tt alone | | | met | extracted |
 | Offset sigma, 50 samples, stretch | at most 0.8 mV | 1.06 mV | held at tt alone | | | missed | extracted |
 | Offset terms, root sum of squares, before the narrow mode | no limit | 1.09 mV | held at tt alone | | | | schematic |
@@ -137,12 +137,12 @@ The wide mode is held to the specification's limits. The narrow mode is held to 
 Note the following about some of the rows.
 
 * The local loop never reaches unity gain in the narrow mode, and the `local` bench prints 180 degrees for such a loop.
-* A start-up of 0 us means that the outputs have settled by the time the supply ramp ends. With `bw` tied high, the narrow switches conduct only late in the ramp, after the bias and both loops run, so that row is a change of mode inside the ramp.
+* The `startup` bench ramps vdd from 0 V in 10 us and in 10 ms. A start-up of 0 us means that the outputs have settled by the time either ramp ends, that is by the end of a ramp of 10 us or longer. After a faster ramp they settle after it ends, and the row does not cover such a ramp. With `bw` tied high, the narrow switches conduct only late in the ramp, after the bias and both loops run, so that row is a change of mode inside the ramp.
 * The narrow mode's phase dip is shallow (its phase stays above -180 degrees below crossover), so its gain at the dip is read at the phase minimum.
 * The noise and offset rows were run again by `make plots` on this revision (every block extracted, tt), which gave 128.2 uVrms (82.5 uVrms narrow) and a sigma of 1.06 mV over the same 50 samples. Over 500 samples (`make offset500`, extracted OTA) the sigma was 1.16 mV on the network before the narrow mode, and that run has not been repeated since.
 * The offset terms are from `make offset-terms` on the network before the narrow mode, which runs at tt on the schematic because the extracted OTA has no device names to probe. The stage-1 loads gave 0.77 mV, the input pair 0.73 mV, R_F 0.21 mV and all other devices 0.15 mV. The DC path is the same in both modes, so the narrow mode has no offset row of its own.
 * The narrow mode's phase margin is 51.4 degrees at ff_hot and 49.0 degrees at ff, 1.62 V, 125 C (`make narrow-review` on this revision, every block extracted), because its gate branch across the OTA inputs sits behind 4 kOhm a side and leads the feedback factor at crossover. Its THD holds -78.9 dBc at ss_cold with +5 uA of common-mode input current and vocm at 0.95 V together, where the switches are weakest, with a corner of 1.843 MHz and a change of mode settled in 0.67 us, because every switch at an input or a summing node is a transmission gate.
-* The sampling ring row switches the 2 pF ADC load at 50 MS/s and checks that the output repeats from period to period. At the end of each 10 ns track phase the output is still 12.3 to 24.9 mV from its unswitched value at full scale in the wide mode and 1.0 to 16.7 mV in the narrow mode (`make budget` on this revision, every block extracted). No limit covers it, and the ADC error budget below carries it.
+* The sampling ring row switches the 2 pF ADC load at 50 MS/s and checks that the output repeats from period to period. At the end of each 10 ns track phase the output is still 12.3 to 24.9 mV from its unswitched value at full scale in the wide mode and 1.0 to 16.7 mV in the narrow mode (`make budget` on this revision, every block extracted). These figures hold for the bench's own front end: ideal 50 Ohm switches, each 2 pF capacitor reset to a fixed 0.9 V in hold, a 10 ns track phase, and vod read at the output pins as the track switch opens. The error depends on the converter's own switches and timing, so a converter's budget must take this term again with its real front end. No limit covers it, and the ADC error budget below carries it.
 * The model rows come from the `model` bench in the same run. The model's rows of its own hold its -3 dB frequency and its output noise to the channel's limits in each mode.
 * The common-mode rows over mismatch run 20 fixed-seed samples at tt and ss_cold, and every sample must hold. The release rows come from the `cmrail` bench, which holds both outputs at vdd, and then at vss, for 2 us through 50 Ohm and lets them go, so the common-mode loop's polarity is shown from either rail. The common mode's jump after the overload is printed by the `recovery` bench and gates nothing.
 * The vocm step rows run the `vocmstep` bench on the whole top: vocm steps by 10 mV through 1 kOhm, up and back, and the output common mode is read after each edge. Its swings out of the 2 % band are missed and listed in `signoff/pending` (see Open items).
@@ -193,7 +193,7 @@ The model in the wide mode:
 | Sampled noise, 1 kHz to 500 MHz, model (uVrms) | 345 | 287 | 425 |
 | Sampled noise, 1 kHz to 500 MHz, transistors (uVrms) | 340 | 282 | 419 |
 | Output offset sigma (mV) | 1.19 | 1.27 | 1.13 |
-| Error at the end of the track phase, full scale (mV) | 19.2 | 24.9 | 12.3 |
+| Error at the end of the track phase, full scale, the bench's ideal front end (mV) | 19.2 | 24.9 | 12.3 |
 
 | Error at a full-scale code (LSB) | 10 bit, tt | 10 bit, ss_cold | 10 bit, ff_hot | 12 bit, tt | 12 bit, ss_cold | 12 bit, ff_hot |
 |---|---|---|---|---|---|---|
@@ -219,7 +219,7 @@ The model in the narrow mode:
 | Sampled noise, 1 kHz to 500 MHz, model (uVrms) | 277 | 247 | 332 |
 | Sampled noise, 1 kHz to 500 MHz, transistors (uVrms) | 271 | 242 | 326 |
 | Output offset sigma (mV) | 1.20 | 1.29 | 1.14 |
-| Error at the end of the track phase, full scale (mV) | 8.4 | 16.7 | 1.0 |
+| Error at the end of the track phase, full scale, the bench's ideal front end (mV) | 8.4 | 16.7 | 1.0 |
 
 | Error at a full-scale code (LSB) | 10 bit, tt | 10 bit, ss_cold | 10 bit, ff_hot | 12 bit, tt | 12 bit, ss_cold | 12 bit, ff_hot |
 |---|---|---|---|---|---|---|
@@ -242,7 +242,7 @@ The budget is for a 50 MS/s converter of 10 or 12 bits over 1 Vpp differential (
 
 * Droop is the gain lost at the band edge. It grows with the distance of the code from mid-scale.
 * Aliasing is the gain at the sampling rate less the band edge (45 MHz wide, 48.75 MHz narrow), where a tone folds onto the band edge. The table gives the alias of a full-scale tone there.
-* The error at the end of the track phase is the `sampling` bench's figure at full scale in that mode, and it is taken to shrink in proportion towards mid-scale, where the sampling capacitor is reset to the output's own common mode.
+* The error at the end of the track phase is the `sampling` bench's figure at full scale in that mode, and it is taken to shrink in proportion towards mid-scale, where the sampling capacitor is reset to the output's own common mode. It assumes the bench's front end: ideal 50 Ohm switches, each 2 pF capacitor reset to 0.9 V in hold, a 10 ns track phase, and vod read at the output pins as the track switch opens. The figure depends on the converter's own switches and timing, so this term must be taken again with the real front end.
 * Offset is three sigma of the model's output offset, the same at every code.
 * Noise is the rms of the whole output noise, 1 kHz to 500 MHz, because the converter folds every frequency into its first Nyquist zone. The budget takes the model's figure, which lies within 2 % above the channel's own `.noise` in the same run.
 
