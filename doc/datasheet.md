@@ -296,6 +296,7 @@ The channel's sign-off (`signoff run signoff/saddle_sense.toml`) ends in SIGNOFF
 * The wide -3 dB misses at the two passive extremes above are listed, not mended.
 * After a 10 mV step of vocm the output common mode of the assembled top leaves the 2 % band up to four times, against the project's limit of two, in both modes. It settles in 100 to 139 ns with 8.5 to 15.0 % of overshoot and no ring in its last microsecond, but it keeps a small ring near 12 MHz that the common-mode phase margin does not show. The design notes record the runs in "The common mode at the top's ports".
 * The offset stretch row is missed. A resize of the input pair and the stage-1 loads reached 0.64 mV over 50 samples on the schematic, but it made recovery take 527 ns at ss_cold and cut the phase margin to 47.7 degrees at ff_hot, so the current sizes stand. The design notes record the attempt in "Offset over 500 samples".
+* The power-down mode (the `en` pin, its rows, its bench and the clamps in the bias, OTA and CMFB) and its planted fault are not built yet.
 * signoff starts ngspice with its model checks off, so a device in a model bin that the kit refuses would pass silently. A test finds the operating point of the channel at each CI corner and each crossing with the checks on in its place.
 
 ## Plots
